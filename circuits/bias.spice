@@ -1,0 +1,103 @@
+* Mixer bias: mirror bank, DTMOS replica, LO and sink bias
+
+.subckt bias IREF RANGE GP GN LOBIAS SINKBIAS VDD VSS
+* IREF diode
+* Same L and finger width as the follower sinks, which it mirrors 2:1.
+xiref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+* The sink gates see the IF swing through their overlap capacitance, so a
+* 20 kOhm unit keeps it off the IREF node.
+xsinkfeed IREF SINKBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+
+* Feed leg, 5 uA into the PMOS diode
+xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* PMOS mirror bank, 0.625 uA per 2 um finger
+* Low-threshold devices, because the standard pfet needs over 1 V of gate at
+* L 1 um and this current. The diode holds 8 units, the fixed bank 5 and the
+* switched bank 8, so the replica gets 3.125 uA in the low range and
+* 8.125 uA in the high range (1/16 of 50 and 130 uA).
+xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8
++ ad=2.32 as=2.9 pd=18.32 ps=22.9
+xbank feed pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5
++ ad=1.74 as=1.74 pd=13.74 ps=13.74
+xbankhigh feed hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8
++ ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* Range switch on the switched bank's gate
+* Switching the gate rather than the drain keeps the switch out of the
+* current path, so it adds no mirror error. The transmission gate passes
+* pbias in the high range, the pull-up turns the bank off in the low range.
+xpassn pbias RANGE hgate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassp pbias rangeb hgate VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullup hgate RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Range inverter
+xinvp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DTMOS replica, 1/16 of one pair device
+* Two 10 um fingers like the pair's, source strip shared in the middle.
+xreplica rdrain rgate VSS rgate sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2
++ ad=5.8 as=2.9 pd=41.16 ps=20.58
+* P-well to deep n-well junction, sized as in mixer.spice
+xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
+* Cascode at the LO bias, at the quad's current density, so the replica's
+* drain sits where the pair's drains sit at the LO zero crossing.
+xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Replica feed, 16 units of the pair's feed in series
+* The replica's junction current is 1/16 of a pair device's, so its gate
+* drops by as much as each pair gate does.
+xrf1 feed rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf9 rf8 rf9 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf10 rf9 rf10 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf11 rf10 rf11 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf12 rf11 rf12 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf13 rf12 rf13 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf16 rf15 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+
+* Pair gate feeds, 20 kOhm each
+xfeedp feed GP VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xfeedn feed GN VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+
+* Feed node bypass, 7 pF
+* Sets the diode loop's dominant pole well under the replica gate's pole
+* (320 kOhm on about 70 fF).
+xcfeed1 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed2 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed3 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfeed4 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* LO bias, 1.875 uA into a quad-density diode plus 140 kOhm
+* The 0.26 V across the resistors holds the quad sources above 0.2 V at the
+* LO zero crossing.
+xlobank LOBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xlr1 LOBIAS lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr6 lr5 lr6 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlr7 lr6 lodiode VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xlodiode lodiode lodiode VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclo1 LOBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends bias

@@ -1,0 +1,1 @@
+# Return-link mixer measurements
