@@ -9,21 +9,25 @@ xiref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 * 20 kOhm unit keeps it off the IREF node.
 xsinkfeed IREF SINKBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 
-* Feed leg, 5 uA into the PMOS diode
-xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Feed leg, 2.5 uA into the PMOS diode
+xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS mirror bank, 0.625 uA per 2 um finger
+* PMOS mirror bank, 0.625 uA per 8 um finger
 * Low-threshold devices, because the standard pfet needs over 1 V of gate at
-* L 1 um and this current. The diode holds 8 units, the fixed bank 5 and the
-* switched bank 8, so the replica gets 3.125 uA in the low range and
-* 8.125 uA in the high range (1/16 of 50 and 130 uA).
-xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8
-+ ad=2.32 as=2.9 pd=18.32 ps=22.9
-xbank feed pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5
-+ ad=1.74 as=1.74 pd=13.74 ps=13.74
-xbankhigh feed hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8
-+ ad=2.32 as=2.9 pd=18.32 ps=22.9
+* long L and this current. W/L of 4 per finger keeps them in weak
+* inversion, saturated from about 0.1 V, for the LO bias output near VDD.
+* L 2 um holds the copies within a few percent
+* although the bank sees 0.25 V more drain voltage than the diode. The
+* diode holds 4 units, the fixed bank 5 and the switched bank 8, so the
+* replica gets 3.125 uA in the low range and 8.125 uA in the high range
+* (1/16 of 50 and 130 uA).
+xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+xbank feed pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5
++ ad=6.96 as=6.96 pd=49.74 ps=49.74
+xbankhigh feed hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * Range switch on the switched bank's gate
 * Switching the gate rather than the drain keeps the switch out of the
@@ -56,7 +60,7 @@ xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 * Replica feed, 16 units of the pair's feed in series
 * The replica's junction current is 1/16 of a pair device's, so its gate
 * drops by as much as each pair gate does.
-xrf1 feed rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf1 gatefeed rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
@@ -74,22 +78,31 @@ xrf15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf16 rf15 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 
 * Pair gate feeds, 20 kOhm each
-xfeedp feed GP VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xfeedn feed GN VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xfeedp gatefeed GP VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xfeedn gatefeed GN VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 
-* Feed node bypass, 7 pF
-* Sets the diode loop's dominant pole well under the replica gate's pole
-* (320 kOhm on about 70 fF).
-xcfeed1 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfeed2 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfeed3 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfeed4 feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Native follower between the loop node and every gate feed
+* The pair gates' junction currents, over 1 uA each when hot, come from the
+* follower instead of out of the replica's current. Its gate-source drop
+* (-0.11 to +0.02 V) sits inside the replica loop, so it leaves no error.
+xfollower VDD feed gatefeed VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfollowersink gatefeed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Loop node bypass, 13 pF
+* Sets the loop's dominant pole. The second pole is the replica gate's,
+* 320 kOhm on about 0.1 pF, so 13 pF gives about 60 degrees of margin.
+xcfeed1 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed2 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed3 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed4 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * LO bias, 1.875 uA into a quad-density diode plus 140 kOhm
 * The 0.26 V across the resistors holds the quad sources above 0.2 V at the
 * LO zero crossing.
-xlobank LOBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xlobank LOBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 xlr1 LOBIAS lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xlr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xlr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3

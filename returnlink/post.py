@@ -5,6 +5,7 @@ import os
 import sys
 
 from returnlink.measure import MeasurementError, mean, peak, read_table, tone, whole_periods, worst
+from returnlink.noise import estimate
 
 RF = 403e6
 LO = 393e6
@@ -34,6 +35,17 @@ def supply_volts():
     if not math.isfinite(volts) or volts <= 0:
         raise MeasurementError(f"SIGNOFF_VDD is {text}, not a positive supply")
     return volts
+
+
+def corner_celsius():
+    text = setting("SIGNOFF_TEMP")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP reads '{text}', which is not a number") from None
+    if not math.isfinite(celsius):
+        raise MeasurementError(f"SIGNOFF_TEMP is {text}")
+    return celsius
 
 
 def table(name, columns):
@@ -97,7 +109,11 @@ def lo_leak():
     return {"lo_tone_mv_rms": lo_tone_mv_rms}, notes
 
 
-BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak}
+def noise():
+    return estimate(setting("SIGNOFF_DIR"), corner_celsius())
+
+
+BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise": noise}
 
 
 def main(arguments):

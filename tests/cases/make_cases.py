@@ -151,6 +151,103 @@ def broken_cases():
     yield "short_run", clean, "A clean table that stops at 1.2 us, short of the 1.5 us window end."
 
 
+# noise case, V^2/Hz at the output in each held state, simulated at 70 C
+NOISE_CELSIUS = 70.0
+MOS_PARTS = ["1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"]
+NOISE_DEVICES = {
+    "a": {
+        "pair": {"id": 3.6e-16, "1overf": 1.2e-16, "rbpb": 1.1e-18, "rbps": 2.8e-19, "rs": 2.5e-21},
+        "load_body": 2.7e-17, "load_head": 2.0e-18,
+        "follower": {"id": 2.7e-17, "1overf": 1.5e-18},
+        "sink": {"id": 3.3e-17, "1overf": 3.0e-18},
+        "quad_on": {"id": 7.0e-19, "1overf": 2.3e-19}, "quad_off": {"id": 1.0e-22},
+        "replica": {"id": 4.0e-20, "1overf": 9.0e-21}, "bias_feed": 6.0e-19,
+        "junction": {"id": 2.0e-25, "rs": 7.0e-28},
+        "source": 1.5e-16, "range": 4.0e-49,
+    },
+}
+# State B draws more pair current, so its noise differs and the mean of the two states matters.
+NOISE_DEVICES["b"] = NOISE_DEVICES["a"] | {"pair": {"id": 3.9e-16, "1overf": 1.4e-16, "rbpb": 1.2e-18,
+                                                      "rbps": 3.0e-19, "rs": 2.6e-21},
+                                             "source": 1.45e-16}
+NOISE_POINT = {"a": {"hold_p": 0.316, "hold_n": -0.316, "lo_bias": 0.9228, "pair_current": 297e-6},
+               "b": {"hold_p": -0.316, "hold_n": 0.316, "lo_bias": 0.9228, "pair_current": 301e-6}}
+
+
+def noise_contributions(state, skip=()):
+    # lay the devices out under the names ngspice gives them
+    values = NOISE_DEVICES[state]
+    devices = {}
+
+    def mos(path, model, parts):
+        total = f"onoise.m.{path}.m{model}"
+        devices[total] = {f"{total}.{part}": parts.get(part, 0.0) for part in MOS_PARTS}
+
+    def resistor(total, value):
+        devices[total] = {f"{total}_1overf": 0.0, f"{total}_thermal": value}
+
+    for side in ("p", "n"):
+        mos(f"xpair.xm{side}", "sky130_fd_pr__nfet_01v8", values["pair"])
+        resistor(f"onoise_r.xload.xr{side}.rbody", values["load_body"])
+        resistor(f"onoise_r.xload.xr{side}.rhead", values["load_head"])
+        mos(f"xbuf.xf{side}", "sky130_fd_pr__nfet_01v8_lvt", values["follower"])
+        mos(f"xbuf.xs{side}", "sky130_fd_pr__nfet_01v8", values["sink"])
+        resistor(f"onoise_rrf{side}", values["source"] / 2)
+        junction = f"onoise_d.xdw{side}.dsky130_fd_pr__model__parasitic__diode_pw2dn"
+        devices[junction] = {f"{junction}_1overf": 0.0, f"{junction}_id": values["junction"]["id"],
+                             f"{junction}_rs": values["junction"]["rs"]}
+    on = ("1", "4") if state == "a" else ("2", "3")
+    for number in "1234":
+        mos(f"xquad.xm{number}", "sky130_fd_pr__nfet_01v8", values["quad_on" if number in on else "quad_off"])
+    mos("xbias.xreplica", "sky130_fd_pr__nfet_01v8", values["replica"])
+    resistor("onoise_r.xbias.xfeedp.rbody", values["bias_feed"])
+    resistor("onoise_rrange", values["range"])
+    return {total: parts for total, parts in devices.items() if not any(word in total for word in skip)}
+
+
+def noise_text(devices, total=None):
+    # print totals and components as ngspice prints the noise plot
+    values = {"frequency": IF}
+    for name, parts in devices.items():
+        values[name] = sum(parts.values())
+        values |= parts
+    output = sum(sum(parts.values()) for parts in devices.values())
+    values["onoise_spectrum"] = output if total is None else total
+    values["inoise_spectrum"] = output / 82.0
+    return "".join(f"{name} = {values[name]:.10e}\n" for name in sorted(values))
+
+
+def point_text(state):
+    values = {"temper_c": NOISE_CELSIUS} | NOISE_POINT[state]
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+
+
+def group_shares(state):
+    # work out each group's share of the output by hand
+    values = NOISE_DEVICES[state]
+    pair = 2 * sum(values["pair"].values())
+    groups = {"pair flicker": 2 * values["pair"]["1overf"],
+              "loads": 2 * (values["load_body"] + values["load_head"]),
+              "followers": 2 * sum(values["follower"].values()),
+              "quad": 2 * (sum(values["quad_on"].values()) + sum(values["quad_off"].values())),
+              "bias": sum(values["replica"].values()) + values["bias_feed"],
+              "source": values["source"],
+              "rest": 2 * (sum(values["sink"].values()) + sum(values["junction"].values())) + values["range"]}
+    groups["pair thermal"] = pair - groups["pair flicker"]
+    total = sum(groups.values())
+    return total, {group: value / total for group, value in groups.items()}
+
+
+def noise_factor(state):
+    total, shares = group_shares(state)
+    source = shares["source"] * total
+    ratio = 290 / (NOISE_CELSIUS + 273.15)
+    return (total - source + source * ratio) / (source * ratio)
+
+
+NF_DSB_DB = 10 * math.log10((noise_factor("a") + noise_factor("b")) / 2 * math.pi ** 2 / 8)
+
+
 def write_cases(folder):
     folder = Path(folder)
     written = []
@@ -172,9 +269,43 @@ def write_cases(folder):
     written += write(folder / "lo_leak", "lo_leak.txt", format_rows(names, columns),
                      f"LO leakage run: {LO_MV_RMS:g} mV rms at 393 MHz on a 3 mV offset, with its second harmonic.")
 
+    written += write_noise_cases(folder)
+
     # write spoiled copies
     for name, lines, note in broken_cases():
         written += write(folder / name, "conversion.txt", "\n".join(lines) + "\n", note)
+    return written
+
+
+def write_noise_cases(folder):
+    written = []
+    for state in ("a", "b"):
+        factor = noise_factor(state)
+        written += write(folder / "noise", f"noise_{state}.txt", noise_text(noise_contributions(state)),
+                         f"Noise run, held state {state.upper()} at {NOISE_CELSIUS:g} C: static noise factor "
+                         f"{factor:.4f} against the 200 ohm source at 290 K.")
+        written += write(folder / "noise", f"op_{state}.txt", point_text(state),
+                         f"Operating point of held state {state.upper()}.")
+
+    # Each spoiled case holds one file, which the tests lay over a copy of the noise case.
+    garbled = noise_text(noise_contributions("a")).splitlines()
+    line = next(index for index, text in enumerate(garbled) if text.startswith("onoise_rrfp_thermal"))
+    garbled[line] = garbled[line].replace("e-", "-")
+    written += write(folder / "noise_garbled", "noise_a.txt", "\n".join(garbled) + "\n",
+                     f"Line {line + 1} of state A lost its exponent letter.")
+
+    whole = sum(sum(parts.values()) for parts in noise_contributions("b").values())
+    written += write(folder / "noise_unbalanced", "noise_b.txt",
+                     noise_text(noise_contributions("b", skip=("xbuf.xsp",)), total=whole),
+                     "State B with the lines of xbuf.xsp left out, so the contributions fall short of the total.")
+
+    written += write(folder / "noise_no_loads", "noise_a.txt", noise_text(noise_contributions("a", skip=("xload",))),
+                     "State A without the load resistors, and a total that matches what is left.")
+
+    silent = {name: {part: 0.0 if "xload" in name else value for part, value in parts.items()}
+              for name, parts in noise_contributions("a").items()}
+    written += write(folder / "noise_silent_loads", "noise_a.txt", noise_text(silent),
+                     "State A with the load resistors present but silent, as with a noiseless resistor model.")
     return written
 
 

@@ -1,0 +1,64 @@
+Return-link mixer pair current against the DTMOS replica
+.include ../circuits/mixer.spice
+.param vdd=1.2
+.param high_range=1
+.param flo=393meg
+.param alo=0.6325
+
+xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* supply, reference and range
+vvdd vdd 0 {vdd}
+iiref vdd iref 10u
+vrange range_src 0 {high_range*vdd}
+rrange range_src range 1k
+vssrf vssrf 0 0
+
+* RF source idle, 200 ohm differential, AC-coupled
+rrfp 0 rf_cp 100
+rrfn 0 rf_cn 100
+ccrfp rf_cp rfp 1n
+ccrfn rf_cn rfn 1n
+
+* LO, 50 ohm per side, terminated on the bench
+vlop lo_srcp 0 sin(0 {alo} {flo})
+vlon lo_srcn 0 sin(0 {-alo} {flo})
+rlop lo_srcp lop 50
+rlon lo_srcn lon 50
+rtlop lop 0 50
+rtlon lon 0 50
+
+* IF loads
+cifp ifp 0 1p
+cifn ifn 0 1p
+ccifp ifp if_acp 1n
+ccifn ifn if_acn 1n
+rifp if_acp 0 20k
+rifn if_acn 0 20k
+
+.control
+set num_threads=1
+save @m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xpair.xmn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xreplica.msky130_fd_pr__nfet_01v8[id]
+save v(rfp) v(rfn) v(xdut.xbias.rgate)
+* 33,000 steps: 0.4 us to settle, then 100 LO periods
+tran 20p 655n 0 20p
+let drain_p = @m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8[id]
+let drain_n = @m.xdut.xpair.xmn.msky130_fd_pr__nfet_01v8[id]
+let replica = @m.xdut.xbias.xreplica.msky130_fd_pr__nfet_01v8[id]
+meas tran mean_p avg drain_p from=400n to=654.453n
+meas tran mean_n avg drain_n from=400n to=654.453n
+meas tran mean_replica avg replica from=400n to=654.453n
+meas tran gate_p avg v(rfp) from=400n to=654.453n
+meas tran gate_replica avg v(xdut.xbias.rgate) from=400n to=654.453n
+
+* compare each pair device with 16 replicas
+let track_p = 100*(mean_p/(16*mean_replica) - 1)
+let track_n = 100*(mean_n/(16*mean_replica) - 1)
+let drain_p_ua = 1e6*mean_p
+let replica_ua = 1e6*mean_replica
+let gate_offset_mv = 1e3*(gate_p - gate_replica)
+print drain_p_ua replica_ua gate_offset_mv track_p track_n
+.endc
+.end

@@ -1,0 +1,68 @@
+Return-link mixer DTMOS body current and body-source voltage
+.include ../circuits/mixer.spice
+.param vdd=1.2
+.param high_range=1
+.param prf_dbm=-30
+.param frf=403meg
+.param flo=393meg
+* open-circuit differential peak of the 200 ohm source
+.param arf={sqrt(8*200*1m*pwr(10, prf_dbm/10))}
+* 0 dBm available from 50 ohm: 0.632 V peak open circuit per side
+.param alo=0.6325
+
+xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* supply, reference and range
+vvdd vdd 0 {vdd}
+iiref vdd iref 10u
+vrange range_src 0 {high_range*vdd}
+rrange range_src range 1k
+vssrf vssrf 0 0
+
+* RF source, 200 ohm differential, AC-coupled
+vrfp rf_srcp 0 sin(0 {arf/2} {frf})
+vrfn rf_srcn 0 sin(0 {-arf/2} {frf})
+rrfp rf_srcp rf_cp 100
+rrfn rf_srcn rf_cn 100
+ccrfp rf_cp cap_p 1n
+ccrfn rf_cn cap_n 1n
+vicapp cap_p rfp 0
+vicapn cap_n rfn 0
+
+* LO, 50 ohm per side, terminated on the bench
+vlop lo_srcp 0 sin(0 {alo} {flo})
+vlon lo_srcn 0 sin(0 {-alo} {flo})
+rlop lo_srcp lop 50
+rlon lo_srcn lon 50
+rtlop lop 0 50
+rtlon lon 0 50
+
+* IF loads
+cifp ifp 0 1p
+cifn ifn 0 1p
+ccifp ifp if_acp 1n
+ccifn ifn if_acn 1n
+rifp if_acp 0 20k
+rifn if_acn 0 20k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+* Read each gate's feed current inside bias, which is never drawn, because
+* .probe reaches no nested instance. A missing vector stops the run.
+save v(rfp) v(rfn) i(vicapp) i(vicapn) i(vssrf)
+save @r.xdut.xbias.xfeedp.rbody[i] @r.xdut.xbias.xfeedn.rbody[i]
+* 75,000 steps: 0.5 us to settle, then a 1 us window
+tran 20p 1.5u 0 20p
+let vgp = v(rfp)
+let vgn = v(rfn)
+let ifeedp = @r.xdut.xbias.xfeedp.rbody[i]
+let ifeedn = @r.xdut.xbias.xfeedn.rbody[i]
+let icapp = i(vicapp)
+let icapn = i(vicapn)
+let issrf = i(vssrf)
+wrdata dtmos.txt vgp vgn ifeedp ifeedn icapp icapn issrf
+.endc
+.end
