@@ -52,10 +52,12 @@ xreplica rdrain rgate VSS rgate sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2
 + ad=5.8 as=2.9 pd=41.16 ps=20.58
 * P-well to deep n-well junction, sized as in mixer.spice
 xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
-* Cascode at the LO bias, at the quad's current density, so the replica's
-* drain sits where the pair's drains sit at the LO zero crossing.
-xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cascode at the LO bias, so the replica's drain sits near the pair's mean
+* drain voltage. At the quad's current density it would match the LO zero
+* crossing, but the pair's drains ride higher over the LO cycle and the pair
+* read 3.2% over 16 replicas at fast_hot, so it is three times wider.
+xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Replica feed, 16 units of the pair's feed in series
 * The replica's junction current is 1/16 of a pair device's, so its gate

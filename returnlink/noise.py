@@ -22,7 +22,8 @@ STATES = ("a", "b")
 OPERATING_POINT = ["temper_c", "hold_p", "hold_n", "lo_bias", "pair_current"]
 GROUPS = ["pair thermal", "pair flicker", "loads", "followers", "quad", "bias", "source", "rest"]
 
-# Instance paths of each group. The pair is split into flicker and thermal by its components.
+# Instance paths of each group. The pair is split by its components: flicker is its 1overf part, and
+# thermal is the rest, which includes the small series and body resistance terms.
 MEMBERS = {
     "pair": [("xpair",)],
     "loads": [("xload",)],

@@ -223,7 +223,7 @@ def point_text(state):
 
 
 def group_shares(state):
-    # work out each group's share of the output by hand
+    # sum each group straight from the device table
     values = NOISE_DEVICES[state]
     pair = 2 * sum(values["pair"].values())
     groups = {"pair flicker": 2 * values["pair"]["1overf"],

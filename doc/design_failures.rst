@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure seen in simulation while the first cut was brought
+up, with its cause and the fix now in the circuits. Figures come from
+operating points and ``signoff sim`` runs on the schematic.
+
+P-well diode loading the RF gates
+---------------------------------
+
+*Failed.* With the kit's p-well to deep n-well diode on each RF gate
+(``area=300 perim=100``), the gates sat 70 to 100 mV under the feed node,
+as if 90 kOhm went to ground, although the diode reported picoamperes.
+
+*Cause.* ngspice divides the diode's series resistance by the area before the
+scale factor is applied, so the internal resistance is a few picohms. The
+matrix then carries a false conductance near 11 uS on the node. Removing the
+series resistance in a scratch copy of the model cleared it.
+
+*Fix.* The junction is given as an equal sidewall on a vanishing area
+(``area=1e-6 perim=384``), which gives the same 117 fF at 0.75 V of reverse
+bias and no false current.
+
+Standard PMOS mirror starved
+----------------------------
+
+*Failed.* The first PMOS bank used pfet_01v8 at L 2 um. Its diode needed
+1.11 V of gate at 0.6 uA, the NMOS leg fell into triode and the replica got
+a fraction of its current.
+
+*Cause.* The kit's pfet_01v8 threshold rises to about 1 V at long channel.
+
+*Fix.* pfet_01v8_lvt units, W 8 um at L 2 um, which need 0.5 to 0.65 V.
+
+Range switch in the drain path
+------------------------------
+
+*Failed.* A pfet switch between the switched bank and the feed node had only
+0.5 V of gate drive, since its source sits at the DTMOS gate voltage. It
+dropped 0.33 V in the first operating point and starved its bank.
+
+*Fix.* The switch moved to the bank's gate: a transmission gate passes the
+mirror's gate voltage in the high range and a pull-up turns the bank off in
+the low range. No switch is in the current path.
+
+IF followers out of headroom
+----------------------------
+
+*Failed.* The IF outputs sat at 0.15 V at tt (0.09 V at slow_cold), and the
+sinks fell out of saturation at 18 uA.
+
+*Cause.* The nfet_01v8_lvt follower at W 10 um, L 0.5 um needs 0.59 V of gate
+with its body at VSS, and the loads were 3.73 kOhm instead of 3.3 kOhm.
+
+*Fix.* Followers of W 40 um at L 0.15 um, sinks of W/L 40 in weak inversion,
+and load resistors shortened from 15 to 13 um.
+
+Replica starved by the pair's junction current
+----------------------------------------------
+
+*Failed.* At slow_hot the pair carried 85.5 uA per device instead of 130 uA
+and the high-range gain fell to 8.5 dB. At fast_hot it was 109 uA.
+
+*Cause.* Each pair gate draws 1 to 1.5 uA of body-source junction current when
+hot. Both gate feeds hung on the replica's own drain node, so their current
+came out of the 8.1 uA meant for the replica. The pair still tracked 16 times
+the replica within 3%, but the replica itself was short by a third.
+
+*Fix.* A native nfet_03v3_nvt follower now drives the gate feeds and the
+replica's own 16-unit feed from the loop node. The junction currents come
+through the follower, and its gate-source drop sits inside the loop. The
+loop node's bypass grew to 13 pF to hold the phase margin with the follower
+in the loop.
+
+LO bias source out of saturation
+--------------------------------
+
+*Failed.* With PMOS units of W/L 1 the LO bias branch delivered 1.3 uA
+instead of 1.9 uA, and the quad sources fell to 0.19 V at tt.
+
+*Cause.* The LO bias node sits near 1 V, leaving its PMOS source 0.2 to 0.3 V,
+under that unit's saturation voltage.
+
+*Fix.* Units of W/L 4, which stay in weak inversion and saturate from about
+0.1 V.
