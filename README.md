@@ -32,7 +32,18 @@ Figures from `signoff run signoff/mixer.toml` on the schematic, run
 slow_cold (ss, 1.14 V, 0 C, res and cap high), slow_hot (ss, 1.14 V, 70 C,
 res and cap low), fast_hot (ff, 1.26 V, 70 C, res and cap low).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, high range (dB) | at least 6 | 14.04 | 14.31 | 11.07 | 12.30 | schematic, conversion |
+| Conversion gain, low range (dB) | at least -2 | 7.11 | 8.07 | 4.61 | 5.32 | schematic, conversion |
+| Supply power, high range (uW) | at most 700 | 409 | | | | schematic, conversion |
+| Supply power, low range (uW) | at most 220 | 202 | | | | schematic, conversion |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.46 | 7.92 | 9.98 | 9.51 | schematic, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.162 | | | | schematic, lo_leak |
+| DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 | | | | 0.78 | schematic, dtmos |
+| DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 | | | | 0.463 | schematic, dtmos |
+| Model gain against transistors, both ranges (dB) | at most 1 | not measured | | | | no model yet |
+| IIP3, high range, stretch (dBm) | at least -18 | not measured | | | | no model yet |
 
 The noise figure is an estimate from `.noise` with the quad held in each
 switching state (ngspice has no periodic noise analysis). The rows that need
