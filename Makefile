@@ -14,6 +14,7 @@ help:
 	@echo "make signoff                            the whole sign-off run"
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
+	@echo "make range-toggle                       gate and IF settling after RANGE edges, fast_hot and tt"
 
 # One bench at one corner
 bench:
@@ -41,6 +42,12 @@ bias-track:
 	  signoff sim $(CONFIG) bias_track --corner $$corner --at high_range=1 || exit 1; \
 	  signoff sim $(CONFIG) bias_track --corner $$corner --at high_range=0 || exit 1; \
 	done 2>&1 | tee $(SWEEPS)/bias_track.log
+
+range-toggle:
+	mkdir -p $(SWEEPS)
+	for corner in fast_hot tt; do \
+	  signoff sim $(CONFIG) range_toggle --corner $$corner || exit 1; \
+	done 2>&1 | tee $(SWEEPS)/range_toggle.log
 
 clean:
 	rm -rf build

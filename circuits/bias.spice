@@ -15,13 +15,12 @@ xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 
 * PMOS mirror bank, 0.625 uA per 8 um finger
 * Low-threshold devices, because the standard pfet needs over 1 V of gate at
-* long L and this current. W/L of 4 per finger keeps them in weak
-* inversion, saturated from about 0.1 V, for the LO bias output near VDD.
-* L 2 um holds the copies within a few percent
-* although the bank sees 0.25 V more drain voltage than the diode. The
-* diode holds 4 units, the fixed bank 5 and the switched bank 8, so the
-* replica gets 3.125 uA in the low range and 8.125 uA in the high range
-* (1/16 of 50 and 130 uA).
+* long L and this current. W/L of 4 per finger keeps them in weak inversion,
+* saturated from about 0.1 V, for the LO bias output near VDD. L 2 um holds
+* the copies within a few percent although the bank sees 0.25 V more drain
+* voltage than the diode. The diode holds 4 units, the fixed bank 5 and the
+* switched bank 8, so the replica gets 3.125 uA in the low range and
+* 8.125 uA in the high range (1/16 of 50 and 130 uA).
 xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
 + ad=4.64 as=6.96 pd=33.16 ps=49.74
 xbank feed pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5
@@ -94,7 +93,8 @@ xfollowersink gatefeed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 
 * Loop node bypass, 13 pF
 * Sets the loop's dominant pole. The second pole is the replica gate's,
-* 320 kOhm on about 0.1 pF, so 13 pF gives about 60 degrees of margin.
+* 320 kOhm on about 0.1 pF near 5 MHz, and 13 pF puts the loop's unity gain
+* near a third of it (hand estimate, about 60 degrees of margin).
 xcfeed1 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcfeed2 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcfeed3 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -1,13 +1,19 @@
 * IF source-follower buffers
 
 .subckt if_buffer OUTP OUTN IFP IFN SINKBIAS VDD VSS
-* Low-threshold followers, wide and short, to keep their gate-source drop
-* near 0.53 V at 20 uA with the body at VSS. That leaves the sinks about
-* 0.15 V at slow_cold.
-xfp VDD OUTP IFP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
-xfn VDD OUTN IFN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Low-threshold followers, wide and short, each in its own p-well on deep
+* n-well with the body on the source. With the body at VSS the gate-source
+* drop reached 0.57 V at slow_cold and left the outputs at 0.165 V.
+xfp VDD OUTP IFP IFP sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+xfn VDD OUTN IFN IFN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* Follower p-well to deep n-well junctions
+* About 84 um2 and 38 um of edge each, 36 fF at 1 V of reverse bias, given
+* as sidewall alone as for the DTMOS wells.
+xdwp IFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
+xdwn IFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
 
 * Sinks of 20 uA, twice the IREF diode. W/L of 40 keeps them in weak
 * inversion, saturated from about 0.1 V.

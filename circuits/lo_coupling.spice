@@ -1,7 +1,8 @@
 * LO coupling to the quad gates
 
 .subckt lo_coupling LOP LON GP GN LOBIAS VSS
-* 1 pF passes 393 MHz to the quad gates with under 1% loss
+* 1 pF against about 70 fF of quad gate capacitance passes some 93% of the
+* LO to the gates
 xcp LOP GP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn LON GN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -1,10 +1,11 @@
 * IF load resistors and shunt capacitors
 
 .subckt load OUTP OUTN VDD VSS
-* 3.3 kOhm sets the load drop near 0.43 V at 130 uA (3.73 kOhm at l 15 um
-* in the first operating point, so the length is scaled down)
-xrp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=13
-xrn VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=13
+* About 2.9 kOhm drops 0.39 V at tt, which holds the IF follower outputs at
+* 0.2 V or more at slow_cold. The first cut's l 15 um gave 3.7 kOhm and put
+* them under 0.1 V.
+xrp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=11.5
+xrn VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=11.5
 
 * 1.2 pF puts the IF pole near 40 MHz, well under the LO. Bottom plate on
 * VDD, so its substrate capacitance sits on a quiet node.

@@ -52,8 +52,11 @@ sinks fell out of saturation at 18 uA.
 *Cause.* The nfet_01v8_lvt follower at W 10 um, L 0.5 um needs 0.59 V of gate
 with its body at VSS, and the loads were 3.73 kOhm instead of 3.3 kOhm.
 
-*Fix.* Followers of W 40 um at L 0.15 um, sinks of W/L 40 in weak inversion,
-and load resistors shortened from 15 to 13 um.
+*Fix.* Followers of W 80 um at L 0.15 um, each in its own p-well on deep
+n-well with the body on the source, and sinks of W/L 40 in weak inversion.
+The load resistors were shortened from 15 to 11.5 um (about 2.9 kOhm). A
+wider follower with its body at VSS still left 0.165 V at slow_cold, because
+the body effect alone cost some 25 mV there.
 
 Replica starved by the pair's junction current
 ----------------------------------------------

@@ -147,30 +147,30 @@ states give the same shares without mismatch. The figures are from the
      - slow_hot
      - slow_cold
    * - Pair thermal
-     - 50.0
-     - 49.5
-     - 49.2
-     - 50.1
+     - 48.9
+     - 47.7
+     - 47.2
+     - 49.3
    * - Pair flicker
-     - 18.9
-     - 16.6
-     - 14.8
-     - 20.1
-   * - Source (200 ohm)
-     - 18.1
+     - 18.5
      - 16.0
-     - 14.3
-     - 19.0
+     - 14.2
+     - 19.8
+   * - Source (200 ohm)
+     - 17.7
+     - 15.4
+     - 13.8
+     - 18.7
    * - Loads
+     - 4.3
+     - 5.1
+     - 5.9
      - 4.0
-     - 4.7
-     - 5.5
-     - 3.6
    * - Followers
-     - 3.9
-     - 5.5
-     - 7.1
-     - 3.4
+     - 4.5
+     - 6.5
+     - 8.2
+     - 3.7
    * - Quad
      - 0.1
      - 0.1
@@ -182,15 +182,15 @@ states give the same shares without mismatch. The figures are from the
      - 0.1
      - 0.1
    * - Rest (mostly follower sinks)
-     - 4.9
-     - 7.5
-     - 8.8
-     - 3.7
+     - 5.9
+     - 9.1
+     - 10.6
+     - 4.3
    * - DSB estimate (dB)
-     - 8.46
-     - 9.51
-     - 9.98
-     - 7.92
+     - 8.56
+     - 9.66
+     - 10.17
+     - 7.98
 
 The held quad acts as a cascode, so its noise during the LO transitions is not
 counted. The pair's flicker noise is counted at 10 MHz, although the
