@@ -54,9 +54,12 @@ with its body at VSS, and the loads were 3.73 kOhm instead of 3.3 kOhm.
 
 *Fix.* Followers of W 80 um at L 0.15 um, each in its own p-well on deep
 n-well with the body on the source, and sinks of W/L 40 in weak inversion.
-The load resistors were shortened from 15 to 11.5 um (about 2.9 kOhm). A
+The load resistors were shortened from 15 to 10.5 um (about 2.7 kOhm). A
 wider follower with its body at VSS still left 0.165 V at slow_cold, because
-the body effect alone cost some 25 mV there.
+the body effect alone cost some 25 mV there. Note that with the LO running
+the outputs sit about 25 mV under their operating point, since the pair's
+mean current rises with its drain swing, so the operating point alone is
+not the figure to hold to the port range.
 
 Replica starved by the pair's junction current
 ----------------------------------------------
@@ -86,3 +89,19 @@ under that unit's saturation voltage.
 
 *Fix.* Units of W/L 4, which stay in weak inversion and saturate from about
 0.1 V.
+
+Quad replica on the replica's drain, tried and reverted
+-------------------------------------------------------
+
+*Failed.* To make the replica's drain follow the pair's drains over the LO
+cycle, the fixed cascode was replaced by 1/16 of one quad side driven from
+the quad gates, with an nfet_01v8_lvt follower to lift the loop node. At
+slow_hot the replica fell to 5.5 uA and the pair to 86 uA, and the pair
+still read 5.4% over 16 replicas at tt.
+
+*Cause.* The lvt follower put the loop node near 1 V, which left the PMOS
+bank too little drain voltage at 1.14 V.
+
+*Fix.* None yet. The fixed cascode, three times the quad's density, stays,
+and the remaining tracking error at tt and in the low range is listed in
+``signoff/pending``.

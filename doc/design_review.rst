@@ -93,8 +93,8 @@ the row, pytest case or recorded run that covers it. Rows run in every
      - moderate
      - Port range 0.2 to 0.8 V and feeds of 20 kOhm, for a time constant near
        20 us.
-     - The RANGE toggle make target is not written yet and is listed in
-       ``signoff/pending``.
+     - ``make range-toggle``, recorded (gate and IF settling after both
+       edges at tt and fast_hot, plus slow_cold).
    * - 8
      - The isolated p-well's junction to the deep n-well was in no model.
      - The MOS card and capacitance extraction both leave out the junction

@@ -87,48 +87,108 @@ gate's offset from the replica gate.
      - Pair over 16 replicas
    * - fast_hot
      - high
-     - 143.6
+     - 143.8
      - 8.964
      - -1.8
-     - +0.13%
+     - +0.26%
    * - slow_hot
      - high
-     - 128.0
+     - 128.1
      - 8.088
      - -2.5
-     - -1.08%
+     - -1.02%
    * - tt
      - high
-     - 139.4
+     - 139.5
      - 8.366
      - -0.3
-     - +4.12%
+     - +4.23%
    * - fast_hot
      - low
      - 56.3
      - 3.383
      - -0.9
-     - +3.93%
+     - +3.97%
    * - slow_hot
      - low
      - 51.6
      - 3.145
      - -1.3
-     - +2.46%
+     - +2.48%
    * - tt
      - low
      - 54.8
      - 3.234
      - -0.1
-     - +5.90%
+     - +5.94%
 
 The high range holds the pair within 3% of 16 replicas at fast_hot and
 slow_hot, the case of the design review's second finding. The gate offsets
 stay under 2.5 mV, so the feeds no longer pull the pair below the replica.
-The rest of the error comes from drain voltage: the pair's drains ride above
-the replica's cascoded drain over the LO cycle. The low range at fast_hot
-(3.9%) and tt in both ranges miss 3%, and the low-range miss is listed in
+At equal gate and drain voltages one pair device carries exactly 16 times
+the replica's current at tt (a DC check outside the benches), and 50 mV more
+drain voltage raises it by 2.3%. The rest of the error is therefore put down
+to drain voltage, since the pair's drains ride above the replica's cascoded
+drain over the LO cycle. The low range at fast_hot
+(4.0%) and tt in both ranges miss 3%, and these misses are listed in
 ``signoff/pending``.
+
+RANGE toggle
+------------
+
+``make range-toggle`` runs ``benches/range_toggle.sp``, the whole mixer with
+the LO running and the RF source idle, 210 us at steps of at most 100 ps.
+RANGE falls at 10 us and rises again at 110 us, with 2 ns edges through
+1 kOhm. The figures below come from ``signoff sim signoff/mixer.toml range_toggle``
+at each corner, which is what the target runs. The run prints the mean RF
+gate and IF common-mode voltages over
+1 us windows before each edge and 20 and 50 us after it, and the extremes of
+the bias loop node in the 4 us after each edge. The table adds slow_cold,
+run once with ``make bench BENCH=range_toggle CORNER=slow_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF gates, high / low (mV)
+     - Gates settled after the fall, 20 / 50 us (%)
+     - Gates settled after the rise, 20 / 50 us (%)
+     - IF common mode, high / low (mV)
+     - IF settled 20 us after the fall (%)
+     - Loop node under / over its final value (mV)
+   * - tt
+     - 474.4 / 440.3
+     - 62 / 91
+     - 62 / 92
+     - 351 / 561
+     - 68
+     - 150 / 35
+   * - fast_hot
+     - 439.1 / 400.2
+     - 72 / 96
+     - 76 / 98
+     - 523 / 713
+     - 76
+     - 111 / 33
+   * - slow_cold
+     - 499.9 / 468.6
+     - 58 / 89
+     - 57 / 89
+     - 208 / 429
+     - 65
+     - 100 / 31
+
+The gates settle in both directions with a time constant of 16 to 24 us,
+set by the 20 kOhm feeds and the bench's 1 nF coupling capacitors, and the
+IF follows them. The IF common mode stays within 0.21 to 0.71 V. On the
+falling edge the bias loop node dips 100 to 150 mV under its final value
+for some microseconds. A finer trace of the falling edge at fast_hot (an
+11 us scratch run of the same deck) showed a single dip to 0.25 V at 4 us
+and a slow recovery, with no ringing. The gates must discharge through the
+follower between the loop node and the feeds, whose 2.5 uA sink limits the
+rate, so the loop node runs low until the gates have followed. On the
+rising edge the follower sources the charge and the node overshoots by
+about 33 mV.
 
 Noise contributors
 ------------------
@@ -147,30 +207,30 @@ states give the same shares without mismatch. The figures are from the
      - slow_hot
      - slow_cold
    * - Pair thermal
-     - 48.9
-     - 47.7
-     - 47.2
-     - 49.3
+     - 47.9
+     - 46.4
+     - 45.5
+     - 48.5
    * - Pair flicker
-     - 18.5
-     - 16.0
-     - 14.2
-     - 19.8
+     - 18.1
+     - 15.6
+     - 13.7
+     - 19.5
    * - Source (200 ohm)
-     - 17.7
-     - 15.4
-     - 13.8
-     - 18.7
+     - 17.3
+     - 15.0
+     - 13.3
+     - 18.4
    * - Loads
-     - 4.3
-     - 5.1
-     - 5.9
-     - 4.0
+     - 4.6
+     - 5.4
+     - 6.2
+     - 4.2
    * - Followers
-     - 4.5
-     - 6.5
-     - 8.2
-     - 3.7
+     - 5.2
+     - 7.3
+     - 9.2
+     - 4.2
    * - Quad
      - 0.1
      - 0.1
@@ -182,15 +242,15 @@ states give the same shares without mismatch. The figures are from the
      - 0.1
      - 0.1
    * - Rest (mostly follower sinks)
-     - 5.9
-     - 9.1
-     - 10.6
-     - 4.3
+     - 6.7
+     - 10.2
+     - 11.9
+     - 5.0
    * - DSB estimate (dB)
-     - 8.56
-     - 9.66
-     - 10.17
-     - 7.98
+     - 8.65
+     - 9.79
+     - 10.32
+     - 8.05
 
 The held quad acts as a cascode, so its noise during the LO transitions is not
 counted. The pair's flicker noise is counted at 10 MHz, although the

@@ -26,26 +26,26 @@ def setting(name):
     return value
 
 
-def supply_volts():
-    text = setting("SIGNOFF_VDD")
+def number_setting(name):
+    text = setting(name)
     try:
-        volts = float(text)
+        value = float(text)
     except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD reads '{text}', which is not a number") from None
-    if not math.isfinite(volts) or volts <= 0:
-        raise MeasurementError(f"SIGNOFF_VDD is {text}, not a positive supply")
+        raise MeasurementError(f"{name} reads '{text}', which is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {text}")
+    return value
+
+
+def supply_volts():
+    volts = number_setting("SIGNOFF_VDD")
+    if volts <= 0:
+        raise MeasurementError(f"SIGNOFF_VDD is {volts:g}, not a positive supply")
     return volts
 
 
 def corner_celsius():
-    text = setting("SIGNOFF_TEMP")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_TEMP reads '{text}', which is not a number") from None
-    if not math.isfinite(celsius):
-        raise MeasurementError(f"SIGNOFF_TEMP is {text}")
-    return celsius
+    return number_setting("SIGNOFF_TEMP")
 
 
 def table(name, columns):

@@ -34,12 +34,12 @@ res and cap low), fast_hot (ff, 1.26 V, 70 C, res and cap low).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | at least 6 | 14.03 | 15.06 | 11.05 | 12.05 | schematic, conversion |
-| Conversion gain, low range (dB) | at least -2 | 6.88 | 8.02 | 4.43 | 4.90 | schematic, conversion |
+| Conversion gain, high range (dB) | at least 6 | 13.44 | 14.52 | 10.41 | 11.44 | schematic, conversion |
+| Conversion gain, low range (dB) | at least -2 | 6.24 | 7.39 | 3.76 | 4.25 | schematic, conversion |
 | Supply power, high range (uW) | at most 700 | 411 |  |  |  | schematic, conversion |
 | Supply power, low range (uW) | at most 220 | 203 |  |  |  | schematic, conversion |
-| DSB noise figure estimate, high range (dB) | at most 13 | 8.56 | 7.98 | 10.17 | 9.66 | schematic, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.162 |  |  |  | schematic, lo_leak |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.65 | 8.05 | 10.32 | 9.79 | schematic, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.163 |  |  |  | schematic, lo_leak |
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.78 | schematic, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | schematic, dtmos |
 | Model gain against transistors, both ranges (dB) | at most 1 | not measured | | | | no model yet |
@@ -58,7 +58,7 @@ is listed, with its reason, in `signoff/pending`.
 | VSSRF | return | Sources of the RF pair. Tie it to VSS next to the block |
 | RFP, RFN | input | Biased inside near 0.40 to 0.50 V. Couple the source in with a capacitor |
 | LOP, LON | input | AC-coupled inside. 0 dBm available from 50 ohm per side, terminated off the block |
-| IFP, IFN | output | Source followers, DC 0.20 to 0.71 V over corners and ranges. Load per side 1 pF, and 20 kohm through a coupling capacitor |
+| IFP, IFN | output | Source followers, DC 0.21 to 0.71 V over corners and ranges, with the LO running. Load per side 1 pF, and 20 kohm through a coupling capacitor |
 | IREF | input | 10 uA sunk into a diode-connected nfet |
 | RANGE | input | CMOS level, 1 selects the high range |
 
@@ -80,8 +80,8 @@ Run the tests of the measurement code:
 `make check` runs the tests and then the whole sign-off,
 `signoff run signoff/mixer.toml`, which is what `.ci/run` calls. `make bench`
 takes any bench of `signoff/mixer.toml` and any corner. The recorded sweeps
-are `make dtmos-sweep` and `make bias-track`, whose results are in
-`doc/recorded_runs.rst`.
+are `make dtmos-sweep`, `make bias-track` and `make range-toggle`, whose
+results are in `doc/recorded_runs.rst`.
 
 ## Documents
 
