@@ -87,40 +87,40 @@ gate's offset from the replica gate.
      - Pair over 16 replicas
    * - fast_hot
      - high
-     - 143.8
+     - 143.9
      - 8.964
      - -1.8
-     - +0.26%
+     - +0.35%
    * - slow_hot
      - high
-     - 128.1
+     - 128.2
      - 8.088
      - -2.5
-     - -1.02%
+     - -0.98%
    * - tt
      - high
-     - 139.5
+     - 139.6
      - 8.366
      - -0.3
-     - +4.23%
+     - +4.31%
    * - fast_hot
      - low
      - 56.3
      - 3.383
      - -0.9
-     - +3.97%
+     - +4.00%
    * - slow_hot
      - low
      - 51.6
      - 3.145
      - -1.3
-     - +2.48%
+     - +2.50%
    * - tt
      - low
      - 54.8
      - 3.234
      - -0.1
-     - +5.94%
+     - +5.96%
 
 The high range holds the pair within 3% of 16 replicas at fast_hot and
 slow_hot, the case of the design review's second finding. The gate offsets

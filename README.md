@@ -46,9 +46,10 @@ res and cap low), fast_hot (ff, 1.26 V, 70 C, res and cap low).
 | IIP3, high range, stretch (dBm) | at least -18 | not measured | | | | no model yet |
 
 The noise figure is an estimate from `.noise` with the quad held in each
-switching state (ngspice has no periodic noise analysis). The rows that need
-the Python model are not met yet, and the layout is not drawn. Every open item
-is listed, with its reason, in `signoff/pending`.
+switching state (ngspice has no periodic noise analysis). The run ends in
+SIGNOFF OPEN: every transistor row is met on the schematic, the rows that
+need the Python model are not met yet, and the layout is not drawn. Every
+open item is listed, with its reason, in `signoff/pending`.
 
 ## Ports
 
