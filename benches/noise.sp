@@ -6,7 +6,8 @@ Return-link mixer DSB noise estimate, quad held in each switching state
 .include ../circuits/bias.spice
 .param vdd=1.2
 .param high_range=1
-* LO peak at each quad gate
+* LO peak at the LOP and LON pins, which lo_coupling passes to the quad gates
+* less some 7% (hand estimate)
 .param alo_gate=0.316
 
 * ngspice has no periodic noise analysis, so the quad is held static and the
