@@ -59,8 +59,9 @@ xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Replica feed, 16 units of the pair's feed in series
-* The replica's junction current is 1/16 of a pair device's, so its gate
-* drops by as much as each pair gate does.
+* The replica's source junction is about 1/16 of a pair device's (6% less
+* area, its source strip being shared), so its gate drops by about as much
+* as each pair gate does.
 xrf1 gatefeed rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3

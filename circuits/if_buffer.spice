@@ -10,7 +10,7 @@ xfn VDD OUTN IFN IFN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * Follower p-well to deep n-well junctions
-* About 84 um2 and 38 um of edge each, 36 fF at 1 V of reverse bias, given
+* About 84 um2 and 38 um of edge each, some 36 fF (hand estimate), given
 * as sidewall alone as for the DTMOS wells.
 xdwp IFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
 xdwn IFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118

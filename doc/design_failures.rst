@@ -78,6 +78,21 @@ through the follower, and its gate-source drop sits inside the loop. The
 loop node's bypass grew to 13 pF to hold the phase margin with the follower
 in the loop.
 
+Replica drain below the pair's drains
+-------------------------------------
+
+*Failed.* With the replica's cascode at the quad's current density
+(W 2 um), the pair read 3.2% over 16 replicas at fast_hot in the high range.
+
+*Cause.* The cascode held the replica's drain where the pair's drains sit at
+the LO zero crossing, but the pair's drains ride higher over the LO cycle,
+and 50 mV of drain voltage moves the current by 2.3% at L 0.3 um.
+
+*Fix.* The cascode is three times wider (W 6 um), which lifts the replica's
+drain. The pair is now within 1% at fast_hot and slow_hot in the high range.
+The misses that remain at tt and in the low range are listed in
+``signoff/pending``.
+
 LO bias source out of saturation
 --------------------------------
 

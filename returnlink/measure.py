@@ -21,6 +21,16 @@ class MeasurementError(Exception):
     pass
 
 
+def finite_number(text, label):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{label} reads '{text}', which is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{label} is {text}")
+    return value
+
+
 def read_table(path, columns):
     try:
         with open(path) as file:
@@ -51,13 +61,7 @@ def read_table(path, columns):
             raise MeasurementError(f"{path}, line {number}: {len(cells)} cells where the header names {len(names)}")
         row = []
         for name, cell in zip(names, cells):
-            try:
-                value = float(cell)
-            except ValueError:
-                raise MeasurementError(f"{path}, line {number}: {name} reads '{cell}', which is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}, line {number}: {name} is {cell}")
-            row.append(value)
+            row.append(finite_number(cell, f"{path}, line {number}: {name}"))
         rows.append(row)
     if len(rows) < MINIMUM_ROWS:
         raise MeasurementError(f"{path} holds {len(rows)} rows, fewer than the {MINIMUM_ROWS} of a finished run")

@@ -3,7 +3,7 @@
 import math
 import os
 
-from returnlink.measure import MeasurementError
+from returnlink.measure import MeasurementError, finite_number
 
 FREQUENCY = 10e6
 REFERENCE_KELVIN = 290.0
@@ -53,12 +53,7 @@ def read_values(path):
         name, text = name.strip(), text.strip()
         if not equals or not name or " " in name:
             raise MeasurementError(f"{path}, line {number}: '{line}' is not a name = number line")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}, line {number}: {name} reads '{text}', which is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}, line {number}: {name} is {text}")
+        value = finite_number(text, f"{path}, line {number}: {name}")
         if name in values:
             raise MeasurementError(f"{path}, line {number}: {name} is given twice")
         values[name] = value

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from returnlink.measure import MeasurementError, mean, peak, read_table, tone, whole_periods, worst
+from returnlink.measure import MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods, worst
 from returnlink.noise import estimate
 
 RF = 403e6
@@ -27,14 +27,7 @@ def setting(name):
 
 
 def number_setting(name):
-    text = setting(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{name} reads '{text}', which is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is {text}")
-    return value
+    return finite_number(setting(name), name)
 
 
 def supply_volts():
