@@ -17,8 +17,10 @@ vssrf vssrf 0 0
 * RF source idle, 200 ohm differential, AC-coupled
 rrfp 0 rf_cp 100
 rrfn 0 rf_cn 100
-ccrfp rf_cp rfp 1n
-ccrfn rf_cn rfn 1n
+ccrfp rf_cp cap_p 1n
+ccrfn rf_cn cap_n 1n
+vicapp cap_p rfp 0
+vicapn cap_n rfn 0
 
 * LO, 50 ohm per side, terminated on the bench
 vlop lo_srcp 0 sin(0 {alo} {flo})
@@ -38,27 +40,28 @@ rifn if_acn 0 20k
 
 .control
 set num_threads=1
-save @m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xpair.xmn.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xbias.xreplica.msky130_fd_pr__nfet_01v8[id]
-save v(rfp) v(rfn) v(xdut.xbias.rgate)
+* Take the pair's drain current from the VSSRF return less both gates'
+* junction currents, because the pair's devices are renumbered once drawn.
+save i(vssrf) i(vicapp) i(vicapn)
+save @r.xdut.xcore.xbias.xfeedp.rbody[i] @r.xdut.xcore.xbias.xfeedn.rbody[i]
+save @m.xdut.xcore.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
+save v(rfp) v(rfn) v(xdut.xcore.xreplica.rgate)
 * 33,000 steps: 0.4 us to settle, then 100 LO periods
 tran 20p 655n 0 20p
-let drain_p = @m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8[id]
-let drain_n = @m.xdut.xpair.xmn.msky130_fd_pr__nfet_01v8[id]
-let replica = @m.xdut.xbias.xreplica.msky130_fd_pr__nfet_01v8[id]
-meas tran mean_p avg drain_p from=400n to=654.453n
-meas tran mean_n avg drain_n from=400n to=654.453n
+let body = @r.xdut.xcore.xbias.xfeedp.rbody[i] + @r.xdut.xcore.xbias.xfeedn.rbody[i] + i(vicapp) + i(vicapn)
+let replica = @m.xdut.xcore.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
+meas tran mean_source avg i(vssrf) from=400n to=654.453n
+meas tran mean_body avg body from=400n to=654.453n
 meas tran mean_replica avg replica from=400n to=654.453n
 meas tran gate_p avg v(rfp) from=400n to=654.453n
-meas tran gate_replica avg v(xdut.xbias.rgate) from=400n to=654.453n
+meas tran gate_replica avg v(xdut.xcore.xreplica.rgate) from=400n to=654.453n
 
 * compare each pair device with 16 replicas
-let track_p = 100*(mean_p/(16*mean_replica) - 1)
-let track_n = 100*(mean_n/(16*mean_replica) - 1)
-let drain_p_ua = 1e6*mean_p
+let drain_ua = 1e6*(mean_source - mean_body)/2
 let replica_ua = 1e6*mean_replica
+let body_ua = 1e6*mean_body/2
 let gate_offset_mv = 1e3*(gate_p - gate_replica)
-print drain_p_ua replica_ua gate_offset_mv track_p track_n
+let track_pct = 100*(drain_ua/(16*replica_ua) - 1)
+print drain_ua body_ua replica_ua gate_offset_mv track_pct
 .endc
 .end

@@ -53,13 +53,13 @@ option numdgt=10
 * Read each gate's feed current inside bias, which is never drawn, because
 * .probe reaches no nested instance. A missing vector stops the run.
 save v(rfp) v(rfn) i(vicapp) i(vicapn) i(vssrf)
-save @r.xdut.xbias.xfeedp.rbody[i] @r.xdut.xbias.xfeedn.rbody[i]
+save @r.xdut.xcore.xbias.xfeedp.rbody[i] @r.xdut.xcore.xbias.xfeedn.rbody[i]
 * 75,000 steps: 0.5 us to settle, then a 1 us window
 tran 20p 1.5u 0 20p
 let vgp = v(rfp)
 let vgn = v(rfn)
-let ifeedp = @r.xdut.xbias.xfeedp.rbody[i]
-let ifeedn = @r.xdut.xbias.xfeedn.rbody[i]
+let ifeedp = @r.xdut.xcore.xbias.xfeedp.rbody[i]
+let ifeedn = @r.xdut.xcore.xbias.xfeedn.rbody[i]
 let icapp = i(vicapp)
 let icapn = i(vicapn)
 let issrf = i(vssrf)

@@ -1,9 +1,5 @@
 Return-link mixer DSB noise estimate, quad held in each switching state
-.include ../circuits/rf_pair.spice
-.include ../circuits/quad.spice
-.include ../circuits/load.spice
-.include ../circuits/if_buffer.spice
-.include ../circuits/bias.spice
+.include ../circuits/mixer.spice
 .param vdd=1.2
 .param high_range=1
 * LO peak at the LOP and LON pins, which lo_coupling passes to the quad gates
@@ -13,30 +9,8 @@ Return-link mixer DSB noise estimate, quad held in each switching state
 * ngspice has no periodic noise analysis, so the quad is held static and the
 * DSB figure is an estimate made from the two held states.
 
-* mixer core, nets as in mixer.spice, lo_coupling left out
-xpair sp sn rfp rfn vssrf vdd rf_pair
-xquad outp outn sp sn lop_g lon_g 0 quad
-xload outp outn vdd 0 load
-xbuf outp outn ifp ifn sinkbias vdd 0 if_buffer
-xbias iref range rfp rfn lobias sinkbias vdd 0 bias
-
-* p-well to deep n-well junctions, copied from mixer.spice
-* The junction is given as sidewall on a vanishing area, because ngspice
-* divides the diode's series resistance by the unscaled area.
-xdwp rfp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=384
-xdwn rfn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=384
-
-* estimated wire loads, copied from mixer.spice
-cwrfp rfp 0 25f
-cwrfn rfn 0 25f
-cwsp sp 0 15f
-cwsn sn 0 15f
-cwlop lop_g 0 15f
-cwlon lon_g 0 15f
-cwoutp outp 0 20f
-cwoutn outn 0 20f
-cwifp ifp 0 30f
-cwifn ifn 0 30f
+* mixer core, lo_coupling left out
+xdut rfp rfn lop_g lon_g lobias ifp ifn iref range vdd 0 vssrf mixer_core
 
 * quad gates held at the LO peaks around LOBIAS, state A
 vholdp lop_g lobias dc {alo_gate}

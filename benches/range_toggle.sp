@@ -38,7 +38,7 @@ rifn if_acn 0 20k
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xbias.feed)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.feed)
 * 2.1 million steps of at most 100 ps, enough for the 393 MHz LO
 tran 100p 210u 0 100p
 let gate = (v(rfp) + v(rfn))/2
@@ -63,11 +63,11 @@ meas tran if_rise_20us avg output from=129.5u to=130.5u
 meas tran if_end avg output from=209u to=210u
 
 * look for ringing of the bias loop node after each edge
-meas tran feed_high avg v(xdut.xbias.feed) from=9u to=10u
-meas tran feed_low avg v(xdut.xbias.feed) from=109u to=110u
-meas tran feed_end avg v(xdut.xbias.feed) from=209u to=210u
-meas tran feed_min_fall min v(xdut.xbias.feed) from=10u to=14u
-meas tran feed_max_rise max v(xdut.xbias.feed) from=110u to=114u
+meas tran feed_high avg v(xdut.xcore.feed) from=9u to=10u
+meas tran feed_low avg v(xdut.xcore.feed) from=109u to=110u
+meas tran feed_end avg v(xdut.xcore.feed) from=209u to=210u
+meas tran feed_min_fall min v(xdut.xcore.feed) from=10u to=14u
+meas tran feed_max_rise max v(xdut.xcore.feed) from=110u to=114u
 let undershoot_fall_mv = 1e3*(feed_low - feed_min_fall)
 let overshoot_rise_mv = 1e3*(feed_max_rise - feed_end)
 let step_mv = 1e3*(feed_high - feed_low)

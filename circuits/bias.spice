@@ -1,6 +1,6 @@
-* Mixer bias: mirror bank, DTMOS replica, LO and sink bias
+* Mixer bias: mirror bank, gate feeds, LO and sink bias
 
-.subckt bias IREF RANGE GP GN LOBIAS SINKBIAS VDD VSS
+.subckt bias IREF RANGE GP GN LOBIAS SINKBIAS FEED GATEFEED VDD VSS
 * IREF diode
 * Same L and finger width as the follower sinks, which it mirrors 2:1.
 xiref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
@@ -19,13 +19,13 @@ xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 * saturated from about 0.1 V, for the LO bias output near VDD. L 2 um holds
 * the copies within a few percent although the bank sees 0.25 V more drain
 * voltage than the diode. The diode holds 4 units, the fixed bank 5 and the
-* switched bank 8, so the replica gets 3.125 uA in the low range and
-* 8.125 uA in the high range (1/16 of 50 and 130 uA).
+* switched bank 8, so FEED carries 3.125 uA in the low range and 8.125 uA
+* in the high range to the replica (1/16 of 50 and 130 uA).
 xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
 + ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbank feed pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5
+xbank FEED pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5
 + ad=6.96 as=6.96 pd=49.74 ps=49.74
-xbankhigh feed hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
+xbankhigh FEED hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
 + ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * Range switch on the switched bank's gate
@@ -45,61 +45,26 @@ xinvp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 xinvn rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* DTMOS replica, 1/16 of one pair device
-* Two 10 um fingers like the pair's, source strip shared in the middle.
-xreplica rdrain rgate VSS rgate sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2
-+ ad=5.8 as=2.9 pd=41.16 ps=20.58
-* P-well to deep n-well junction, sized as in mixer.spice
-xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
-* Cascode at the LO bias, so the replica's drain sits near the pair's mean
-* drain voltage. At the quad's current density it would match the LO zero
-* crossing, but the pair's drains ride higher over the LO cycle and the pair
-* read 3.2% over 16 replicas at fast_hot, so it is three times wider.
-xcascode feed LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
-+ ad=0.87 as=1.74 pd=6.58 ps=13.16
-
-* Replica feed, 16 units of the pair's feed in series
-* The replica's source junction is about 1/16 of a pair device's (6% less
-* area, its source strip being shared), so its gate drops by about as much
-* as each pair gate does.
-xrf1 gatefeed rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf9 rf8 rf9 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf10 rf9 rf10 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf11 rf10 rf11 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf12 rf11 rf12 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf13 rf12 rf13 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf16 rf15 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-
 * Pair gate feeds, 20 kOhm each
-xfeedp gatefeed GP VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xfeedn gatefeed GN VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xfeedp GATEFEED GP VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xfeedn GATEFEED GN VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 
 * Native follower between the loop node and every gate feed
 * The pair gates' junction currents, over 1 uA each when hot, come from the
 * follower instead of out of the replica's current. Its gate-source drop
 * (-0.11 to +0.02 V) sits inside the replica loop, so it leaves no error.
-xfollower VDD feed gatefeed VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 nf=1
+xfollower VDD FEED GATEFEED VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfollowersink gatefeed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+xfollowersink GATEFEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Loop node bypass, 13 pF
-* Sets the loop's dominant pole. The second pole is the replica gate's,
-* 320 kOhm on about 0.1 pF near 5 MHz, and 13 pF puts the loop's unity gain
-* near a third of it (hand estimate, about 60 degrees of margin).
-xcfeed1 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed2 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed3 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed4 feed VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Sets the replica loop's dominant pole. The second pole is the replica
+* gate's, 320 kOhm on about 0.1 pF near 5 MHz.
+xcfeed1 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed2 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed3 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed4 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * LO bias, 1.875 uA into a quad-density diode plus 140 kOhm
 * The 0.26 V across the resistors holds the quad sources above 0.2 V at the

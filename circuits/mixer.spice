@@ -1,13 +1,33 @@
 * Return-link mixer, top level
 
 .subckt mixer RFP RFN LOP LON IFP IFN IREF RANGE VDD VSS VSSRF
-xpair sp sn RFP RFN VSSRF VDD rf_pair
-xquad outp outn sp sn lop_g lon_g VSS quad
-xload outp outn VDD VSS load
+xcore RFP RFN lop_g lon_g lobias IFP IFN IREF RANGE VDD VSS VSSRF mixer_core
 xlo LOP LON lop_g lon_g lobias VSS lo_coupling
-xbuf outp outn IFP IFN sinkbias VDD VSS if_buffer
-xbias IREF RANGE RFP RFN lobias sinkbias VDD VSS bias
+.ends mixer
 
+* Mixer without its LO coupling, quad gates as ports
+.subckt mixer_core RFP RFN GLOP GLON LOBIAS IFP IFN IREF RANGE VDD VSS VSSRF
+xpair sp sn RFP RFN VSSRF VDD rf_pair
+xgates RFP RFN VDD VSS rf_gate_loads
+xquad outp outn sp sn GLOP GLON VSS quad
+xload outp outn VDD VSS load
+xbuf outp outn IFP IFN sinkbias VDD VSS if_buffer
+xbias IREF RANGE RFP RFN LOBIAS sinkbias feed gatefeed VDD VSS bias
+xreplica feed gatefeed LOBIAS VDD VSS replica
+
+* Estimated wire loads
+cwsp sp VSS 15f
+cwsn sn VSS 15f
+cwlop GLOP VSS 15f
+cwlon GLON VSS 15f
+cwoutp outp VSS 20f
+cwoutn outn VSS 20f
+cwifp IFP VSS 30f
+cwifn IFN VSS 30f
+.ends mixer_core
+
+* Loads on the DTMOS gates that no block holds
+.subckt rf_gate_loads RFP RFN VDD VSS
 * P-well to deep n-well junction of each DTMOS device
 * The MOS card and capacitance extraction both leave it out. The drawn
 * p-wells of one device (two units) have 300 um2 and 100 um of edge, 117 fF
@@ -21,12 +41,4 @@ xdwn RFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=384
 * Estimated wire loads
 cwrfp RFP VSS 25f
 cwrfn RFN VSS 25f
-cwsp sp VSS 15f
-cwsn sn VSS 15f
-cwlop lop_g VSS 15f
-cwlon lon_g VSS 15f
-cwoutp outp VSS 20f
-cwoutn outn VSS 20f
-cwifp IFP VSS 30f
-cwifn IFN VSS 30f
-.ends mixer
+.ends rf_gate_loads

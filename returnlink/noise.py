@@ -22,14 +22,14 @@ STATES = ("a", "b")
 OPERATING_POINT = ["temper_c", "hold_p", "hold_n", "lo_bias", "pair_current"]
 GROUPS = ["pair thermal", "pair flicker", "loads", "followers", "quad", "bias", "source", "rest"]
 
-# Instance paths of each group. The pair is split by its components: flicker is its 1overf part, and
+# Instance paths of each group, below the bench's mixer_core (xdut). The pair is split by its components: flicker is its 1overf part, and
 # thermal is the rest, which includes the small series and body resistance terms.
 MEMBERS = {
-    "pair": [("xpair",)],
-    "loads": [("xload",)],
-    "followers": [("xbuf", "xfp"), ("xbuf", "xfn")],
-    "quad": [("xquad",)],
-    "bias": [("xbias",)],
+    "pair": [("xdut", "xpair")],
+    "loads": [("xdut", "xload")],
+    "followers": [("xdut", "xbuf", "xfp"), ("xdut", "xbuf", "xfn")],
+    "quad": [("xdut", "xquad")],
+    "bias": [("xdut", "xbias"), ("xdut", "xreplica")],
     "source": [("rrfp",), ("rrfn",)],
 }
 FLICKER = "1overf"

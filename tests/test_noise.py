@@ -139,7 +139,7 @@ def test_missing_operating_point_is_refused(tmp_path):
 @pytest.mark.parametrize("spoiled, reason", [
     ("noise_garbled", "not a number"),
     ("noise_unbalanced", "add up"),
-    ("noise_no_loads", "no device under xload"),
+    ("noise_no_loads", "no device under xdut.xload"),
     ("noise_silent_loads", "loads makes no noise"),
 ])
 def test_spoiled_case_is_refused(spoiled, reason, tmp_path):
@@ -156,10 +156,10 @@ def test_components_that_miss_their_device_are_refused(tmp_path):
     folder = noise_run(tmp_path)
     path = folder / "noise_a.txt"
     text = path.read_text()
-    name = "onoise.m.xpair.xmp.msky130_fd_pr__nfet_01v8.id"
+    name = "onoise.m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8.id"
     old = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.M)
     path.write_text(text.replace(old.group(0), f"{name} = {2 * float(old.group(1)):.10e}"))
-    assert_refused(run_post(folder), "components of onoise.m.xpair.xmp")
+    assert_refused(run_post(folder), "components of onoise.m.xdut.xpair.xmp")
 
 
 @pytest.mark.parametrize("settings, reason", [

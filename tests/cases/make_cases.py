@@ -187,20 +187,20 @@ def noise_contributions(state, skip=()):
         devices[total] = {f"{total}_1overf": 0.0, f"{total}_thermal": value}
 
     for side in ("p", "n"):
-        mos(f"xpair.xm{side}", "sky130_fd_pr__nfet_01v8", values["pair"])
-        resistor(f"onoise_r.xload.xr{side}.rbody", values["load_body"])
-        resistor(f"onoise_r.xload.xr{side}.rhead", values["load_head"])
-        mos(f"xbuf.xf{side}", "sky130_fd_pr__nfet_01v8_lvt", values["follower"])
-        mos(f"xbuf.xs{side}", "sky130_fd_pr__nfet_01v8", values["sink"])
+        mos(f"xdut.xpair.xm{side}", "sky130_fd_pr__nfet_01v8", values["pair"])
+        resistor(f"onoise_r.xdut.xload.xr{side}.rbody", values["load_body"])
+        resistor(f"onoise_r.xdut.xload.xr{side}.rhead", values["load_head"])
+        mos(f"xdut.xbuf.xf{side}", "sky130_fd_pr__nfet_01v8_lvt", values["follower"])
+        mos(f"xdut.xbuf.xs{side}", "sky130_fd_pr__nfet_01v8", values["sink"])
         resistor(f"onoise_rrf{side}", values["source"] / 2)
-        junction = f"onoise_d.xdw{side}.dsky130_fd_pr__model__parasitic__diode_pw2dn"
+        junction = f"onoise_d.xdut.xgates.xdw{side}.dsky130_fd_pr__model__parasitic__diode_pw2dn"
         devices[junction] = {f"{junction}_1overf": 0.0, f"{junction}_id": values["junction"]["id"],
                              f"{junction}_rs": values["junction"]["rs"]}
     on = ("1", "4") if state == "a" else ("2", "3")
     for number in "1234":
-        mos(f"xquad.xm{number}", "sky130_fd_pr__nfet_01v8", values["quad_on" if number in on else "quad_off"])
-    mos("xbias.xreplica", "sky130_fd_pr__nfet_01v8", values["replica"])
-    resistor("onoise_r.xbias.xfeedp.rbody", values["bias_feed"])
+        mos(f"xdut.xquad.xm{number}", "sky130_fd_pr__nfet_01v8", values["quad_on" if number in on else "quad_off"])
+    mos("xdut.xreplica.xreplica", "sky130_fd_pr__nfet_01v8", values["replica"])
+    resistor("onoise_r.xdut.xbias.xfeedp.rbody", values["bias_feed"])
     resistor("onoise_rrange", values["range"])
     return {total: parts for total, parts in devices.items() if not any(word in total for word in skip)}
 
@@ -296,8 +296,8 @@ def write_noise_cases(folder):
 
     whole = sum(sum(parts.values()) for parts in noise_contributions("b").values())
     written += write(folder / "noise_unbalanced", "noise_b.txt",
-                     noise_text(noise_contributions("b", skip=("xbuf.xsp",)), total=whole),
-                     "State B with the lines of xbuf.xsp left out, so the contributions fall short of the total.")
+                     noise_text(noise_contributions("b", skip=("xdut.xbuf.xsp",)), total=whole),
+                     "State B with the lines of xdut.xbuf.xsp left out, so the contributions fall short of the total.")
 
     written += write(folder / "noise_no_loads", "noise_a.txt", noise_text(noise_contributions("a", skip=("xload",))),
                      "State A without the load resistors, and a total that matches what is left.")
