@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= conversion
 SWEEPS := build/sweeps
 
-.PHONY: help check bench test signoff dtmos-sweep bias-track range-toggle crossings clean
+.PHONY: help check bench test signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -15,6 +15,9 @@ help:
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
 	@echo "make range-toggle                       gate and IF settling after RANGE edges, fast_hot and tt"
+	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
+	@echo "make crossings                          every row's bench at the crossing corners"
+	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
 
 # One bench at one corner
 bench:
@@ -48,6 +51,32 @@ range-toggle:
 	for corner in fast_hot tt; do \
 	  signoff sim $(CONFIG) range_toggle --corner $$corner || exit 1; \
 	done 2>&1 | tee $(SWEEPS)/range_toggle.log
+
+# Margin of the bias loop with the RF pins open, and with 2 pF and 10 pF from 50 ohm
+loop-networks:
+	mkdir -p $(SWEEPS)
+	for network in 1 2 3; do \
+	  signoff sim $(CONFIG) loop --corner tt,slow_cold,slow_hot,fast_hot --at rf_network=$$network \
+	    --out build/sweeps/loop_network_$$network || exit 1; \
+	done 2>&1 | tee $(SWEEPS)/loop_networks.log
+
+# Crossings, run once before the corners count as closed
+CROSSINGS := cross_slow_cold_low cross_fast_hot_low_supply_low cross_fast_hot_low_supply_high cross_fast_hot_high
+
+crossings:
+	mkdir -p $(SWEEPS)
+	for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml conversion dtmos noise loop --corner $$corner \
+	    --out build/sweeps/crossings_$$corner || exit 1; \
+	  signoff sim sweeps/crossings.toml lo_leak --corner $$corner --samples 5 \
+	    --out build/sweeps/crossings_lo_leak_$$corner || exit 1; \
+	done 2>&1 | tee $(SWEEPS)/crossings.log
+
+# Gain and power spread over 30 fixed mismatch seeds
+mismatch:
+	mkdir -p $(SWEEPS)
+	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
+	  2>&1 | tee $(SWEEPS)/mismatch.log
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ def finite_number(text, label):
     return value
 
 
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
     try:
         with open(path) as file:
             lines = file.read().splitlines()
@@ -42,8 +42,8 @@ def read_table(path, columns):
     if not lines:
         raise MeasurementError(f"{path} is empty")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path} does not begin with a header of names starting with time "
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path} does not begin with a header of names starting with {scale} "
                                "(set wr_vecnames before wrdata)")
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path} names a column twice: {' '.join(names)}")
@@ -69,16 +69,16 @@ def read_table(path, columns):
 
     # Repeated times are accepted, because ngspice prints them when its step falls below the
     # printed resolution. Every integral here gives such a step zero weight.
-    time = data[:, 0]
-    backward = np.nonzero(np.diff(time) < 0)[0]
+    axis = data[:, 0]
+    backward = np.nonzero(np.diff(axis) < 0)[0]
     if backward.size:
         row = backward[0] + 1
-        raise MeasurementError(f"{path}: time goes back from {time[row - 1]:.10e} to {time[row]:.10e} s "
+        raise MeasurementError(f"{path}: {scale} goes back from {axis[row - 1]:.10e} to {axis[row]:.10e} "
                                f"at data row {row + 1}")
-    if time[-1] <= time[0]:
-        raise MeasurementError(f"{path}: time never advances")
+    if axis[-1] <= axis[0]:
+        raise MeasurementError(f"{path}: {scale} never advances")
 
-    return {"time": time} | {name: data[:, names.index(name)] for name in columns}
+    return {scale: axis} | {name: data[:, names.index(name)] for name in columns}
 
 
 def whole_periods(start, stop, frequencies, tolerance=PERIOD_TOLERANCE):

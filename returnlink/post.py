@@ -5,6 +5,7 @@ import os
 import sys
 
 from returnlink.measure import MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods, worst
+from returnlink.loop import loop_figures
 from returnlink.noise import estimate
 
 RF = 403e6
@@ -106,7 +107,12 @@ def noise():
     return estimate(setting("SIGNOFF_DIR"), corner_celsius())
 
 
-BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise": noise}
+def loop():
+    folder = setting("SIGNOFF_DIR")
+    return loop_figures(os.path.join(folder, "loop_voltage.txt"), os.path.join(folder, "loop_current.txt"))
+
+
+BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise": noise, "loop": loop}
 
 
 def main(arguments):
