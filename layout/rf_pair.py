@@ -63,7 +63,7 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def cuts(cell, layer, name, x_center, y1, y2, pitch):
-    # Centre as many cuts as fit between y1 and y2
+    # Center as many cuts as fit between y1 and y2
     size = CUT[name]
     count = int((y2 - y1 + pitch - size) / pitch + 1e-9)
     start = (y1 + y2) / 2 - (count * pitch - (pitch - size)) / 2
@@ -73,6 +73,7 @@ def cuts(cell, layer, name, x_center, y1, y2, pitch):
 
 
 def cut_row(cell, layer, name, y_center, x1, x2, pitch):
+    # Center as many cuts as fit between x1 and x2
     size = CUT[name]
     count = int((x2 - x1 + pitch - size) / pitch + 1e-9)
     start = (x1 + x2) / 2 - (count * pitch - (pitch - size)) / 2
@@ -90,14 +91,15 @@ def strip_center(j):
 
 
 def draw_unit(layout, layers):
-    """One unit of 16 fingers, drains up and gate on the top bar."""
     unit = layout.create_cell("rf_pair_unit")
 
-    # Diffusion and implant
+    # Draw diffusion and implant
     box(unit, layers["diff"], 0, 0, DIFF_WIDTH, FINGER_WIDTH)
     box(unit, layers["nsdm"], -0.125, -0.125, DIFF_WIDTH + 0.125, FINGER_WIDTH + 0.125)
 
-    # Fingers, end dummies and gate bars
+    # Draw fingers, end dummies and gate bars
+    # The end dummies are poly only, tied to the bars, so they add no
+    # junction on VSSRF.
     bar_low = FINGER_WIDTH + BAR_GAP
     dummy_left = -DUMMY_GAP - LENGTH
     dummy_right = DIFF_WIDTH + DUMMY_GAP + LENGTH
@@ -109,7 +111,7 @@ def draw_unit(layout, layers):
     for y in (bar_low, -BAR_GAP - BAR_HEIGHT):
         box(unit, layers["poly"], dummy_left, y, dummy_right, y + BAR_HEIGHT)
 
-    # Gate contacts on both bars
+    # Contact both gate bars
     first = STRIP + LENGTH / 2
     last = STRIP + (FINGERS - 1) * PITCH + LENGTH / 2
     for y in (BAR_CENTER, FINGER_WIDTH - BAR_CENTER):
@@ -119,7 +121,7 @@ def draw_unit(layout, layers):
         box(unit, layers["npc"], first - 0.185, y - 0.185, last + 0.185, y + 0.185)
         box(unit, layers["li"], 0.2, y - 0.125, DIFF_WIDTH - 0.2, y + 0.125)
 
-    # Source and drain strips
+    # Draw source and drain strips
     # Drains reach up to the drain rail and sources down to the mirrored
     # source rail, so every strip crosses at most one rail of another net.
     # Drain metal covers only the top contacts and local interconnect carries
@@ -140,14 +142,14 @@ def draw_unit(layout, layers):
             box(unit, layers["met1"], x - 0.13, source_via - 0.16, x + 0.13, FINGER_WIDTH - 0.175)
             via1(unit, layers, x, source_via)
 
-    # Gate pads between the drain strips, up to the gate rail
+    # Add gate pads between drain strips
     for j in range(2, FINGERS, 2):
         x = strip_center(j)
         box(unit, layers["mcon"], x - 0.085, BAR_CENTER - 0.085, x + 0.085, BAR_CENTER + 0.085)
         box(unit, layers["met1"], x - 0.16, BAR_CENTER - 0.16, x + 0.16, BAR_CENTER + 0.16)
         via1(unit, layers, x, BAR_CENTER)
 
-    # Body tap ring
+    # Draw body tap ring
     inner = (-RING_SIDE, -RING_END, DIFF_WIDTH + RING_SIDE, FINGER_WIDTH + RING_END)
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
     sides = [
@@ -160,7 +162,7 @@ def draw_unit(layout, layers):
         box(unit, layers["tap"], *side)
         box(unit, layers["li"], *side)
     region = db.Region(db.DBox(*outer).to_itype(layout.dbu)) - db.Region(db.DBox(*inner).to_itype(layout.dbu))
-    unit.shapes(layers["psdm"]).insert(region.sized(int(0.125 / layout.dbu)))
+    unit.shapes(layers["psdm"]).insert(region.sized(int(round(0.125 / layout.dbu))))
     middle_x = (outer[0] + inner[0]) / 2
     middle_y = (outer[1] + inner[1]) / 2
     for x in (middle_x, DIFF_WIDTH - middle_x):
@@ -171,7 +173,6 @@ def draw_unit(layout, layers):
 
 
 def strap_taps(cell, layers, origins):
-    """Tie the tap ring of one p-well to the gate bars of its units."""
     for x in origins:
         for y in (BAR_CENTER, FINGER_WIDTH - BAR_CENTER):
             box(cell, layers["li"], x - RING_SIDE - 0.1, y - 0.125, x + 0.3, y + 0.125)
@@ -188,7 +189,9 @@ def draw(layout):
     unit = draw_unit(layout, layers)
     dbu = layout.dbu
 
-    # Units A B B A
+    # Place units A B B A
+    # B units are the unit mirrored top to bottom, so their drains and gate
+    # pads meet the rails below the row.
     margin = RING_SIDE + RING + WELL_MARGIN
     a_first = 0.0
     b_first = a_first + DIFF_WIDTH + 2 * margin + STRIP_WELL
@@ -204,7 +207,7 @@ def draw(layout):
     for origins in wells:
         strap_taps(top, layers, origins)
 
-    # P-wells as holes in the n-well
+    # Cut p-wells out of the n-well
     well_end = RING_END + RING + WELL_MARGIN
     holes = db.Region()
     for origins in wells:
@@ -212,13 +215,13 @@ def draw(layout):
         holes.insert(hole.to_itype(dbu))
     extent = holes.bbox().to_dtype(dbu)
 
-    # Deep n-well and n-well ring
+    # Draw deep n-well and n-well
     dnwell = extent.enlarged(DNWELL_INSET, DNWELL_INSET)
     box(top, layers["dnwell"], dnwell.left, dnwell.bottom, dnwell.right, dnwell.top)
     nwell = db.Region(dnwell.enlarged(NWELL_OUTSIDE, NWELL_OUTSIDE).to_itype(dbu)) - holes
     top.shapes(layers["nwell"]).insert(nwell)
 
-    # N-well taps to VDD, a ring and a strip between p-wells
+    # Tap n-well ring and strips to VDD
     ring_inner = extent.enlarged(TAP_INSET, TAP_INSET)
     ring_outer = ring_inner.enlarged(RING, RING)
     middle = (ring_inner.left + ring_outer.left) / 2, (ring_inner.right + ring_outer.right) / 2
@@ -246,14 +249,14 @@ def draw(layout):
     for y in ((ring_inner.bottom + ring_outer.bottom) / 2, (ring_inner.top + ring_outer.top) / 2):
         cut_row(top, layers["licon"], "licon", y, ring_inner.left + 0.12, ring_inner.right - 0.12, 0.34)
 
-    # VDD pads on both sides of the ring
+    # Add VDD pads
     center = FINGER_WIDTH / 2
     for x in middle:
         cuts(top, layers["mcon"], "mcon", x, center - 1.0, center + 1.0, 0.36)
         box(top, layers["met1"], x - 0.145, center - 1.06, x + 0.145, center + 1.06)
     top.shapes(layers["met1_label"]).insert(db.DText("VDD", db.DTrans(middle[0], center)))
 
-    # Rails: gate, source and drain above the row, mirrored below
+    # Run rails above and below the row
     left = a_first
     right = a_second + DIFF_WIDTH
     rails = [
@@ -265,6 +268,8 @@ def draw(layout):
     for name, (y1, y2) in rails:
         box(top, layers["met2"], left, y1, right, y2)
         top.shapes(layers["met2_label"]).insert(db.DText(name, db.DTrans((left + right) / 2, (y1 + y2) / 2)))
+
+    # Join both source rails at the ends
     source_bottom = mirror(*SOURCE_RAIL)
     for y1, y2 in (SOURCE_RAIL, source_bottom):
         box(top, layers["met2"], middle[0] - 0.25, y1, middle[1] + 0.25, y2)
@@ -276,6 +281,7 @@ def draw(layout):
 
 
 def main():
+    # Write OUTDIR/rf_pair.gds
     layout = db.Layout()
     layout.dbu = 0.001
     draw(layout)
