@@ -4,13 +4,15 @@ CONFIG ?= signoff/mixer.toml
 CORNER ?= tt
 BENCH ?= conversion
 SWEEPS := build/sweeps
+PYTHON_EXE ?= python3
 
-.PHONY: help check bench test signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
+.PHONY: help check bench test layout signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
 	@echo "make check                              the tests, then the whole sign-off run"
 	@echo "make test                               pytest of the measurement code"
+	@echo "make layout                             draw rf_pair, quad and load into build/gds"
 	@echo "make signoff                            the whole sign-off run"
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
@@ -28,6 +30,10 @@ check: test signoff
 
 test:
 	python3 -m pytest -q
+
+# Drawn blocks, which every sign-off run reads
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
 
 signoff:
 	signoff run $(CONFIG)

@@ -14,8 +14,8 @@ xgates rfp rfn vdd 0 rf_gate_loads
 xquad outp outn sp sn glop glon 0 quad
 xload outp outn vdd 0 load
 xlo lop lon glop glon lobias 0 lo_coupling
-xbuf outp outn ifp ifn sinkbias vdd 0 if_buffer
-xbias iref range rfp rfn lobias sinkbias feed gatefeed_bias vdd 0 bias
+xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xbias iref range rfp rfn lobias sinkbias sinkhigh feed gatefeed_bias vdd 0 bias
 xreplica feed gatefeed_replica lobias vdd 0 replica
 
 * Tian probe, a bench instrument: 0 V in series, 0 A shunt at DC

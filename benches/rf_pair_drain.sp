@@ -20,11 +20,12 @@ vtrimn feed feedn 0
 xfeedp feedp gp 0 sky130_fd_pr__res_high_po w=0.35 l=21.3
 xfeedn feedn gn 0 sky130_fd_pr__res_high_po w=0.35 l=21.3
 
-* RF source network, 1 nF then 100 ohm to ground on each side
-ccrfp gp rf_cp 1n
-ccrfn gn rf_cn 1n
-rrfp rf_cp 0 100
-rrfn rf_cn 0 100
+* gate-body nodes held at AC ground by 1 nF each
+* The figure is the drain's own capacitance, to its gate-body node and to
+* ground. Behind the RF source's 100 ohm the gate would follow the drain, and
+* the pair's gm would add some 70 fF that is no capacitance of the drain.
+ccgp gp 0 1n
+ccgn gn 0 1n
 
 .control
 set num_threads=1

@@ -1,13 +1,20 @@
 * Mixer bias: mirror bank, gate feeds, LO and sink bias
 
-.subckt bias IREF RANGE GP GN LOBIAS SINKBIAS FEED GATEFEED VDD VSS
+.subckt bias IREF RANGE GP GN LOBIAS SINKBIAS SINKHIGH FEED GATEFEED VDD VSS
 * IREF diode
-* Same L and finger width as the follower sinks, which it mirrors 2:1.
+* Same size as each half of a follower sink, which it mirrors 1:1.
 xiref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 * The sink gates see the IF swing through their overlap capacitance, so a
 * 20 kOhm unit keeps it off the IREF node.
 xsinkfeed IREF SINKBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+
+* Sink halves for the high range, switched at the gate
+* The pass device only carries the gates' charge, so it adds no mirror error.
+xsinkpass SINKBIAS RANGE SINKHIGH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkoff SINKHIGH rangeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Feed leg, 2.5 uA into the PMOS diode
 xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1

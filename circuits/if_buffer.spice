@@ -1,6 +1,6 @@
 * IF source-follower buffers
 
-.subckt if_buffer OUTP OUTN IFP IFN SINKBIAS VDD VSS
+.subckt if_buffer OUTP OUTN IFP IFN SINKBIAS SINKHIGH VDD VSS
 * Low-threshold followers, wide and short, each in its own p-well on deep
 * n-well with the body on the source. With the body at VSS the gate-source
 * drop reached 0.57 V at slow_cold and left the outputs at 0.165 V.
@@ -15,10 +15,16 @@ xfn VDD OUTN IFN IFN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
 xdwp IFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
 xdwn IFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
 
-* Sinks of 20 uA, twice the IREF diode. W/L of 40 keeps them in weak
-* inversion, saturated from about 0.1 V.
-xsp IFP SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
-xsn IFN SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Sinks of 10 uA in each range, plus 10 uA more in the high range
+* Each half equals the IREF diode. W/L of 20 keeps them in weak inversion,
+* saturated from about 0.1 V. The low range's smaller IF swing needs only
+* half the current, and the 24 uW saved is its power margin under mismatch.
+xsp IFP SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsn IFN SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsph IFP SINKHIGH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsnh IFN SINKHIGH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends if_buffer

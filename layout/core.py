@@ -1,0 +1,30 @@
+# Mixer core layout
+
+import os
+import sys
+
+import klayout.db as db
+
+import load
+import quad
+import rf_pair
+
+BLOCKS = {"rf_pair": rf_pair, "quad": quad, "load": load}
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+
+    # draw each block into its own GDS
+    for name, block in BLOCKS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = block.draw(layout)
+        path = os.path.join(folder, f"{name}.gds")
+        layout.write(path)
+        size = cell.dbbox()
+        print(f"layout: wrote {path}, {size.width():.2f} x {size.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
