@@ -6,14 +6,15 @@ BENCH ?= conversion
 SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 
-.PHONY: help check bench test layout signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
 	@echo "make check                              the tests, then the whole sign-off run"
 	@echo "make test                               pytest of the measurement code"
 	@echo "make layout                             draw rf_pair, quad and load into build/gds"
-	@echo "make signoff                            the whole sign-off run"
+	@echo "make layout-plot                        picture of the drawn core in doc/layout_core.png"
+	@echo "make signoff                            signoff run on every configuration in signoff/"
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
 	@echo "make range-toggle                       gate and IF settling after RANGE edges, fast_hot and tt"
@@ -25,8 +26,11 @@ help:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Tests first, then the sign-off, whose exit status fails on FAIL or ERROR
-check: test signoff
+# Every configuration in signoff/, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+# Tests first, then the layout and the sign-off, whose exit status fails on FAIL or ERROR
+check: test layout signoff
 
 test:
 	python3 -m pytest -q
@@ -35,8 +39,17 @@ test:
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
-signoff:
-	signoff run $(CONFIG)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc/layout_core.png
+
+# Run every configuration, then fail if any one failed
+signoff: layout
+	status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Recorded sweeps, each log kept under build/sweeps
 dtmos-sweep:

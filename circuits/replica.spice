@@ -18,10 +18,11 @@ xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
 xcascode FEED LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* Replica gate feed, 16 units of the pair's feed in series
-* The replica's source junction is about 1/16 of a pair device's (6% less
-* area, its source strip being shared), so its gate drops by about as much
-* as each pair gate does.
+* Replica gate feed, 18 units of the pair's feed in series
+* The replica's one shared source strip is exactly 1/18 of a pair device's
+* 18 strips in area and edge, so its junction current through 18 units drops
+* its gate as far as each pair gate drops through its own unit. With 16
+* units the drawn pair ran 2.5% under 16 replicas at fast_hot.
 xrf1 GATEFEED rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
@@ -37,5 +38,7 @@ xrf12 rf11 rf12 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf13 rf12 rf13 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf16 rf15 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf16 rf15 rf16 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf17 rf16 rf17 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf18 rf17 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 .ends replica
