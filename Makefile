@@ -76,20 +76,23 @@ loop-networks:
 	mkdir -p $(SWEEPS)
 	for network in 1 2 3; do \
 	  signoff sim $(CONFIG) loop --corner tt,slow_cold,slow_hot,fast_hot --at rf_network=$$network \
-	    --out build/sweeps/loop_network_$$network || exit 1; \
-	done 2>&1 | tee $(SWEEPS)/loop_networks.log
+	    --out build/sweeps/loop_network_$$network; \
+	done 2>&1 | tee $(SWEEPS)/loop_networks.log; \
+	grep -q "missed\|not measured" $(SWEEPS)/loop_networks.log && exit 1 || true
 
 # Crossings, run once before the corners count as closed
 CROSSINGS := cross_slow_cold_low cross_fast_hot_low_supply_low cross_fast_hot_low_supply_high cross_fast_hot_high
 
+# Every corner runs, and the target fails at the end if any row was missed.
 crossings:
 	mkdir -p $(SWEEPS)
 	for corner in $(CROSSINGS); do \
 	  signoff sim sweeps/crossings.toml conversion dtmos noise loop --corner $$corner \
-	    --out build/sweeps/crossings_$$corner || exit 1; \
+	    --out build/sweeps/crossings_$$corner; \
 	  signoff sim sweeps/crossings.toml lo_leak --corner $$corner --samples 5 \
-	    --out build/sweeps/crossings_lo_leak_$$corner || exit 1; \
-	done 2>&1 | tee $(SWEEPS)/crossings.log
+	    --out build/sweeps/crossings_lo_leak_$$corner; \
+	done 2>&1 | tee $(SWEEPS)/crossings.log; \
+	grep -q "missed\|not measured" $(SWEEPS)/crossings.log && exit 1 || true
 
 # Gain and power spread over 30 fixed mismatch seeds
 mismatch:

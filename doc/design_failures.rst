@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure seen in simulation while the first cut was brought
-up, with its cause and the fix now in the circuits. Figures come from
-operating points and ``signoff sim`` runs on the schematic.
+Each entry is a failure seen while the mixer was brought up and drawn, with
+its cause and the fix now in the circuits, benches or layout. Figures come
+from operating points, ``signoff sim`` runs and ``signoff run`` of the drawn
+blocks, on the schematic unless an entry says extracted.
 
 P-well diode loading the RF gates
 ---------------------------------
@@ -120,3 +121,85 @@ bank too little drain voltage at 1.14 V.
 *Fix.* None yet. The fixed cascode, three times the quad's density, stays,
 and the remaining tracking error at tt and in the low range is listed in
 ``signoff/pending``.
+
+Quad end dummies counted as devices
+-----------------------------------
+
+*Failed.* LVS of the quad found six nfet_01v8 in the layout against four in
+the schematic, with two extra source and drain terminals on SP and gates on
+VSS.
+
+*Cause.* The first end dummies shared the row's diffusion, so each became a
+device from SP to SP with its gate on VSS, which netgen does not drop as a
+shorted dummy.
+
+*Fix.* The end dummies are poly stripes on field, 0.1 um from the diffusion
+edge, tied to the guard ring on VSS.
+
+Split load resistor against a one-unit schematic
+------------------------------------------------
+
+*Failed.* LVS of the load reported the merged resistor as L 9.29 um in the
+layout against L 10.5 um in the schematic, on each side.
+
+*Cause.* Each side is drawn as two units of 4.645 um, shorter than half of
+10.5 um so that the extra head keeps RL. LVS compares the merged length.
+
+*Fix.* ``circuits/load.spice`` lists the two units that are drawn. RL is
+within 0.03% of the first cut's at every corner (schematic runs of the load
+bench).
+
+DTMOS pair separator taps
+-------------------------
+
+*Failed.* The first Magic DRC of rf_pair gave 16 licon spacing, 8 licon
+width and 4 licon shape errors where the n-tap strips between the p-wells met
+the n-tap ring, and 4 mcon enclosure errors on the VDD pads.
+
+*Fix.* The strip contacts stop at the ring's inner edge, and the pad metal
+extends 0.06 um past its contacts.
+
+Drain metal along the whole DTMOS finger
+----------------------------------------
+
+*Failed.* With metal 1 over the full length of each drain strip, the
+extraction put 43.7 fF between each drain and VSSRF.
+
+*Fix.* Metal 1 covers the top three contacts of each drain strip, and local
+interconnect carries the current along the finger. The coupling fell to
+24.8 fF.
+
+DTMOS drain capacitance bench with the gate behind 100 ohm
+----------------------------------------------------------
+
+*Failed.* The first drain capacitance bench returned each gate-body node to
+ground through the RF source network (1 nF and 100 ohm), and read 337 fF at
+tt extracted and 295 fF on the schematic, against the 300 fF bound and the
+227 fF that the budget was set from.
+
+*Cause.* Behind 100 ohm the gate-body node follows the drain through the
+drain junction and Cgd, and the pair's gm turns that into drain current
+that is no capacitance of the drain. The 227 fF figure holds the gate-body
+node at AC ground.
+
+*Fix.* The bench holds each gate-body node at AC ground with 1 nF, so it
+reads the drain's own capacitance, the quantity that diverts the pair's
+403 MHz current from the quad. The row's 300 fF bound is unchanged. The two
+readings are given in ``recorded_runs.rst``.
+
+Replica junction against the drawn pair
+---------------------------------------
+
+*Failed.* With rf_pair extracted, the pair ran 2.5% under 16 replicas at
+fast_hot in the high range, with its gates 3.7 mV under the replica's.
+
+*Cause.* The pair is drawn as two units of 16 fingers, so each device has
+18 source strips where the schematic had given 17. The replica's one shared
+strip is then 1/18 of a pair device's junction, and 16 feed units dropped
+its gate less than each pair gate dropped through its own feed.
+
+*Fix.* The replica's gate feed has 18 units, and the schematic's source
+areas and edges are those drawn (52.2 um2 and 370.44 um), which the
+extraction gives too. A residual offset of 2 to 3 mV remains when hot, put
+down to the gate ripple that the quad's common sources couple into the pair
+and not into the static replica.

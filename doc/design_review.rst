@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reading it against the
 specification and the kit's model cards, with hand calculation and no
-simulation. Each finding below was fixed in the plan. The last column names
-the row, pytest case or recorded run that covers it. Rows run in every
-``signoff run``, and recorded runs are make targets whose results are in
-``recorded_runs.rst``.
+simulation. Findings 1 to 8 come from that first round. After the first cut
+converted, its netlists, benches and figures were read again together with
+the updated plan (replica loop, layout, block rows, model), and findings 9 to
+19 came from that second round. Each finding below was fixed in the plan. The
+last column names the row, pytest case or recorded run that covers it. Rows
+run in every ``signoff run``, and recorded runs are make targets whose
+results are in ``recorded_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +85,7 @@ the row, pytest case or recorded run that covers it. Rows run in every
      - moderate
      - Floor of 31 um2 per device. The pair has 96 um2.
      - Row lo_feedthrough, 30 fixed seeds in both ranges. The crossing run of
-       lo_leak cold with cap low is not run yet and is listed in
-       ``signoff/pending``.
+       lo_leak cold with cap low on 5 seeds (``make crossings``, recorded).
    * - 7
      - A RANGE change steps the IF outputs outside the port range and settles
        slowly.
@@ -106,3 +108,110 @@ the row, pytest case or recorded run that covers it. Rows run in every
        reverse bias).
      - Read in ``circuits/mixer.spice``. The conversion, dtmos, lo_leak and
        noise benches all include it.
+   * - 9
+     - The replica loop is a feedback loop with no stability figure.
+     - FEED (13 pF), the native follower, the replica gate (a pole near
+       5 MHz) and the cascode form one loop, loaded at GATEFEED by the pair
+       feeds that the RF coupling capacitors return to ground.
+     - serious
+     - Row bias_loop_stable, phase margin at least 45 degrees at every corner
+       in both ranges. The replica moved into its own block, so the loop
+       opens at a port.
+     - Row bias_loop_stable (``benches/loop.sp``). ``make loop-networks``
+       records the margin with the RF pins open and with 2 pF and 10 pF from
+       50 ohm.
+   * - 10
+     - Current injection alone cannot measure this loop.
+     - High range, tt. GATEFEED looks back into about 5 kOhm and forward into
+       at least 320 kOhm, so the current ratio never falls under 64.
+     - moderate
+     - A Tian probe with both injections, two .ac runs combined by Tian's
+       formula.
+     - ``tests/test_loop.py`` (a two-pole loop read within 1 degree, the
+       current-only ratio flooring at 64, both injections required, garbled
+       and mismatched tables refused). Row bias_loop_stable.
+   * - 11
+     - With the replica split out, any simulation of bias alone has no loop.
+     - FEED has no DC sink and charges to VDD, the pair gates settle near
+       0.65 V and the pair runs at milliamperes.
+     - serious
+     - bias and replica always go together. mixer_core holds both, the loop
+       bench instantiates both, and the probes of bias_track and range_toggle
+       moved to the replica's nodes.
+     - ``make bias-track`` and ``make range-toggle``, rerun and recorded. The
+       model rows, which also rest on it, come with the model and are listed
+       in ``signoff/pending``.
+   * - 12
+     - The quad's block row with equal source currents reads zero.
+     - Any corner. With 130 uA into both sources the differential output
+       cancels.
+     - serious
+     - Sources fed 143 uA and 117 uA. The efficiency is the 393 MHz
+       differential current over (4/pi)(I_SP - I_SN).
+     - Row commutation_efficiency in ``signoff/quad.toml``.
+       ``tests/test_commutation.py``.
+   * - 13
+     - The model misses the 403 MHz current division at the quad sources.
+     - Low range, slow_hot. About 220 fF on each DTMOS drain against the
+       quad's 0.8 mS loses 1.3 dB that a DC gm never sees.
+     - serious
+     - The model takes eta times gm from one run of rf_pair and quad together
+       at 403 MHz. rf_pair's own row bounds its drain capacitance at 300 fF.
+     - Row drain_capacitance in ``signoff/rf_pair.toml``. The model rows come
+       with the model and are listed in ``signoff/pending``.
+   * - 14
+     - The DTMOS-body fault in rf_pair can no longer be caught once rf_pair
+       is drawn.
+     - Every row simulates the extraction, which a schematic patch does not
+       touch.
+     - serious
+     - The fault ties the replica's body to its source. The replica stays a
+       schematic, and the loop passes its extra gate voltage to the pair.
+     - ``tests/faults/replica_body_to_source.patch`` on converts_tt (the
+       patched mixer reads -57 dB at tt).
+   * - 15
+     - The IIP3 referral reads 6 dB low.
+     - At gm/ID 22 the differential IIP3 amplitude is 2 sqrt(4/3 |g1/g3|),
+       about -13.8 dBm, where the first formula gave -19.8 dBm.
+     - moderate
+     - The formula with its factor of 2, referred through the pins'
+       impedance at 403 MHz.
+     - Comes with the model: a pytest case on a pure cubic and a recorded
+       two-tone run. Listed in ``signoff/pending``.
+   * - 16
+     - Segmented load resistors raise RL unseen.
+     - Each res_high_po unit carries about 221 ohm of head, so four segments
+       read 3.47 kOhm against 2.64 kOhm.
+     - moderate
+     - Each side is drawn as two units of 4.645 um, whose series sum with
+       the heads equals the first cut's 10.5 um unit. The schematic lists the
+       two units.
+     - The load bench prints RL at 1 MHz at every corner, extracted against
+       schematic in ``recorded_runs.rst``.
+   * - 17
+     - Low-range power has almost no margin under mismatch.
+     - tt, low range, 30 fixed seeds: 189 to 219 uW with the follower sinks
+       at 20 uA in both ranges.
+     - moderate
+     - Half of each follower sink is switched off at its gate in the low
+       range, which saves 24 uW.
+     - ``make mismatch`` (30 seeds at tt, both ranges, low-range power held
+       to 210 uW), recorded.
+   * - 18
+     - The first rf_pair block row could not see the layout.
+     - A gate voltage at 130 uA is a DC figure, which a capacitance-only
+       extraction never changes.
+     - moderate
+     - The row bounds the drain capacitance at 403 MHz instead.
+     - Row drain_capacitance in ``signoff/rf_pair.toml``.
+   * - 19
+     - The p-well to deep n-well capacitance would be counted twice after
+       drawing.
+     - The extraction holds the area term, about 35 fF on each gate, and the
+       diode carried all 117 fF.
+     - moderate
+     - The diodes in ``circuits/mixer.spice`` carry only what the
+       extraction leaves out, from the drawn wells (79.9 fF on RFP and
+       70.3 fF on RFN at 0.75 V).
+     - Read in ``circuits/mixer.spice`` against the drawn wells' areas and
+       edges.

@@ -71,10 +71,13 @@ Pair current against the replica
 --------------------------------
 
 ``make bias-track`` runs ``benches/bias_track.sp``, the whole mixer with the
-LO running and the RF source idle. It averages each pair device's drain
-current and the DTMOS replica's over 100 LO periods after 0.4 us, and prints
-the pair's excess over 16 replicas (``track_p``, ``track_n``) and the pair
-gate's offset from the replica gate.
+LO running and the RF source idle, rf_pair, quad and load extracted. Over 100
+LO periods after 0.4 us it averages the VSSRF return less both gates'
+junction currents (feed resistors and bench coupling capacitors), which
+gives each pair device's drain current, and the replica's drain current. It
+prints the pair's excess over 16 replicas and the pair gate's offset from the
+replica gate. The figures below are from the run of 2026-12-25 on the commit
+that feeds the replica gate through 18 units.
 
 .. list-table::
    :header-rows: 1
@@ -82,56 +85,181 @@ gate's offset from the replica gate.
    * - Corner
      - Range
      - Pair device (uA)
+     - Junction current per gate (uA)
      - Replica (uA)
      - Gate offset (mV)
      - Pair over 16 replicas
    * - fast_hot
      - high
-     - 143.9
-     - 8.964
-     - -1.8
-     - +0.35%
+     - 144.95
+     - 1.24
+     - 8.959
+     - -2.1
+     - +1.13%
    * - slow_hot
      - high
-     - 128.2
-     - 8.088
-     - -2.5
-     - -0.98%
+     - 125.44
+     - 2.16
+     - 8.081
+     - -2.8
+     - -2.98%
    * - tt
      - high
-     - 139.6
+     - 139.46
+     - 0.12
      - 8.366
-     - -0.3
-     - +4.31%
+     - -0.4
+     - +4.19%
    * - fast_hot
      - low
-     - 56.3
-     - 3.383
-     - -0.9
-     - +4.00%
+     - 56.87
+     - 0.45
+     - 3.382
+     - -1.0
+     - +5.11%
    * - slow_hot
      - low
-     - 51.6
-     - 3.145
-     - -1.3
-     - +2.50%
+     - 50.58
+     - 0.80
+     - 3.143
+     - -1.5
+     - +0.57%
    * - tt
      - low
-     - 54.8
+     - 54.78
+     - 0.05
      - 3.234
      - -0.1
-     - +5.96%
+     - +5.88%
 
 The high range holds the pair within 3% of 16 replicas at fast_hot and
-slow_hot, the case of the design review's second finding. The gate offsets
-stay under 2.5 mV, so the feeds no longer pull the pair below the replica.
-At equal gate and drain voltages one pair device carries exactly 16 times
-the replica's current at tt (a DC check outside the benches), and 50 mV more
-drain voltage raises it by 2.3%. The rest of the error is therefore put down
-to drain voltage, since the pair's drains ride above the replica's cascoded
-drain over the LO cycle. The low range at fast_hot
-(4.0%) and tt in both ranges miss 3%, and these misses are listed in
+slow_hot, the case of the design review's second finding, although slow_hot
+sits at the edge. The replica's feed has 18 units because the drawn pair has
+18 source strips per device, and with 16 units the pair read 2.5% low at
+fast_hot. The gate offsets stay under 3 mV. What remains is put down to
+two effects that the static replica does not see: the pair's drains ride
+above the replica's cascoded drain over the LO cycle (50 mV more drain
+voltage raises the current by 2.3% at L 0.3 um, a DC check outside the
+benches), and the quad's common sources couple a ripple into the pair gates
+that raises their mean junction current when hot. The tt corner in both
+ranges and the low range at fast_hot miss 3%. The gain rows hold at every
+corner with these currents, and the misses are listed in
 ``signoff/pending``.
+
+Bias loop with other RF networks
+--------------------------------
+
+The row bias_loop_stable measures the replica loop's phase margin with the
+RF pins on the benches' network (1 nF of coupling from 100 ohm per side).
+``make loop-networks`` runs the same loop bench (``benches/loop.sp``, a Tian
+probe at GATEFEED between bias and replica, rf_pair, quad and load
+extracted) with the pins open (1 aF), and with 2 pF and 10 pF of coupling
+from 50 ohm. The figures are from the run of 2026-12-25.
+
+.. list-table:: Phase margin (degrees), high / low range
+   :header-rows: 1
+
+   * - RF network
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Pins open
+     - 56.3 / 69.8
+     - 48.6 / 67.0
+     - 85.0 / 83.9
+     - 80.2 / 81.1
+   * - 2 pF from 50 ohm
+     - 54.4 / 63.4
+     - 48.8 / 61.2
+     - 83.8 / 81.4
+     - 77.5 / 76.7
+   * - 10 pF from 50 ohm
+     - 61.8 / 61.9
+     - 58.9 / 61.0
+     - 80.8 / 75.3
+     - 74.7 / 70.4
+
+Every network keeps 45 degrees, but an application that leaves the RF pins
+open or couples them through a few picofarads has under 50 degrees at
+slow_cold in the high range, against 77 degrees with the benches' network.
+Without a large coupling capacitor the pair gates are no longer held at AC
+ground, and the native follower, which runs at about 2.5 uA, drives their
+capacitance through the 20 kOhm feeds, a second pole in the MHz range. Two
+changes were simulated on a scratch copy at slow_cold and tt and not taken
+into the design: two more 3.2 pF units on FEED raise the open-pin margin to
+57 degrees, and a follower sink of twice the current to 53 degrees, while
+lowering the margin with the benches' network to 72 degrees.
+
+Crossings
+---------
+
+``make crossings`` runs every row's bench once at the crossings that the
+specification's ranges allow, from ``sweeps/crossings.toml``, which adds four
+corners to the mixer's configuration: slow and cold with the passives low
+(ss, 1.14 V, 0 C), fast and hot at the low supply with the passives low and
+high (ff, 1.14 V, 70 C), and fast transistors with high passives (ff,
+1.26 V, 70 C). rf_pair, quad and load are extracted. lo_leak runs on 5 fixed
+mismatch seeds in each range, the others without mismatch. The figures are
+from the run of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.14 V 0 C, low
+     - ff 1.14 V 70 C, low
+     - ff 1.14 V 70 C, high
+     - ff 1.26 V 70 C, high
+   * - Gain, high range (dB)
+     - 12.07
+     - 10.85
+     - 12.52
+     - 12.94
+   * - Gain, low range (dB)
+     - 4.02
+     - 2.76
+     - 4.71
+     - 5.04
+   * - Power, high / low range (uW)
+     - 365.7 / 159.7
+     - 398.4 / 173.2
+     - 391.7 / 171.9
+     - 443.9 / 194.8
+   * - DSB noise estimate, high range (dB)
+     - 8.40
+     - 9.87
+     - 9.53
+     - 9.44
+   * - DTMOS body current, high / low (%)
+     - -0.007 / -0.006
+     - 0.87 / 0.79
+     - 0.85 / 0.77
+     - 0.84 / 0.77
+   * - DTMOS body-source peak, high / low (V)
+     - 0.524 / 0.490
+     - 0.462 / 0.421
+     - 0.460 / 0.420
+     - 0.461 / 0.421
+   * - Loop phase margin, high / low (degrees)
+     - 78.4 / 85.0
+     - 85.1 / 87.2
+     - 85.2 / 87.5
+     - 85.1 / 88.0
+   * - LO tone, worst of 5 seeds, high / low (mV rms)
+     - 0.103 / 0.027
+     - 0.086 / 0.023
+     - 0.070 / 0.019
+     - 0.073 / 0.019
+
+Every row holds at every crossing but one. Slow and cold with the passives
+low, the high range puts the DTMOS gate near 0.50 V, and the -30 dBm tone
+takes the body-source peak to 0.524 V, over the 0.5 V that the
+specification sets at fast, 1.26 V and 70 C. The junction is cold there, and
+its mean current reads -0.007% of the drain current, which is zero within
+the reading's resolution, so the parasitic NPN draws no base current. The
+case is listed in ``signoff/pending``. The LO tone cold with cap low, the
+design review's sixth finding, stays under 0.11 mV rms.
 
 RANGE toggle
 ------------
