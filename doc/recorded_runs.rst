@@ -1,9 +1,10 @@
 Recorded runs
 =============
 
-These runs are make targets outside CI. Each table gives the figures that
-the run printed on the schematic at the commit that added this page,
-2026-12-25. Run the target again after any change to the circuits it names.
+These runs are make targets outside CI, except the tables of the drawn
+blocks and the noise contributors, which come from the CI run. Each section
+names the run that made its figures and whether rf_pair, quad and load were
+extracted. Run the target again after any change to the circuits it names.
 
 DTMOS device size
 -----------------
@@ -64,8 +65,9 @@ device for the LO feedthrough.
 The pair uses W 320 um at L 0.3 um (32 fingers), the smallest width at
 L 0.3 um with 4 mV of margin under 0.44 V. The planned W 210 um misses by
 14 mV. The whole mixer confirms it: with the -30 dBm tone at fast_hot the
-body-source peak is 0.463 V in the high range and the body current 0.78% of
-the drain current (``signoff run``, rows dtmos_vbs and dtmos_body_current).
+body-source peak is 0.463 V in the high range and the body current 0.86% of
+the drain current, with rf_pair, quad and load extracted (CI run of
+2026-12-25, rows dtmos_vbs and dtmos_body_current).
 
 Pair current against the replica
 --------------------------------
@@ -261,6 +263,118 @@ the reading's resolution, so the parasitic NPN draws no base current. The
 case is listed in ``signoff/pending``. The LO tone cold with cap low, the
 design review's sixth finding, stays under 0.11 mV rms.
 
+Mismatch spread
+---------------
+
+``make mismatch`` runs the conversion bench on 30 fixed mismatch seeds at tt
+in each range, from ``sweeps/mismatch.toml``, with rf_pair, quad and load
+extracted. Its rows repeat the gain and power rows on every sample, and hold
+the low range's power to 210 uW, 10 uW under the specification's limit, so
+that a datasheet maximum can rest on it. The figures are from the run of
+2026-12-25 on the commit that feeds the replica gate through 18 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples at tt
+     - High range
+     - Low range
+   * - Gain, lowest to highest (dB)
+     - 12.39 to 13.79
+     - 4.50 to 5.63
+   * - Supply power, lowest to highest (uW)
+     - 380.8 to 435.7
+     - 169.3 to 188.9
+
+With the follower sinks at 20 uA in both ranges, the first cut's low range
+spanned 189 to 219 uW on the schematic. Half of each sink is now switched
+off in the low range, and the worst sample sits at 188.9 uW. The spread
+comes mostly from the pair current, which follows the replica's small area
+(6 um2 against the pair's 96 um2).
+
+Drawn blocks
+------------
+
+Each drawn block has its own configuration in ``signoff/``, which
+``signoff run`` checks for DRC (Magic's full rules and the kit's KLayout
+deck), LVS (Magic extraction and netgen) and one row of its own, simulated on
+the C-only extraction. The figures are from the CI run of 2026-12-25
+(``signoff run`` on each configuration, all three SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row and limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - rf_pair
+     - 52.43 x 16.48
+     - Drain capacitance, at most 300 fF
+     - 265.9
+     - 286.2
+     - 286.5
+     - 243.7
+   * - quad
+     - 6.67 x 13.87
+     - Commutation efficiency, at least 0.7 (worst of four bias cases)
+     - 0.980
+     - 0.982
+     - 0.976
+     - 0.977
+   * - load
+     - 54.21 x 39.81
+     - IF pole, 25 to 80 MHz (both sides)
+     - 47.0
+     - 37.7
+     - 61.1
+     - 60.2
+
+The rf_pair drain bench holds each gate-body node at AC ground. On the
+schematic the same bench reads 226.9, 247.7, 247.4 and 204.4 fF, so the
+layout adds about 39 fF to each drain, mostly local-interconnect coupling to
+VSSRF inside the finger array. With the gate-body node behind the RF source's
+100 ohm instead, the imaginary part of the drain admittance reads 337 fF at
+tt extracted, because the gate follows the drain and the pair's gm adds
+current. That reading is not the drain's capacitance and is not the row.
+
+The quad bench feeds SP with 143 uA and SN with 117 uA from bench sinks, with
+no pair capacitance on the sources, and runs each corner at LO bias 0.93 and
+1.05 V and at load drops of 0.28 and 0.37 V, which bracket the mixer's
+operating points. Its extraction costs 0.0015 of efficiency at tt.
+
+The load is drawn as two res_high_po units of 4.645 um per side, so that the
+series sum with the heads equals the first cut's one unit of 10.5 um. The
+load bench prints RL at 1 MHz.
+
+.. list-table:: RL at 1 MHz (ohm)
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - First cut, one unit of 10.5 um (schematic)
+     - 2695.6
+     - 3006.1
+     - 2335.4
+     - 2371.8
+   * - Two units of 4.645 um, extracted
+     - 2694.7
+     - 3005.6
+     - 2335.3
+     - 2371.4
+
+Magic extracts the met4 top plate of each MIM capacitor as about 48 fF to
+VDD on top of the capacitor itself, which looks like a double count, because
+the top plate lies between met4 and met3. If so, the extracted IF pole reads
+some 4% low, on the safe side of the 25 MHz bound. This was seen in a scratch
+extraction and has not been settled.
+
 RANGE toggle
 ------------
 
@@ -323,8 +437,8 @@ Noise contributors
 
 The noise bench (``make bench BENCH=noise CORNER=tt``) prints each
 contributor's share of the output noise at 10 MHz with the quad held. Both
-states give the same shares without mismatch. The figures are from the
-``signoff run`` of this commit.
+states give the same shares without mismatch. The figures are from the CI run
+of 2026-12-25, with rf_pair, quad and load extracted.
 
 .. list-table:: Share of output noise, high range, quad held (%)
    :header-rows: 1
@@ -335,50 +449,50 @@ states give the same shares without mismatch. The figures are from the
      - slow_hot
      - slow_cold
    * - Pair thermal
-     - 47.9
-     - 46.4
-     - 45.5
-     - 48.5
+     - 47.7
+     - 46.2
+     - 45.3
+     - 48.4
    * - Pair flicker
-     - 18.1
-     - 15.6
-     - 13.7
-     - 19.5
+     - 18.2
+     - 15.7
+     - 13.5
+     - 19.3
    * - Source (200 ohm)
-     - 17.3
-     - 15.0
-     - 13.3
-     - 18.4
+     - 17.4
+     - 15.1
+     - 13.0
+     - 18.2
    * - Loads
      - 4.6
-     - 5.4
-     - 6.2
-     - 4.2
+     - 5.3
+     - 6.3
+     - 4.3
    * - Followers
      - 5.2
      - 7.3
-     - 9.2
-     - 4.2
+     - 9.4
+     - 4.4
    * - Quad
      - 0.1
      - 0.1
      - 0.1
      - 0.1
-   * - Bias
+   * - Bias and replica
      - 0.1
      - 0.1
      - 0.1
      - 0.1
    * - Rest (mostly follower sinks)
-     - 6.7
+     - 6.8
      - 10.2
-     - 11.9
-     - 5.0
+     - 12.2
+     - 5.2
    * - DSB estimate (dB)
-     - 8.65
-     - 9.79
-     - 10.32
-     - 8.05
+     - 8.64
+     - 9.76
+     - 10.41
+     - 8.09
 
 The held quad acts as a cascode, so its noise during the LO transitions is not
 counted. The pair's flicker noise is counted at 10 MHz, although the

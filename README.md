@@ -17,39 +17,73 @@ range for listening.
   LOP, LON ──► lo_coupling ──► quad (4 × nfet_01v8) ◄── outp, outn
               │ sp           │ sn
   RFP, RFN ──► rf_pair (2 × DTMOS, body = gate, DNW to VDD) ──► VSSRF
-  IREF, RANGE ──► bias ──► RF gate feeds, LO bias, follower sinks
+  IREF, RANGE ──► bias, replica ──► RF gate feeds, LO bias, follower sinks
 ```
 
 The whole mixer is hand-written SPICE in `circuits/`, one block a file, with
-`circuits/mixer.spice` as the top level. Nothing is drawn yet, so every figure
-below comes from the schematic, simulated with junction areas and estimated
-wire loads.
+`circuits/mixer.spice` as the top level (mixer_core holds every block but the
+LO coupling, and mixer adds it). The core that sets the RF performance is
+drawn: `layout/core.py` draws rf_pair, quad and load with klayout.db into
+`build/gds/`, and every row of the mixer simulates their C-only Magic
+extraction. lo_coupling, if_buffer, bias and replica stay schematics,
+simulated with junction areas and estimated wire loads, so `signoff` labels
+the mixer's rows as schematic figures.
+
+![Drawn core: rf_pair, quad and load](doc/layout_core.png)
+
+The picture is written by `make layout-plot` from the GDS.
 
 ## Results
 
-Figures from `signoff run signoff/mixer.toml` on the schematic, run
-2026-12-25 (`build/signoff/mixer/report.json`). Corners: tt (1.2 V, 27 C),
-slow_cold (ss, 1.14 V, 0 C, res and cap high), slow_hot (ss, 1.14 V, 70 C,
-res and cap low), fast_hot (ff, 1.26 V, 70 C, res and cap low).
+Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone, which
+runs `signoff run` on every configuration in `signoff/`), with rf_pair, quad
+and load extracted. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C,
+res and cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot
+(ff, 1.26 V, 70 C, res and cap low).
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | at least 6 | 13.44 | 14.52 | 10.41 | 11.44 | schematic, conversion |
-| Conversion gain, low range (dB) | at least -2 | 6.24 | 7.39 | 3.76 | 4.25 | schematic, conversion |
-| Supply power, high range (uW) | at most 700 | 411 |  |  |  | schematic, conversion |
-| Supply power, low range (uW) | at most 220 | 203 |  |  |  | schematic, conversion |
-| DSB noise figure estimate, high range (dB) | at most 13 | 8.65 | 8.05 | 10.32 | 9.79 | schematic, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.163 |  |  |  | schematic, lo_leak |
-| DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.78 | schematic, dtmos |
-| DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | schematic, dtmos |
+| Conversion gain, high range (dB) | at least 6 | 13.15 | 14.10 | 10.02 | 11.20 | core extracted, conversion |
+| Conversion gain, low range (dB) | at least -2 | 5.07 | 6.16 | 2.36 | 3.05 | core extracted, conversion |
+| Supply power, high range (uW) | at most 700 | 410.9 |  |  |  | core extracted, conversion |
+| Supply power, low range (uW) | at most 220 | 179.5 |  |  |  | core extracted, conversion |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.64 | 8.09 | 10.41 | 9.76 | core extracted, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.187 |  |  |  | core extracted, lo_leak |
+| DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.86 | core extracted, dtmos |
+| DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | core extracted, dtmos |
+| Bias loop phase margin, worse range (degrees) | at least 45 | 78.2 | 75.5 | 87.1 | 85.0 | core extracted, loop |
 | Model gain against transistors, both ranges (dB) | at most 1 | not measured | | | | no model yet |
 | IIP3, high range, stretch (dBm) | at least -18 | not measured | | | | no model yet |
 
 The noise figure is an estimate from `.noise` with the quad held in each
-switching state (ngspice has no periodic noise analysis). The run ends in
-SIGNOFF OPEN: every transistor row is met on the schematic, the rows that
-need the Python model are not met yet, and the layout is not drawn. Every
-open item is listed, with its reason, in `signoff/pending`.
+switching state, because ngspice has no periodic noise analysis. The loop
+margin is read by a Tian probe at GATEFEED, between bias and replica, with
+the RF pins on the benches' network (1 nF from 100 ohm per side).
+
+The drawn blocks have their own configurations and rows, each simulated on
+its extraction, from the same CI run. Each ends in SIGNOFF PASS, with zero
+DRC errors in Magic and KLayout and an LVS match.
+
+| Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| rf_pair | Drain capacitance at 403 MHz (fF) | at most 300 | 265.9 | 286.2 | 286.5 | 243.7 | 864 |
+| quad | Commutation efficiency, worst of four bias cases | at least 0.7 | 0.980 | 0.982 | 0.976 | 0.977 | 93 |
+| load | IF pole, both sides (MHz) | 25 to 80 | 47.0 | 37.7 | 61.1 | 60.2 | 2158 |
+
+The mixer's run ends in SIGNOFF OPEN, and the three blocks' runs in SIGNOFF
+PASS. Every transistor row is met with the core extracted. The rows that need
+the Python model (model_gain_high, model_gain_low, and the stretch row
+iip3_high) are not met yet, because the model is not written. Every open
+item is listed with its reason in `signoff/pending`, which `.ci/run` prints,
+together with two findings of the recorded runs: the pair's tracking of 16
+replicas misses 3% at tt and in the low range at fast_hot, and the
+body-source peak reaches 0.524 V at a slow and cold crossing, where the
+junction draws no current.
+
+The recorded runs (`doc/recorded_runs.rst`) add the corners' crossings, a
+30-seed mismatch run (low-range power 169 to 189 uW at tt), the loop margin
+with other networks on the RF pins (48.6 degrees at the worst, RF pins open
+at slow_cold), bias tracking and the RANGE toggle.
 
 ## Ports
 
@@ -65,29 +99,35 @@ open item is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with
-numpy and pytest (`requirements.txt`), and `signoff`, the sign-off command
-installed on this machine. `signoff` is the project's sign-off: only a run
-that ends in SIGNOFF PASS is signed off.
+You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT`
+(sky130A), Python 3 with numpy and pytest (`requirements.txt`), a Python with
+the klayout module for the layout (`$PYTHON_EXE`, or `pip install klayout`),
+and `signoff`, the sign-off command installed on this machine. `signoff` is
+the project's sign-off: only a run that ends in SIGNOFF PASS is signed off.
 
-Run the conversion bench at the typical corner:
+Draw the core and run the conversion bench at the typical corner:
 
+    make layout
     make bench BENCH=conversion CORNER=tt
 
 Run the tests of the measurement code:
 
     make test
 
-`make check` runs the tests and then the whole sign-off,
-`signoff run signoff/mixer.toml`, which is what `.ci/run` calls. `make bench`
-takes any bench of `signoff/mixer.toml` and any corner. The recorded sweeps
-are `make dtmos-sweep`, `make bias-track` and `make range-toggle`, whose
-results are in `doc/recorded_runs.rst`.
+`make check` runs the tests, draws the layout and runs `signoff run` on every
+configuration in `signoff/` (the mixer and the three drawn blocks), which is
+what `.ci/run` calls. `make bench` takes any bench of `signoff/mixer.toml`
+and any corner. The recorded runs are `make dtmos-sweep`, `make bias-track`,
+`make range-toggle`, `make loop-networks`, `make crossings` and
+`make mismatch`, whose results are in `doc/recorded_runs.rst`. RANGE is a
+static level into a transistor-level inverter and the IP holds no clocked
+logic, so there is no logic bench, reset test or digital flow.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan and the test or run that
   covers each finding.
-- `doc/design_failures.rst`: failures seen while the first cut was brought
-  up, with cause and fix.
-- `doc/recorded_runs.rst`: sweeps too long for CI, with their results.
+- `doc/design_failures.rst`: failures seen while the mixer was brought up
+  and drawn, with cause and fix.
+- `doc/recorded_runs.rst`: sweeps too long for CI, and the drawn blocks'
+  figures, with their results.
