@@ -1,10 +1,8 @@
 # Quad commutation efficiency
 
 import math
-import os
-import sys
 
-from returnlink.measure import MeasurementError, mean, read_table, tone
+from returnlink.measure import MeasurementError, mean, tone
 
 LO = 393e6
 
@@ -35,28 +33,3 @@ def efficiency(data, start=WINDOW[0], stop=WINDOW[1]):
     notes = [f"source currents: {source_p * 1e6:.4g} uA (SP), {source_n * 1e6:.4g} uA (SN)",
              f"output difference: {output * 1e6:.4g} uA peak at {LO / 1e6:g} MHz against {ideal * 1e6:.4g} uA ideal"]
     return output / ideal, notes
-
-
-def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR", "").strip()
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        value, notes = efficiency(read_table(os.path.join(folder, TABLE), COLUMNS))
-        if not math.isfinite(value):
-            raise MeasurementError(f"efficiency came out as {value}")
-    except MeasurementError as error:
-        print(f"returnlink.commutation: {error}", file=sys.stderr)
-        return 1
-
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner:
-        print(f"run: corner {corner}")
-    for note in notes:
-        print(note)
-    print(f"efficiency = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

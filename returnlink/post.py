@@ -5,6 +5,7 @@ import os
 import sys
 
 from returnlink.measure import MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods, worst
+from returnlink.commutation import COLUMNS as COMMUTATION_COLUMNS, TABLE as COMMUTATION_TABLE, efficiency
 from returnlink.loop import loop_figures
 from returnlink.noise import estimate
 
@@ -107,12 +108,18 @@ def noise():
     return estimate(setting("SIGNOFF_DIR"), corner_celsius())
 
 
+def commutation():
+    value, notes = efficiency(table(COMMUTATION_TABLE, COMMUTATION_COLUMNS))
+    return {"efficiency": value}, notes
+
+
 def loop():
     folder = setting("SIGNOFF_DIR")
     return loop_figures(os.path.join(folder, "loop_voltage.txt"), os.path.join(folder, "loop_current.txt"))
 
 
-BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise": noise, "loop": loop}
+BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise": noise, "loop": loop,
+           "commutation": commutation}
 
 
 def main(arguments):

@@ -46,7 +46,7 @@ def write_table(folder, columns):
 def run_post(folder):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt"}
-    done = subprocess.run([sys.executable, "-m", "returnlink.commutation"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "returnlink.post", "commutation"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
     print(f"post exit {done.returncode}\n{done.stdout}{done.stderr}")
     return done
