@@ -104,8 +104,8 @@ results are in ``recorded_runs.rst``.
        the parasitic NPN.
      - moderate
      - ``circuits/mixer.spice`` carries the kit's p-well to deep n-well
-       diode on each RF gate, sized to the drawn p-well (117 fF at 0.75 V of
-       reverse bias).
+       diode on each RF gate, sized to the drawn p-wells less the area
+       capacitance that the extraction holds (finding 19).
      - Read in ``circuits/mixer.spice``. The conversion, dtmos, lo_leak and
        noise benches all include it.
    * - 9
