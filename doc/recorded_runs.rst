@@ -379,14 +379,15 @@ RANGE toggle
 ------------
 
 ``make range-toggle`` runs ``benches/range_toggle.sp``, the whole mixer with
-the LO running and the RF source idle, 210 us at steps of at most 100 ps.
-RANGE falls at 10 us and rises again at 110 us, with 2 ns edges through
-1 kOhm. The figures below come from ``signoff sim signoff/mixer.toml range_toggle``
-at each corner, which is what the target runs. The run prints the mean RF
-gate and IF common-mode voltages over
-1 us windows before each edge and 20 and 50 us after it, and the extremes of
-the bias loop node in the 4 us after each edge. The table adds slow_cold,
-run once with ``make bench BENCH=range_toggle CORNER=slow_cold``.
+the LO running and the RF source idle, rf_pair, quad and load extracted,
+210 us at steps of at most 100 ps. RANGE falls at 10 us and rises again at
+110 us, with 2 ns edges through 1 kOhm. The run prints the mean RF gate and
+IF common-mode voltages over 1 us windows before each edge and 20 and 50 us
+after it, and the extremes of the bias loop node (FEED, between bias and
+replica) in the 4 us after each edge. The figures are from the run of
+2026-12-25 on the commit that feeds the replica gate through 18 units, at
+fast_hot and tt by the target and at slow_cold by
+``signoff sim signoff/mixer.toml range_toggle --corner slow_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -399,38 +400,37 @@ run once with ``make bench BENCH=range_toggle CORNER=slow_cold``.
      - IF settled 20 us after the fall (%)
      - Loop node under / over its final value (mV)
    * - tt
-     - 474.4 / 440.3
+     - 474.3 / 440.1
      - 62 / 91
      - 62 / 92
-     - 351 / 561
-     - 68
-     - 150 / 35
+     - 352 / 589
+     - 69
+     - 146 / 35
    * - fast_hot
-     - 439.1 / 400.2
-     - 72 / 96
-     - 76 / 98
-     - 523 / 713
-     - 76
-     - 111 / 33
+     - 438.8 / 399.9
+     - 73 / 96
+     - 78 / 98
+     - 521 / 743
+     - 77
+     - 101 / 32
    * - slow_cold
-     - 499.9 / 468.6
-     - 58 / 89
+     - 499.8 / 468.2
      - 57 / 89
-     - 208 / 429
-     - 65
+     - 57 / 89
+     - 216 / 458
+     - 66
      - 100 / 31
 
 The gates settle in both directions with a time constant of 16 to 24 us,
 set by the 20 kOhm feeds and the bench's 1 nF coupling capacitors, and the
-IF follows them. The IF common mode stays within 0.21 to 0.71 V. On the
-falling edge the bias loop node dips 100 to 150 mV under its final value
-for some microseconds. A finer trace of the falling edge at fast_hot (an
-11 us scratch run of the same deck) showed a single dip to 0.25 V at 4 us
-and a slow recovery, with no ringing. The gates must discharge through the
-follower between the loop node and the feeds, whose 2.5 uA sink limits the
-rate, so the loop node runs low until the gates have followed. On the
-rising edge the follower sources the charge and the node overshoots by
-about 33 mV.
+IF follows them. The IF common mode stays within 0.216 to 0.743 V. The low
+range sits some 30 mV higher than before the follower sinks were halved in
+that range. On the falling edge the bias loop node dips 100 to 150 mV under
+its final value for some microseconds and recovers without ringing. The
+gates must discharge through the native follower between the loop node and
+the feeds, whose 2.5 uA sink limits the rate, so the loop node runs low until
+the gates have followed. On the rising edge the follower sources the charge
+and the node overshoots by about 33 mV.
 
 Noise contributors
 ------------------

@@ -93,7 +93,7 @@ at slow_cold), bias tracking and the RANGE toggle.
 | VSSRF | return | Sources of the RF pair. Tie it to VSS next to the block |
 | RFP, RFN | input | Biased inside near 0.40 to 0.50 V. Couple the source in with a capacitor |
 | LOP, LON | input | AC-coupled inside. 0 dBm available from 50 ohm per side, terminated off the block |
-| IFP, IFN | output | Source followers, DC 0.21 to 0.71 V over corners and ranges, with the LO running. Load per side 1 pF, and 20 kohm through a coupling capacitor |
+| IFP, IFN | output | Source followers, DC 0.216 to 0.743 V over corners and ranges, with the LO running (`make range-toggle`). Load per side 1 pF, and 20 kohm through a coupling capacitor |
 | IREF | input | 10 uA sunk into a diode-connected nfet |
 | RANGE | input | CMOS level, 1 selects the high range |
 
