@@ -67,7 +67,7 @@ xfollowersink GATEFEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 
 * Loop node bypass, 13 pF
 * Sets the replica loop's dominant pole. The second pole is the replica
-* gate's, 320 kOhm on about 0.1 pF near 5 MHz.
+* gate's, 360 kOhm on about 0.1 pF near 4.4 MHz.
 xcfeed1 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcfeed2 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcfeed3 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = np.logspace(2, 9, 141)
 
-# The replica loop's break: about 5 kOhm back into the follower and 320 kOhm forward into the chain.
+# The replica loop's break: about 5 kOhm back into the follower and 360 kOhm forward into the chain.
 DRIVING_OHMS = 5e3
 DRIVING_LOAD_OHMS = 1e6
-FORWARD_OHMS = 320e3
+FORWARD_OHMS = 360e3
 
 
 def two_pole(gain, first_hz, second_hz):
@@ -93,7 +93,7 @@ def test_combination_is_exact_at_every_frequency(tmp_path):
 
 
 def test_one_injection_alone_reads_wrong_here(tmp_path):
-    # Current injection alone sees the 5 kOhm against 320 kOhm split, so its ratio floors near 64.
+    # Current injection alone sees the 5 kOhm against 360 kOhm split, so its ratio floors near 72.
     loop = two_pole(120, 7.5e3, 7e6)
     (_, _), (_, ii) = probe_runs(loop)
     current_only = (1 - ii) / ii
