@@ -128,7 +128,7 @@ results are in ``recorded_runs.rst``.
      - A Tian probe with both injections, two .ac runs combined by Tian's
        formula.
      - ``tests/test_loop.py`` (a two-pole loop read within 1 degree, the
-       current-only ratio flooring at 64, both injections required, garbled
+       current-only ratio flooring at 72 with the 18-unit chain, both injections required, garbled
        and mismatched tables refused). Row bias_loop_stable.
    * - 11
      - With the replica split out, any simulation of bias alone has no loop.
