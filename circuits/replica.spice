@@ -7,7 +7,7 @@ xreplica rdrain rgate VSS rgate sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2
 + ad=5.8 as=2.9 pd=41.16 ps=20.58
 
 * P-well to deep n-well junction, a tenth of one pair device's
-* Given as sidewall on a vanishing area, as in mixer.spice.
+* Given as sidewall on a vanishing area, as in rf_gate_loads.
 xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
 
 * Cascode on the LO bias

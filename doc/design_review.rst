@@ -103,10 +103,10 @@ results are in ``recorded_runs.rst``.
        that loads each DTMOS gate and forms the collector-base junction of
        the parasitic NPN.
      - moderate
-     - ``circuits/mixer.spice`` carries the kit's p-well to deep n-well
+     - ``circuits/rf_gate_loads.spice`` carries the kit's p-well to deep n-well
        diode on each RF gate, sized to the drawn p-wells less the area
        capacitance that the extraction holds (finding 19).
-     - Read in ``circuits/mixer.spice``. The conversion, dtmos, lo_leak and
+     - Read in ``circuits/rf_gate_loads.spice``. The conversion, dtmos, lo_leak and
        noise benches all include it.
    * - 9
      - The replica loop is a feedback loop with no stability figure.
@@ -210,8 +210,8 @@ results are in ``recorded_runs.rst``.
      - The extraction holds the area term, about 35 fF on each gate, and the
        diode carried all 117 fF.
      - moderate
-     - The diodes in ``circuits/mixer.spice`` carry only what the
+     - The diodes in ``circuits/rf_gate_loads.spice`` carry only what the
        extraction leaves out, from the drawn wells (79.9 fF on RFP and
        70.3 fF on RFN at 0.75 V).
-     - Read in ``circuits/mixer.spice`` against the drawn wells' areas and
+     - Read in ``circuits/rf_gate_loads.spice`` against the drawn wells' areas and
        edges.
