@@ -6,7 +6,7 @@ BENCH ?= conversion
 SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch noise-shares datasheet clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -21,6 +21,8 @@ help:
 	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
 	@echo "make crossings                          every row's bench at the crossing corners"
 	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
+	@echo "make noise-shares                       output noise contributors at every corner, high range"
+	@echo "make datasheet                          datasheet plots in doc/plots from the CSV files in build/sweeps"
 
 # One bench at one corner
 bench:
@@ -99,6 +101,16 @@ mismatch:
 	mkdir -p $(SWEEPS)
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
+
+# Noise contributors from the noise bench's post.log at each corner, mean of both held states
+noise-shares:
+	mkdir -p $(SWEEPS)
+	signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot --out $(SWEEPS)/noise_shares
+	python3 doc/plots.py noise-shares $(SWEEPS)/noise_shares $(SWEEPS)/noise_shares.csv
+
+# Plots only: the sweeps are their own targets, and a missing CSV file fails here
+datasheet:
+	python3 doc/plots.py draw --sweeps $(SWEEPS) --out doc/plots
 
 clean:
 	rm -rf build
