@@ -5,8 +5,9 @@ CORNER ?= tt
 BENCH ?= conversion
 SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
+JOBS ?= 2
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch noise-shares datasheet clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -21,6 +22,7 @@ help:
 	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
 	@echo "make crossings                          every row's bench at the crossing corners"
 	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
+	@echo "make model-corners                      the Python model against the transistors, every corner, both ranges"
 	@echo "make noise-shares                       output noise contributors at every corner, high range"
 	@echo "make datasheet                          datasheet plots in doc/plots from the CSV files in build/sweeps"
 
@@ -101,6 +103,13 @@ mismatch:
 	mkdir -p $(SWEEPS)
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
+
+# Model against the transistors at every corner, in both ranges
+model-corners:
+	mkdir -p $(SWEEPS)
+	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(SWEEPS)/model \
+	  2>&1 | tee $(SWEEPS)/model.log
+	python3 -m model.table $(SWEEPS)/model $(SWEEPS)/model.csv
 
 # Noise contributors from the noise bench's post.log at each corner, mean of both held states
 noise-shares:
