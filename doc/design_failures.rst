@@ -203,3 +203,38 @@ areas and edges are those drawn (52.2 um2 and 370.44 um), which the
 extraction gives too. A residual offset of 2 to 3 mV remains when hot, put
 down to the gate ripple that the quad's common sources couple into the pair
 and not into the static replica.
+
+Model load read at half its impedance
+-------------------------------------
+
+*Failed.* The first model fit read 8.1 dB at tt in the high range, 5.0 dB
+under the transistors, and put RL at 1348 ohm.
+
+*Cause.* The load bench drives the two sides with plus and minus half an
+ampere, so the differential voltage is already one side's impedance. The
+reader halved it again.
+
+*Fix.* Each side's impedance is the differential voltage itself. RL reads
+2695 ohm, as the load's own bench gives.
+
+Model gain with the quad drains held
+------------------------------------
+
+*Failed.* With the load read correctly, the model still sat 1.0 dB above
+the whole mixer at tt in the high range, 14.16 against 13.15 dB. A probe of
+the mixer's quad drains put 0.85 dB of it in the core and 0.17 dB in the
+followers.
+
+*Cause.* The block run holds the quad drains at a fixed voltage, so it gives
+the short-circuit IF current. In the mixer, the quad's output conductance
+shunts each load. While both devices of a side conduct near the LO zero
+crossing, their shared source couples the two drains, and averaged over the
+LO cycle each side sees about 37 uS (27 kOhm) at tt against its 2.7 kOhm
+load.
+
+*Fix.* The drain sources of the block run carry a 5 mV tone at 11 MHz, and
+the model takes the quad's mean output admittance from it and puts it in
+parallel with the load. The model now reads 0.21 to 0.28 dB above the
+transistors at every corner in both ranges. The rest is mostly the
+followers, which pass 0.17 dB less with the LO ripple on their gates than in
+their own small-signal bench.

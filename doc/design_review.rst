@@ -138,9 +138,9 @@ results are in ``recorded_runs.rst``.
      - bias and replica always go together. mixer_core holds both, the loop
        bench instantiates both, and the probes of bias_track and range_toggle
        moved to the replica's nodes.
-     - ``make bias-track`` and ``make range-toggle``, rerun and recorded. The
-       model rows, which also rest on it, come with the model and are listed
-       in ``signoff/pending``.
+     - ``make bias-track`` and ``make range-toggle``, rerun and recorded.
+       The model bench's operating point runs bias and replica together, and
+       rows model_gain_high and model_gain_low rest on it at every corner.
    * - 12
      - The quad's block row with equal source currents reads zero.
      - Any corner. With 130 uA into both sources the differential output
@@ -157,8 +157,10 @@ results are in ``recorded_runs.rst``.
      - serious
      - The model takes eta times gm from one run of rf_pair and quad together
        at 403 MHz. rf_pair's own row bounds its drain capacitance at 300 fF.
-     - Row drain_capacitance in ``signoff/rf_pair.toml``. The model rows come
-       with the model and are listed in ``signoff/pending``.
+     - Row drain_capacitance in ``signoff/rf_pair.toml``. Rows
+       model_gain_high and model_gain_low at every corner. The bench also
+       takes the switching quad's output admittance at the IF, without which
+       the model read 1.0 dB high.
    * - 14
      - The DTMOS-body fault in rf_pair can no longer be caught once rf_pair
        is drawn.
@@ -176,8 +178,9 @@ results are in ``recorded_runs.rst``.
      - moderate
      - The formula with its factor of 2, referred through the pins'
        impedance at 403 MHz.
-     - Comes with the model: a pytest case on a pure cubic and a recorded
-       two-tone run. Listed in ``signoff/pending``.
+     - ``tests/test_model.py`` (a pure cubic of either sign against a
+       numerical two-tone record, within 0.1 dB). The recorded two-tone run
+       on the transistors, ``make two-tone``.
    * - 16
      - Segmented load resistors raise RL unseen.
      - Each res_high_po unit carries about 221 ohm of head, so four segments

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from model import mixer_model as model
-from returnlink.measure import MeasurementError, finite_number, read_table, tone, whole_periods
+from returnlink.measure import MeasurementError, finite_number, mean, read_table, tone, whole_periods
 from returnlink.noise import read_values
 
 DECKS = os.path.join("benches", "model")
@@ -119,7 +119,7 @@ def read_pair_quad(folder):
     impedance = complex(pins["pin_real"], pins["pin_imag"])
 
     # take eta*gm as the IF current over (2/pi) times the RF at the pins
-    data = read_table(os.path.join(folder, "pair_quad.txt"), ["rfd", "drains", "idiff"])
+    data = read_table(os.path.join(folder, "pair_quad.txt"), ["rfd", "drains", "idiff", "sources_p", "sources_n"])
     start, stop = BLOCK_WINDOW
     whole_periods(start, stop, [RF, LO, IF, DRAIN_TONE])
     time = data["time"]
@@ -134,10 +134,14 @@ def read_pair_quad(folder):
     if abs(drains) == 0:
         raise MeasurementError("pair_quad: no drain tone")
     admittance = -tone(time, data["idiff"], DRAIN_TONE, start, stop) / drains
+
+    # take the pair's drains at their mean over the LO cycle, which sits above the LO-idle level
+    drains_mean = (mean(time, data["sources_p"], start, stop), mean(time, data["sources_n"], start, stop))
     print(f"model: pins {rf * 1e3:.4g} mV peak, IF current {current * 1e6:.4g} uA peak, eta*gm {eta_gm * 1e3:.4g} mS, "
           f"pins' impedance {impedance.real:.4g} {impedance.imag:+.4g}j ohm, quad output "
-          f"{admittance.real * 1e6:.4g} {admittance.imag * 1e6:+.4g}j uS", flush=True)
-    return eta_gm, impedance, admittance
+          f"{admittance.real * 1e6:.4g} {admittance.imag * 1e6:+.4g}j uS, pair drains at {drains_mean[0]:.4f} and "
+          f"{drains_mean[1]:.4f} V with the LO running", flush=True)
+    return eta_gm, impedance, admittance, drains_mean
 
 
 def read_pair_sweep(folder, centre):
@@ -210,7 +214,8 @@ def fit(runner):
     point = read_operating_point(folder)
     runner.point.update(point)
     runner.simulate(os.path.join(DECKS, "pair_quad.sp"), "pair_quad", ["pins.txt", "pair_quad.txt"])
-    eta_gm, pins, quad_admittance = read_pair_quad(folder)
+    eta_gm, pins, quad_admittance, drains = read_pair_quad(folder)
+    runner.point["drain_p"], runner.point["drain_n"] = drains
     runner.simulate(os.path.join(DECKS, "pair_sweep.sp"), "pair_sweep", ["pair_sweep.txt"])
     g1, g2, g3 = read_pair_sweep(folder, point["gate_p"])
     runner.simulate(os.path.join(DECKS, "load.sp"), "load", ["load.txt", "load_noise.txt"])
@@ -229,9 +234,9 @@ def fit(runner):
     compression, sense = model.compression_amplitude(g1, g3)
     p1db_dbm = model.available_power_dbm(compression, pins)
 
-    # noise with the quad held, and the LO tone at one sigma of the pair's offset
+    # noise with the quad held, the loads' own noise shunted as their signal is, and the LO tone at one sigma
     static_gain = abs(gm_if) * abs(shunted) * abs(follower_if)
-    output_density = abs(follower_if) ** 2 * load_density + buffer_density
+    output_density = abs(follower_if) ** 2 * load_density * abs(shunted / load_if) ** 2 + buffer_density
     factor = model.dsb_noise_factor(pair_density, output_density, static_gain, model.source_density(division))
     offset = model.offset_sigma(PAIR_WIDTH_UM, PAIR_LENGTH_UM)
     lo_tone = model.lo_tone_rms(g1, offset, load_lo, follower_lo)

@@ -152,12 +152,13 @@ def test_offset_and_lo_tone():
 
 def test_pair_quad_reader_on_known_tones(tmp_path):
     cases.pair_quad(tmp_path)
-    eta_gm, pins, admittance = bench.read_pair_quad(tmp_path)
+    eta_gm, pins, admittance, drains = bench.read_pair_quad(tmp_path)
     print(f"eta*gm {eta_gm * 1e3:.5f} mS, quad {admittance * 1e6} uS")
     assert eta_gm == pytest.approx(cases.ETA_GM, rel=1e-3)
     assert pins == cases.PINS_IMPEDANCE
     assert admittance.real == pytest.approx(cases.QUAD_ADMITTANCE, rel=1e-3)
     assert abs(admittance.imag) < 1e-3 * cases.QUAD_ADMITTANCE
+    assert drains == pytest.approx(cases.SOURCE_MEAN, abs=1e-6)
 
 
 def test_sweep_reader_fits_the_device(tmp_path):

@@ -62,11 +62,13 @@ let pin_imag = imag(pins/current)
 print pin_real pin_imag > pins.txt
 
 * 60,000 steps: 0.2 us to settle, then a 1 us window
-save v(gp) v(gn) v(outp) v(outn) i(vdp) i(vdn)
+save v(gp) v(gn) v(sp) v(sn) v(outp) v(outn) i(vdp) i(vdn)
 tran 20p 1.2u 0 20p
 let rfd = v(gp) - v(gn)
 let drains = v(outp) - v(outn)
 let idiff = i(vdp) - i(vdn)
-wrdata pair_quad.txt rfd drains idiff
+let sources_p = v(sp)
+let sources_n = v(sn)
+wrdata pair_quad.txt rfd drains idiff sources_p sources_n
 .endc
 .end

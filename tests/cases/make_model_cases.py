@@ -15,6 +15,7 @@ IF_CURRENT_PEAK = 25e-6
 DRAIN_PEAK = 10e-3
 QUAD_ADMITTANCE = 40e-6
 PINS_IMPEDANCE = complex(80, -540)
+SOURCE_MEAN = (0.55, 0.56)
 ETA_GM = IF_CURRENT_PEAK / (2 / math.pi * PINS_PEAK)
 
 OPERATING_POINT = {
@@ -46,8 +47,11 @@ def pair_quad(folder, step=20e-12, stop=1.2e-6):
     rfd = PINS_PEAK * np.sin(2 * math.pi * RF * time)
     drains = DRAIN_PEAK * np.sin(2 * math.pi * DRAIN_TONE * time)
     idiff = IF_CURRENT_PEAK * np.sin(2 * math.pi * IF * time + 0.3) - QUAD_ADMITTANCE * drains
-    rows = "".join(f"{t:.12e} {a:.12e} {b:.12e} {c:.12e}\n" for t, a, b, c in zip(time, rfd, drains, idiff))
-    write(folder, "pair_quad.txt", "time rfd drains idiff\n" + rows)
+    sources_p = SOURCE_MEAN[0] + 0.05 * np.sin(2 * math.pi * 2 * LO * time)
+    sources_n = SOURCE_MEAN[1] + 0.05 * np.sin(2 * math.pi * 2 * LO * time + 1.0)
+    columns = zip(time, rfd, drains, idiff, sources_p, sources_n)
+    rows = "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in columns)
+    write(folder, "pair_quad.txt", "time rfd drains idiff sources_p sources_n\n" + rows)
     write(folder, "pins.txt", value_lines({"pin_real": PINS_IMPEDANCE.real, "pin_imag": PINS_IMPEDANCE.imag}))
 
 
