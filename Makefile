@@ -6,7 +6,7 @@ BENCH ?= conversion
 SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch two-tone compression lo-drive if-response temperature clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -21,6 +21,11 @@ help:
 	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
 	@echo "make crossings                          every row's bench at the crossing corners"
 	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
+	@echo "make two-tone                           IIP3 from tones at 403.0 and 403.2 MHz, tt and slow_hot, high range"
+	@echo "make compression                        gain against RF power and the 1 dB point, tt, both ranges"
+	@echo "make lo-drive                           gain against LO drive, -6 to +6 dBm, tt, both ranges"
+	@echo "make if-response                        gain against IF, 1 to 30 MHz, tt, both ranges"
+	@echo "make temperature                        gain and power at every corner and at 0, 27 and 70 C, both ranges"
 
 # One bench at one corner
 bench:
@@ -99,6 +104,59 @@ mismatch:
 	mkdir -p $(SWEEPS)
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
+
+# Linearity and response, each writing build/sweeps/TARGET.csv and a log.
+# The CSV writer fails on a missing or failed run, so the log's last line names the CSV only on success.
+LINEARITY := sweeps/linearity.toml
+SWEEP_JOBS ?= 4
+TONE_DBM := -40,-35,-30,-25,-20
+COMPRESSION_DBM := -40,-35,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5
+LO_DBM := -6,-4,-2,0,2,4,6
+IF_RF := 394e6,395e6,398e6,403e6,408e6,413e6,418e6,423e6
+TT_TEMPERATURES := tt,slow_cold,slow_hot,fast_hot,tt_0c,tt_27c,tt_70c
+
+count = $(words $(subst $(comma), ,$(1)))
+comma := ,
+
+two-tone:
+	mkdir -p $(SWEEPS)
+	{ signoff sim $(LINEARITY) two_tone --corner tt,slow_hot --at high_range=1 --at ptone_dbm=$(TONE_DBM) \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/two_tone && \
+	  python3 -m returnlink.linearity table two_tone $(SWEEPS)/two_tone $(SWEEPS)/two_tone.csv \
+	    $$(( 2 * $(call count,$(TONE_DBM)) )); } 2>&1 | tee $(SWEEPS)/two_tone.log
+	tail -n 1 $(SWEEPS)/two_tone.log | grep -q "^wrote .*rows$$"
+
+compression:
+	mkdir -p $(SWEEPS)
+	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at prf_dbm=$(COMPRESSION_DBM) \
+	    --at plo_dbm=0 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/compression && \
+	  python3 -m returnlink.linearity table compression $(SWEEPS)/compression $(SWEEPS)/compression.csv \
+	    $$(( 2 * $(call count,$(COMPRESSION_DBM)) )); } 2>&1 | tee $(SWEEPS)/compression.log
+	tail -n 1 $(SWEEPS)/compression.log | grep -q "^wrote .*rows$$"
+
+lo-drive:
+	mkdir -p $(SWEEPS)
+	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at plo_dbm=$(LO_DBM) \
+	    --at prf_dbm=-40 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/lo_drive && \
+	  python3 -m returnlink.linearity table lo_drive $(SWEEPS)/lo_drive $(SWEEPS)/lo_drive.csv \
+	    $$(( 2 * $(call count,$(LO_DBM)) )); } 2>&1 | tee $(SWEEPS)/lo_drive.log
+	tail -n 1 $(SWEEPS)/lo_drive.log | grep -q "^wrote .*rows$$"
+
+if-response:
+	mkdir -p $(SWEEPS)
+	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at frf=$(IF_RF) \
+	    --at prf_dbm=-40 --at plo_dbm=0 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/if_response && \
+	  python3 -m returnlink.linearity table if_response $(SWEEPS)/if_response $(SWEEPS)/if_response.csv \
+	    $$(( 2 * $(call count,$(IF_RF)) )); } 2>&1 | tee $(SWEEPS)/if_response.log
+	tail -n 1 $(SWEEPS)/if_response.log | grep -q "^wrote .*rows$$"
+
+temperature:
+	mkdir -p $(SWEEPS)
+	{ signoff sim $(LINEARITY) sweep_conversion --corner $(TT_TEMPERATURES) --at high_range=1,0 \
+	    --at prf_dbm=-40 --at plo_dbm=0 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/temperature && \
+	  python3 -m returnlink.linearity table temperature $(SWEEPS)/temperature $(SWEEPS)/temperature.csv \
+	    $$(( 2 * $(call count,$(TT_TEMPERATURES)) )); } 2>&1 | tee $(SWEEPS)/temperature.log
+	tail -n 1 $(SWEEPS)/temperature.log | grep -q "^wrote .*rows$$"
 
 clean:
 	rm -rf build
