@@ -129,7 +129,7 @@ two-tone:
 compression:
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at prf_dbm=$(COMPRESSION_DBM) \
-	    --at plo_dbm=0 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/compression && \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/compression && \
 	  python3 -m returnlink.linearity table compression $(SWEEPS)/compression $(SWEEPS)/compression.csv \
 	    $$(( 2 * $(call count,$(COMPRESSION_DBM)) )); } 2>&1 | tee $(SWEEPS)/compression.log
 	tail -n 1 $(SWEEPS)/compression.log | grep -q "^wrote .*rows$$"
@@ -137,7 +137,7 @@ compression:
 lo-drive:
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at plo_dbm=$(LO_DBM) \
-	    --at prf_dbm=-40 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/lo_drive && \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/lo_drive && \
 	  python3 -m returnlink.linearity table lo_drive $(SWEEPS)/lo_drive $(SWEEPS)/lo_drive.csv \
 	    $$(( 2 * $(call count,$(LO_DBM)) )); } 2>&1 | tee $(SWEEPS)/lo_drive.log
 	tail -n 1 $(SWEEPS)/lo_drive.log | grep -q "^wrote .*rows$$"
@@ -145,7 +145,7 @@ lo-drive:
 if-response:
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at frf=$(IF_RF) \
-	    --at prf_dbm=-40 --at plo_dbm=0 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/if_response && \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/if_response && \
 	  python3 -m returnlink.linearity table if_response $(SWEEPS)/if_response $(SWEEPS)/if_response.csv \
 	    $$(( 2 * $(call count,$(IF_RF)) )); } 2>&1 | tee $(SWEEPS)/if_response.log
 	tail -n 1 $(SWEEPS)/if_response.log | grep -q "^wrote .*rows$$"
@@ -153,7 +153,7 @@ if-response:
 temperature:
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner $(TT_TEMPERATURES) --at high_range=1,0 \
-	    --at prf_dbm=-40 --at plo_dbm=0 --at frf=403e6 --at flo=393e6 -j $(SWEEP_JOBS) --out $(SWEEPS)/temperature && \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/temperature && \
 	  python3 -m returnlink.linearity table temperature $(SWEEPS)/temperature $(SWEEPS)/temperature.csv \
 	    $$(( 2 * $(call count,$(TT_TEMPERATURES)) )); } 2>&1 | tee $(SWEEPS)/temperature.log
 	tail -n 1 $(SWEEPS)/temperature.log | grep -q "^wrote .*rows$$"

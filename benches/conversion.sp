@@ -7,9 +7,8 @@ Return-link mixer conversion gain and supply power
 .param flo=393meg
 * open-circuit differential peak of the 200 ohm source
 .param arf={sqrt(8*200*1m*pwr(10, prf_dbm/10))}
-* LO available power per side from 50 ohm, 0 dBm giving 0.632 V peak open circuit
-.param plo_dbm=0
-.param alo={sqrt(8*50*1m*pwr(10, plo_dbm/10))}
+* 0 dBm available from 50 ohm: 0.632 V peak open circuit per side
+.param alo=0.6325
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
 

@@ -28,7 +28,7 @@ EXPANSION_DB = 0.1
 RESULT = "linearity.json"
 
 TWO_TONE_COLUMNS = ["rfd", "ifd", "ptone", "frf_low", "frf_high", "flo", "high"]
-CONVERSION_COLUMNS = ["rfd", "ifd", "isupply"]
+CONVERSION_COLUMNS = ["rfd", "ifd", "isupply", "prf", "plo", "frf", "flo", "high"]
 
 # CSV layout of each target, and the bench whose runs it reads
 TABLES = {
@@ -177,7 +177,7 @@ def compression_point(powers, gains):
 def setting(environment, name):
     value = environment.get(name, "").strip()
     if not value:
-        raise MeasurementError(f"{name} is not set (give it with signoff sim --at)")
+        raise MeasurementError(f"{name} is not set, as signoff sets it for every run")
     return value
 
 
@@ -207,23 +207,21 @@ def two_tone_post(folder, environment):
 
 
 def conversion_post(folder, environment):
-    rf = number_setting(environment, "SIGNOFF_FRF")
-    lo = number_setting(environment, "SIGNOFF_FLO")
     vdd = number_setting(environment, "SIGNOFF_VDD")
     if vdd <= 0:
         raise MeasurementError(f"SIGNOFF_VDD is {vdd:g}, not a positive supply")
-    data = read_table(os.path.join(folder, "conversion.txt"), CONVERSION_COLUMNS)
-    levels = conversion_levels(data["time"], data["rfd"], data["ifd"], data["isupply"], rf, lo, vdd,
-                               *CONVERSION_WINDOW)
+    data = read_table(os.path.join(folder, "sweep_conversion.txt"), CONVERSION_COLUMNS)
+    fixed = {name: constant(data[name], name) for name in ("prf", "plo", "frf", "flo", "high")}
+    levels = conversion_levels(data["time"], data["rfd"], data["ifd"], data["isupply"], fixed["frf"], fixed["flo"],
+                               vdd, *CONVERSION_WINDOW)
 
     result = {"bench": "sweep_conversion", "corner": setting(environment, "SIGNOFF_CORNER"),
-              "high_range": range_flag(number_setting(environment, "SIGNOFF_HIGH_RANGE"), "SIGNOFF_HIGH_RANGE"),
-              "temp_c": number_setting(environment, "SIGNOFF_TEMP"),
-              "prf_dbm": number_setting(environment, "SIGNOFF_PRF_DBM"),
-              "plo_dbm": number_setting(environment, "SIGNOFF_PLO_DBM"),
-              "if_mhz": levels["if_mhz"], "gain_db": levels["gain_db"], "power_uw": levels["power_uw"]}
-    notes = [f"rf: {result['prf_dbm']:g} dBm at {rf / 1e6:g} MHz, {levels['rf_peak_v'] * 1e3:.5g} mV peak at the pins",
-             f"lo: {result['plo_dbm']:g} dBm per side at {lo / 1e6:g} MHz",
+              "high_range": range_flag(fixed["high"], "high"),
+              "temp_c": number_setting(environment, "SIGNOFF_TEMP"), "prf_dbm": fixed["prf"],
+              "plo_dbm": fixed["plo"], "if_mhz": levels["if_mhz"], "gain_db": levels["gain_db"],
+              "power_uw": levels["power_uw"]}
+    notes = [f"rf: {fixed['prf']:g} dBm at {fixed['frf'] / 1e6:g} MHz, {levels['rf_peak_v'] * 1e3:.5g} mV peak at the pins",
+             f"lo: {fixed['plo']:g} dBm per side at {fixed['flo'] / 1e6:g} MHz",
              f"if: {levels['if_peak_v'] * 1e3:.5g} mV peak at {levels['if_mhz']:g} MHz"]
     return result, notes, ["gain_db", "power_uw"]
 

@@ -26,9 +26,7 @@ TWO_TONE_TIME = cases.grid(5.5e-6, 2e-9)
 def run_post(bench, folder, **settings):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
-                    "SIGNOFF_VDD": str(cases.CONVERSION_VDD), "SIGNOFF_HIGH_RANGE": "1.0",
-                    "SIGNOFF_PRF_DBM": "-40.0", "SIGNOFF_PLO_DBM": "0.0",
-                    "SIGNOFF_FRF": str(cases.CONVERSION_RF), "SIGNOFF_FLO": str(cases.LO)}
+                    "SIGNOFF_VDD": str(cases.CONVERSION_VDD)}
     environment |= settings
     environment = {name: value for name, value in environment.items() if value is not None}
     done = subprocess.run([sys.executable, "-m", "returnlink.linearity", bench], cwd=ROOT, env=environment,
@@ -80,7 +78,7 @@ def test_larger_product_sets_the_intercept(products, tmp_path):
 
 def test_low_range_is_read_from_the_table(tmp_path):
     folder = two_tone_folder(tmp_path, cases.cubic_two_tone(TWO_TONE_TIME), high=0.0)
-    assert run_post("two_tone", folder, SIGNOFF_HIGH_RANGE=None).returncode == 0
+    assert run_post("two_tone", folder, SIGNOFF_HIGH_RANGE="1").returncode == 0
     assert json.loads((folder / linearity.RESULT).read_text())["high_range"] == 0
 
 
@@ -108,30 +106,39 @@ def test_high_range_other_than_flag_is_refused(tmp_path):
 
 # conversion at any IF
 
+CONVERSION_TIME = cases.grid(1.5e-6, 50e-12)
+
+
 def test_conversion_at_five_megahertz(tmp_path):
-    cases.write_case(tmp_path, "conversion.txt", cases.conversion_text(cases.grid(1.5e-6, 50e-12)))
+    cases.write_case(tmp_path, "sweep_conversion.txt", cases.conversion_text(CONVERSION_TIME))
     done = run_post("sweep_conversion", tmp_path)
     assert done.returncode == 0, f"post failed: {done.stderr}"
     found = figures(done.stdout)
+    assert set(found) == {"gain_db", "power_uw"}, f"post printed {sorted(found)}"
     print(f"gain {found['gain_db']:.4f} dB against {cases.CONVERSION_GAIN_DB:.4f} dB")
     assert abs(found["gain_db"] - cases.CONVERSION_GAIN_DB) < 0.05
     assert abs(found["power_uw"] / cases.CONVERSION_POWER_UW - 1) < 1e-3
     result = json.loads((tmp_path / linearity.RESULT).read_text())
-    assert result["if_mhz"] == pytest.approx(5.0) and result["prf_dbm"] == -40.0 and result["high_range"] == 1
+    assert result["if_mhz"] == pytest.approx(5.0)
+    assert (result["prf_dbm"], result["plo_dbm"], result["high_range"]) == (cases.CONVERSION_DBM, 2.0, 1)
 
 
-@pytest.mark.parametrize("settings, reason", [({"SIGNOFF_FRF": None}, "SIGNOFF_FRF is not set"),
-                                              ({"SIGNOFF_PLO_DBM": None}, "SIGNOFF_PLO_DBM is not set"),
-                                              ({"SIGNOFF_HIGH_RANGE": "0.5"}, "not 0 or 1"),
-                                              ({"SIGNOFF_FRF": "393e6"}, "not above the LO"),
-                                              ({"SIGNOFF_FRF": "398.5e6"}, "not a whole number"),
-                                              ({"SIGNOFF_VDD": "high"}, "not a number")])
-def test_bad_conversion_setting_is_refused(settings, reason, tmp_path):
-    cases.write_case(tmp_path, "conversion.txt", cases.conversion_text(cases.grid(1.5e-6, 50e-12)))
+@pytest.mark.parametrize("options, settings, reason", [
+    ({"drop": "frf"}, {}, "no column frf"),
+    ({"drop": "plo"}, {}, "no column plo"),
+    ({"high": 0.5}, {}, "not 0 or 1"),
+    ({"rf": cases.LO}, {}, "not above the LO"),
+    ({"rf": 398.5e6}, {}, "not a whole number"),
+    ({}, {"SIGNOFF_VDD": "high"}, "not a number"),
+    ({}, {"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP is not set"),
+])
+def test_bad_conversion_run_is_refused(options, settings, reason, tmp_path):
+    cases.write_case(tmp_path, "sweep_conversion.txt", cases.conversion_text(CONVERSION_TIME, **options))
     done = run_post("sweep_conversion", tmp_path, **settings)
-    assert done.returncode != 0, f"post passed with {settings}"
+    assert done.returncode != 0, f"post passed with {options} {settings}"
     assert not figures(done.stdout)
     assert reason in done.stderr
+    assert not (tmp_path / linearity.RESULT).exists()
 
 
 # quoting the intercept over levels

@@ -23,6 +23,7 @@ CUBIC_IIP3_DBM = TONE_DBM + 10 * math.log10(4 / 3 * abs(A1 / A3) / TONE_PEAK ** 
 # conversion case at a 5 MHz IF
 CONVERSION_RF = 398e6
 CONVERSION_RF_PEAK = 12.0e-3
+CONVERSION_DBM = -35.0
 CONVERSION_IF_PEAK = 30.0e-3
 CONVERSION_AMPS = 300e-6
 CONVERSION_VDD = 1.2
@@ -77,12 +78,15 @@ def explicit_two_tone(time, fundamentals, products, floor=1e-7):
     return signal
 
 
-def conversion_text(time):
+def conversion_text(time, rf=CONVERSION_RF, high=1.0, drop=None):
     if_hz = CONVERSION_RF - LO
     rfd = CONVERSION_RF_PEAK * wave(CONVERSION_RF, time, 0.4) + 1e-3 * wave(LO, time)
     ifd = 0.01 + CONVERSION_IF_PEAK * wave(if_hz, time, 1.2) + 2e-3 * wave(10e6, time)
     isupply = CONVERSION_AMPS + 20e-6 * wave(CONVERSION_RF, time) + 5e-6 * wave(if_hz, time, 0.7)
-    return format_rows(["time", "rfd", "ifd", "isupply"], [time, rfd, ifd, isupply])
+    names = ["time", "rfd", "ifd", "isupply", "prf", "plo", "frf", "flo", "high"]
+    columns = [time, rfd, ifd, isupply] + [np.full(len(time), value) for value in (CONVERSION_DBM, 2.0, rf, LO, high)]
+    kept = [index for index, name in enumerate(names) if name != drop]
+    return format_rows([names[index] for index in kept], [columns[index] for index in kept])
 
 
 def broken_two_tone(time):
@@ -117,4 +121,4 @@ if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "linearity_cases")
     time = grid(5.5e-6, 2e-9)
     print(write_case(target / "cubic", "two_tone.txt", two_tone_text(cubic_two_tone(time), time)))
-    print(write_case(target / "conversion", "conversion.txt", conversion_text(grid(1.5e-6, 50e-12))))
+    print(write_case(target / "conversion", "sweep_conversion.txt", conversion_text(grid(1.5e-6, 50e-12))))
