@@ -109,7 +109,7 @@ mismatch:
 # The CSV writer fails on a missing or failed run, so the log's last line names the CSV only on success.
 LINEARITY := sweeps/linearity.toml
 SWEEP_JOBS ?= 4
-TONE_DBM := -40,-35,-30,-25,-20
+TONE_DBM := -40,-37.5,-35,-32.5,-30,-27.5,-25
 COMPRESSION_DBM := -40,-35,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5
 LO_DBM := -6,-4,-2,0,2,4,6
 IF_RF := 394e6,395e6,398e6,403e6,408e6,413e6,418e6,423e6

@@ -59,6 +59,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* Tighten reltol from 1e-3 to 1e-5, because at 1e-3 the 10.4 MHz product at -40 dBm
+* reads 4.8 dB high. At 1e-6 the readings at -40 and -35 dBm move by under 0.01 dB.
+option reltol=1e-5
 save v(rfp) v(rfn) v(ifp) v(ifn)
 * 275,000 steps: 0.5 us to settle, then a 5 us window
 tran 20p 5.5u 0 20p

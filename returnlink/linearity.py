@@ -39,6 +39,9 @@ TABLES = {
     "temperature": ("sweep_conversion", ["corner", "high_range", "temp_c", "gain_db", "power_uw"]),
 }
 
+# Figures that the logs print beside the CSV columns
+CARRIED = {"two_tone": ["floor_dbv"], "sweep_conversion": ["power_uw"]}
+
 CORNER_ORDER = ["tt", "slow_cold", "slow_hot", "fast_hot", "tt_0c", "tt_27c", "tt_70c"]
 
 
@@ -327,7 +330,8 @@ def summarize_two_tone(rows):
         print(f"{corner}, {range_name(high_range)}:")
         for row in points:
             print(f"  {row['tone_dbm']:g} dBm per tone: fundamental {row['fundamental_dbv']:.2f} dBV, "
-                  f"im3 {row['im3_dbv']:.2f} dBV, iip3 {row['iip3_dbm']:.2f} dBm")
+                  f"im3 {row['im3_dbv']:.2f} dBV, iip3 {row['iip3_dbm']:.2f} dBm, "
+                  f"{FLOOR_IF / 1e6:g} MHz reading {row['floor_dbv']:.1f} dBV")
         law = quote_iip3([(row["tone_dbm"], row["fundamental_dbv"], row["im3_dbv"]) for row in points])
         for row, im3, fundamental in zip(points, law["im3_slopes"], law["fundamental_slopes"]):
             print(f"  slope from {row['tone_dbm']:g} dBm: im3 {im3:.2f}, fundamental {fundamental:.2f} dB/dB")
@@ -348,7 +352,7 @@ def summarize_compression(rows):
     for (corner, high_range), points in groups(rows).items():
         print(f"{corner}, {range_name(high_range)}:")
         for row in points:
-            print(f"  {row['prf_dbm']:g} dBm: gain {row['gain_db']:.3f} dB")
+            print(f"  {row['prf_dbm']:g} dBm: gain {row['gain_db']:.3f} dB, supply {row['power_uw']:.1f} uW")
         point = compression_point([row["prf_dbm"] for row in points], [row["gain_db"] for row in points])
         if point["expansion_db"] > EXPANSION_DB:
             print(f"  the gain rises first, by {point['expansion_db']:.2f} dB at {point['expansion_at_dbm']:g} dBm")
@@ -388,7 +392,8 @@ SUMMARIES = {"two_tone": summarize_two_tone, "compression": summarize_compressio
 
 def table(target, folder, path, points):
     bench, columns = TABLES[target]
-    rows = rows_of(collect(folder, bench, points), columns)
+    carried = [name for name in CARRIED[bench] if name not in columns]
+    rows = rows_of(collect(folder, bench, points), columns + carried)
     write_csv(path, columns, rows)
     complete = SUMMARIES[target](rows)
     print(f"wrote {path}, {len(rows)} rows" if complete else f"wrote {path}, {len(rows)} rows, with a figure missing")
