@@ -105,15 +105,16 @@ mismatch:
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
 
-# Linearity and response, each writing build/sweeps/TARGET.csv and a log.
-# The CSV writer fails on a missing or failed run, so the log's last line names the CSV only on success.
+# Linearity and response sweeps, each leaving a log and a CSV in build/sweeps
+# The table step fails on a missing or failed run, and its log then ends without the line that names the CSV.
 LINEARITY := sweeps/linearity.toml
 SWEEP_JOBS ?= 4
 TONE_DBM := -40,-37.5,-35,-32.5,-30,-27.5,-25
 COMPRESSION_DBM := -40,-35,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5
 LO_DBM := -6,-4,-2,0,2,4,6
+# RF for IFs of 1, 2, 5, 10, 15, 20, 25 and 30 MHz
 IF_RF := 394e6,395e6,398e6,403e6,408e6,413e6,418e6,423e6
-TT_TEMPERATURES := tt,slow_cold,slow_hot,fast_hot,tt_0c,tt_27c,tt_70c
+TEMPERATURE_CORNERS := tt,slow_cold,slow_hot,fast_hot,tt_0c,tt_27c,tt_70c
 
 count = $(words $(subst $(comma), ,$(1)))
 comma := ,
@@ -152,10 +153,10 @@ if-response:
 
 temperature:
 	mkdir -p $(SWEEPS)
-	{ signoff sim $(LINEARITY) sweep_conversion --corner $(TT_TEMPERATURES) --at high_range=1,0 \
+	{ signoff sim $(LINEARITY) sweep_conversion --corner $(TEMPERATURE_CORNERS) --at high_range=1,0 \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/temperature && \
 	  python3 -m returnlink.linearity table temperature $(SWEEPS)/temperature $(SWEEPS)/temperature.csv \
-	    $$(( 2 * $(call count,$(TT_TEMPERATURES)) )); } 2>&1 | tee $(SWEEPS)/temperature.log
+	    $$(( 2 * $(call count,$(TEMPERATURE_CORNERS)) )); } 2>&1 | tee $(SWEEPS)/temperature.log
 	tail -n 1 $(SWEEPS)/temperature.log | grep -q "^wrote .*rows$$"
 
 clean:

@@ -497,3 +497,350 @@ of 2026-12-25, with rf_pair, quad and load extracted.
 The held quad acts as a cascode, so its noise during the LO transitions is not
 counted. The pair's flicker noise is counted at 10 MHz, although the
 commutation moves it away from the IF, which makes that share pessimistic.
+
+Two-tone intercept
+------------------
+
+``make two-tone`` runs ``benches/two_tone.sp``, the whole mixer with
+rf_pair, quad and load extracted, in the high range at tt and slow_hot. Two
+equal tones at 403.0 and 403.2 MHz come from the 200 ohm source, and the LO
+runs at 0 dBm. Each run settles for 0.5 us and is read over a 5 us window at
+steps of 20 ps (275,000 steps), which holds a whole number of periods of
+every tone. The IF tones at 10.0 and 10.2 MHz and the third-order products at
+9.8 and 10.4 MHz are read by a discrete Fourier transform of the differential
+IF. The fundamental is the mean of the two IF tones' amplitudes, the IM3 is
+the larger product, and each level gives IIP3 = P + (F - I) / 2, with P the
+power per tone available from the source and F and I in dBV. The quoted IIP3
+is the mean over the longest run of adjacent levels whose steps keep the IM3
+slope within 2.7 to 3.3 dB/dB and the fundamental slope within 0.9 to
+1.1 dB/dB. The figures are from the run of 2026-12-25, and the CSV is
+``build/sweeps/two_tone.csv``.
+
+.. list-table:: Differential IF peaks (dBV) and IIP3 at each level (dBm), high range
+   :header-rows: 1
+
+   * - Power per tone (dBm)
+     - tt, fundamental
+     - tt, IM3
+     - tt, IIP3
+     - slow_hot, fundamental
+     - slow_hot, IM3
+     - slow_hot, IIP3
+   * - -40
+     - -26.07
+     - -79.28
+     - -13.40
+     - -29.31
+     - -84.85
+     - -12.23
+   * - -37.5
+     - -23.58
+     - -72.73
+     - -12.92
+     - -26.81
+     - -77.50
+     - -12.16
+   * - -35
+     - -21.10
+     - -66.05
+     - -12.52
+     - -24.33
+     - -70.24
+     - -12.05
+   * - -32.5
+     - -18.64
+     - -59.32
+     - -12.16
+     - -21.86
+     - -63.13
+     - -11.87
+   * - -30
+     - -16.28
+     - -51.78
+     - -12.25
+     - -19.42
+     - -56.29
+     - -11.57
+   * - -27.5
+     - -14.29
+     - -40.88
+     - -14.20
+     - -17.07
+     - -49.73
+     - -11.17
+   * - -25
+     - -13.26
+     - -30.63
+     - -16.32
+     - -14.97
+     - -42.53
+     - -11.22
+
+.. list-table:: Quoted IIP3, high range
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - Levels (dBm)
+     - IM3 slope over them
+     - Spread of the levels (dB)
+   * - tt
+     - -12.21
+     - -32.5 and -30
+     - 3.02
+     - 0.09
+   * - slow_hot
+     - -11.97
+     - -40 to -30
+     - 2.86
+     - 0.66
+
+At slow_hot the products follow the third-order law from -40 to -30 dBm, and
+the intercept is -12.0 dBm. At tt only the step from -32.5 to -30 dBm
+passes, so the quoted -12.2 dBm rests on two levels. Below them the IM3
+slope is 2.62 to 2.69, because the product at 10.4 MHz lies 2.0 dB over the
+one at 9.8 MHz at -40 dBm and 0.3 dB over it at -32.5 dBm, and the levels
+there read 0.3 to 1.2 dB lower (-13.4 dBm at -40 dBm). The 9.8 MHz product
+alone rises by 2.83 to 2.96 dB/dB over the same levels. At slow_hot the 9.8
+MHz product is the larger, by 0.8 to 1.3 dB. The cause of the asymmetry was
+not examined. The fundamental compresses from about -30 dBm at tt and the
+extrapolation no longer holds there, while at slow_hot the IM3 slope stays
+under 3 up to -25 dBm. Every IM3 lies 34 dB or more above the reading at 7
+MHz, where only products of very high order fall.
+
+The bench tightens reltol from the default 1e-3 to 1e-5. A first run of the
+target at the default and scratch copies of the deck at other settings, at
+tt and -40 dBm per tone, read the IM3 at -74.53 dBV with reltol 1e-3, -77.97
+dBV at 1e-4, -79.28 dBV at 1e-5 and -79.27 dBV at 1e-6, and -79.27 dBV at
+1e-5 with a 10 ps step. At -35 dBm the same reltol steps read -63.98,
+-65.71, -66.05 and -66.05 dBV. The default left the upper product 4.8 dB
+high at -40 dBm, and with 1e-5 the asymmetry above does not move with reltol
+or step.
+
+RF compression
+--------------
+
+``make compression`` runs ``benches/sweep_conversion.sp`` at tt in both
+ranges, with one tone at 403 MHz from -40 to -5 dBm, in steps of 2.5 dB from
+-30 dBm up. The deck is the conversion bench with the RF power, the LO drive
+and the RF frequency set by parameters, which it writes into its table, and
+rf_pair, quad and load are extracted. Gain is the differential IF tone at the
+IF pins over the differential RF tone at the RF pins, each read over the 1 us
+window after 0.5 us. The input 1 dB compression point is interpolated in dB
+against dBm where the gain falls 1 dB under its value at -40 dBm. The figures
+are from the run of 2026-12-25, and the CSV is
+``build/sweeps/compression.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF power (dBm)
+     - Gain, high range (dB)
+     - Supply, high range (uW)
+     - Gain, low range (dB)
+     - Supply, low range (uW)
+   * - -40
+     - 13.15
+     - 410.9
+     - 5.07
+     - 179.5
+   * - -35
+     - 13.14
+     - 414.0
+     - 5.06
+     - 180.9
+   * - -30
+     - 13.10
+     - 423.8
+     - 5.05
+     - 185.7
+   * - -27.5
+     - 13.05
+     - 435.3
+     - 5.02
+     - 191.2
+   * - -25
+     - 12.91
+     - 455.6
+     - 4.96
+     - 201.2
+   * - -22.5
+     - 12.38
+     - 491.7
+     - 4.77
+     - 219.6
+   * - -20
+     - 10.74
+     - 553.9
+     - 4.15
+     - 254.6
+   * - -17.5
+     - 6.98
+     - 656.3
+     - 2.24
+     - 323.7
+   * - -15
+     - -1.91
+     - 798.5
+     - -2.05
+     - 460.2
+   * - -12.5
+     - -12.85
+     - 881.7
+     - -18.40
+     - 689.4
+   * - -10
+     - -24.52
+     - 922.2
+     - -27.15
+     - 847.7
+   * - -7.5
+     - -31.39
+     - 939.9
+     - -31.88
+     - 905.1
+   * - -5
+     - -33.46
+     - 944.4
+     - -35.14
+     - 924.6
+   * - Input 1 dB point (dBm)
+     - -22.14
+     -
+     - -19.89
+     -
+
+The gain falls steadily from -40 dBm, with no expansion first, and the
+1 dB point lies at -22.1 dBm in the high range and -19.9 dBm in the low
+range. Past the knee the mixer does not hold a compressed gain but
+collapses: at -15 dBm the gain is near -2 dB in both ranges, and at -5 dBm it
+is 33 to 35 dB down on its small-signal value. The supply power rises with
+the RF level at the same time, to 944 uW in the high range and 925 uW in the
+low range, so the block draws far more current under a large tone. The
+mechanism was not examined. The figures
+at -40 dBm equal the rows of the conversion bench at tt (13.15 and 5.07 dB,
+410.9 and 179.5 uW).
+
+LO drive
+--------
+
+``make lo-drive`` runs the same deck at tt in both ranges with the RF at
+-40 dBm and the LO from -6 to +6 dBm available per side from 50 ohm, in steps
+of 2 dB, with rf_pair, quad and load extracted. The figures are from the run
+of 2026-12-25, and the CSV is ``build/sweeps/lo_drive.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO drive (dBm)
+     - Gain, high range (dB)
+     - Supply, high range (uW)
+     - Gain, low range (dB)
+     - Supply, low range (uW)
+   * - -6
+     - 12.20
+     - 398.9
+     - 4.24
+     - 174.9
+   * - -4
+     - 12.66
+     - 402.0
+     - 4.56
+     - 176.0
+   * - -2
+     - 12.94
+     - 405.9
+     - 4.84
+     - 177.5
+   * - 0
+     - 13.15
+     - 410.9
+     - 5.07
+     - 179.5
+   * - 2
+     - 13.33
+     - 417.1
+     - 5.24
+     - 181.9
+   * - 4
+     - 13.43
+     - 424.6
+     - 5.38
+     - 184.9
+   * - 6
+     - 12.71
+     - 432.5
+     - 5.49
+     - 188.7
+
+From 0 dBm, 6 dB less LO drive costs 0.95 dB of gain in the high range and
+0.83 dB in the low range, so at tt both gain rows still hold at -6 dBm. In
+the high range the gain peaks at +4 dBm and falls by 0.72 dB at +6 dBm, while
+the low range still rises there. The fall was not examined.
+
+Gain and power over temperature
+-------------------------------
+
+``make temperature`` runs the same deck with the RF at -40 dBm and the LO at
+0 dBm in both ranges, at the four corners of the specification and at three
+corners of ``sweeps/linearity.toml`` that hold tt devices at 1.2 V with the
+passives typical: tt_0c, tt_27c and tt_70c at 0, 27 and 70 C. rf_pair, quad
+and load are extracted. The figures are from the run of 2026-12-25, and the
+CSV is ``build/sweeps/temperature.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Gain, high range (dB)
+     - Gain, low range (dB)
+     - Supply, high range (uW)
+     - Supply, low range (uW)
+   * - tt
+     - 27
+     - 13.15
+     - 5.07
+     - 410.9
+     - 179.5
+   * - slow_cold
+     - 0
+     - 14.10
+     - 6.16
+     - 362.7
+     - 159.0
+   * - slow_hot
+     - 70
+     - 10.02
+     - 2.36
+     - 362.9
+     - 162.3
+   * - fast_hot
+     - 70
+     - 11.20
+     - 3.05
+     - 451.2
+     - 195.9
+   * - tt_0c
+     - 0
+     - 13.87
+     - 5.72
+     - 409.0
+     - 177.9
+   * - tt_27c
+     - 27
+     - 13.15
+     - 5.07
+     - 410.9
+     - 179.5
+   * - tt_70c
+     - 70
+     - 11.72
+     - 3.91
+     - 401.6
+     - 178.8
+
+With tt devices the gain falls by 2.15 dB in the high range and 1.81 dB in
+the low range from 0 to 70 C, while the supply power moves by 2.3% at most.
+tt_27c repeats tt exactly, and the four locked corners repeat the gain rows
+and the tt power rows of the CI run.
