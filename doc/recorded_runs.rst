@@ -778,6 +778,53 @@ From 0 dBm, 6 dB less LO drive costs 0.95 dB of gain in the high range and
 the high range the gain peaks at +4 dBm and falls by 0.72 dB at +6 dBm, while
 the low range still rises there. The fall was not examined.
 
+IF response
+-----------
+
+``make if-response`` runs the same deck at tt in both ranges with the LO
+fixed at 393 MHz and the RF at -40 dBm moved from 394 to 423 MHz, for IFs of
+1, 2, 5, 10, 15, 20, 25 and 30 MHz, each a whole number of periods in the
+1 us window. rf_pair, quad and load are extracted. The figures are from the
+run of 2026-12-25, and the CSV is ``build/sweeps/if_response.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF (MHz)
+     - Gain, high range (dB)
+     - Gain, low range (dB)
+   * - 1
+     - 13.46
+     - 5.60
+   * - 2
+     - 13.45
+     - 5.58
+   * - 5
+     - 13.37
+     - 5.45
+   * - 10
+     - 13.15
+     - 5.07
+   * - 15
+     - 12.79
+     - 4.48
+   * - 20
+     - 12.33
+     - 3.74
+   * - 25
+     - 11.77
+     - 2.86
+   * - 30
+     - 11.13
+     - 1.89
+
+Over the IFs of the MICS band, 9 to 12 MHz, the gain moves by a few tenths
+of a dB, judged from the 5, 10 and 15 MHz points. At 30 MHz the high range
+is 2.33 dB under its 1 MHz gain and the low range 3.71 dB, so the low
+range's 3 dB point lies near 26 MHz (interpolated between 25 and 30 MHz) and
+the high range's above 30 MHz. Why the low range rolls off sooner was not
+examined.
+
 Gain and power over temperature
 -------------------------------
 
