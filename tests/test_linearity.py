@@ -172,6 +172,23 @@ def test_quote_leaves_out_floor_and_compression():
     assert abs(law["quote"]["iip3_dbm"] + 14.0) < 0.3
 
 
+def bent_levels(slopes, start=-40.0, step=2.5):
+    # levels whose IM3 rises by the given slopes, with a unit-slope fundamental
+    levels = [(start, -20.0, -80.0)]
+    for slope in slopes:
+        power, fundamental, im3 = levels[-1]
+        levels.append((power + step, fundamental + step, im3 + slope * step))
+    return levels
+
+
+@pytest.mark.parametrize("slopes, span", [([3.0, 2.0, 3.0, 3.0], (-35.0, -30.0)),
+                                          ([3.0, 3.0, 2.0, 3.0], (-40.0, -35.0)),
+                                          ([3.0, 2.0, 3.0, 2.0], (-40.0, -37.5))])
+def test_quote_takes_longest_lawful_run_then_lowest(slopes, span):
+    quote = linearity.quote_iip3(bent_levels(slopes))["quote"]
+    assert (quote["from_dbm"], quote["to_dbm"]) == span
+
+
 def test_no_quote_without_slope_three():
     levels = [(power, -20 + power + 40, -80 + 2 * (power + 40)) for power in (-40, -35, -30)]
     assert linearity.quote_iip3(levels)["quote"] is None
