@@ -11,7 +11,8 @@ Return-link mixer conversion gain against RF, LO and IF settings
 .param plo_dbm=0
 .param alo={sqrt(8*50*1m*pwr(10, plo_dbm/10))}
 
-* settings for the post script, written into the table
+* Write the settings into the table for the post script. These lines also use each
+* swept parameter outside a .param, which signoff sim --at requires.
 .csparam rf_dbm={prf_dbm}
 .csparam lo_dbm={plo_dbm}
 .csparam rf={frf}

@@ -12,7 +12,8 @@ Return-link mixer two-tone intermodulation
 .param plo_dbm=0
 .param alo={sqrt(8*50*1m*pwr(10, plo_dbm/10))}
 
-* settings for the post script, written into the table
+* Write the settings into the table for the post script. These lines also use each
+* swept parameter outside a .param, which signoff sim --at requires.
 .csparam tone_dbm={ptone_dbm}
 .csparam rf_low={frf1}
 .csparam rf_high={frf2}
