@@ -710,16 +710,16 @@ are from the run of 2026-12-25, and the CSV is
      - -19.89
      -
 
-The gain falls steadily from -40 dBm, with no expansion first, and the
-1 dB point lies at -22.1 dBm in the high range and -19.9 dBm in the low
-range. Past the knee the mixer does not hold a compressed gain but
-collapses: at -15 dBm the gain is near -2 dB in both ranges, and at -5 dBm it
-is 33 to 35 dB down on its small-signal value. The supply power rises with
-the RF level at the same time, to 944 uW in the high range and 925 uW in the
-low range, so the block draws far more current under a large tone. The
-mechanism was not examined. The figures
-at -40 dBm equal the rows of the conversion bench at tt (13.15 and 5.07 dB,
-410.9 and 179.5 uW).
+The gain falls steadily from -40 dBm, with no expansion first, and the 1 dB
+point lies at -22.1 dBm in the high range and -19.9 dBm in the low range.
+Past the knee the gain does not level off but collapses. At -15 dBm it is
+near -2 dB in both ranges, and at -5 dBm it reads -33.5 dB in the high range
+and -35.1 dB in the low range, 46.6 and 40.2 dB under the small-signal gain.
+The supply power rises with the RF level at the same time, to 944 uW in the
+high range and 925 uW in the low range, so the block draws far more current
+under a large tone. The mechanism was not examined. The figures at -40 dBm
+equal the rows of the conversion bench at tt (13.15 and 5.07 dB, 410.9 and
+179.5 uW).
 
 LO drive
 --------
