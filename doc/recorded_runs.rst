@@ -891,3 +891,208 @@ With tt devices the gain falls by 2.15 dB in the high range and 1.81 dB in
 the low range from 0 to 70 C, while the supply power moves by 2.3% at most.
 tt_27c repeats tt exactly, and the four locked corners repeat the gain rows
 and the tt power rows of the CI run.
+
+The Python model
+----------------
+
+``model/mixer_model.py`` holds the model's equations and ``model/bench.py``
+fits them at one corner and range. The model bench is one command bench of
+``signoff/mixer.toml`` (bench ``model``, rows model_gain_high and
+model_gain_low), so CI runs it at every corner in both ranges. It simulates
+each block through the run's own header and netlist, with rf_pair, quad and
+load extracted:
+
+- an operating point of bias, replica and the pair, with the quad, the LO
+  coupling and the loads above it and the LO idle;
+- rf_pair and quad together with the -40 dBm tone at 403 MHz through the
+  200 ohm network and the LO at 0 dBm through lo_coupling, the drains held at
+  the loads' DC level, over a 1 us window after 0.2 us. The IF drain current
+  gives eta times gm. A 5 mV tone at 11 MHz on the drains gives the switching
+  quad's mean output admittance, and an .ac gives the pins' impedance at
+  403 MHz;
+- a DC sweep of one DTMOS device over 0.2 V about its operating point, with
+  its drain at the mean level that the block run above gives with the LO
+  running, whose fifth-order fit over 40 mV gives g1, g2 and g3;
+- an .ac and a .noise of the load, of the followers with their bench load,
+  and of the pair with its drains held.
+
+The conversion gain is then (2/pi)(eta gm)|Z_L || 1/Y_q| A_f from the RF pins
+to the IF pins. The IIP3 is the differential amplitude 2 sqrt(4/3 |g1/g3|)
+at the pins, referred to available power from 200 ohm through the pins'
+impedance, and the 1 dB point comes from the same cubic. The DSB noise
+figure is pi^2/8 times the static noise factor with the quad held, built from
+the pair's density at the pins and the loads' and followers' at the IF pins.
+The LO tone is (4/pi) gm dV |Z_L(393 MHz)| A_f(393 MHz), where dV is one
+sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch
+slope (3.356 mV um with the card's length and width scaling, 0.564 mV at
+W 320 um, L 0.3 um). The same bench then runs the conversion bench's own
+deck on the whole mixer and prints the difference.
+
+``make model-corners`` runs the bench at the four corners in both ranges and
+writes ``build/sweeps/model.csv``. The figures below are from its run of
+2026-12-25.
+
+.. list-table:: Model against the transistors
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Gain, model (dB)
+     - Gain, transistors (dB)
+     - Difference (dB)
+     - IIP3 (dBm)
+     - Pair's 1 dB expansion (dBm)
+     - DSB NF estimate (dB)
+     - LO tone, one sigma (mV rms)
+   * - tt
+     - high
+     - 13.35
+     - 13.15
+     - 0.21
+     - -13.7
+     - -22.8
+     - 8.81
+     - 0.099
+   * - slow_cold
+     - high
+     - 14.34
+     - 14.10
+     - 0.24
+     - -14.2
+     - -23.4
+     - 8.23
+     - 0.091
+   * - slow_hot
+     - high
+     - 10.25
+     - 10.02
+     - 0.23
+     - -12.5
+     - -21.6
+     - 10.62
+     - 0.078
+   * - fast_hot
+     - high
+     - 11.41
+     - 11.20
+     - 0.21
+     - -12.8
+     - -21.9
+     - 9.99
+     - 0.095
+   * - tt
+     - low
+     - 5.34
+     - 5.07
+     - 0.27
+     - -14.5
+     - -23.6
+     - 13.86
+     - 0.024
+   * - slow_cold
+     - low
+     - 6.43
+     - 6.16
+     - 0.27
+     - -15.1
+     - -24.2
+     - 12.83
+     - 0.022
+   * - slow_hot
+     - low
+     - 2.64
+     - 2.36
+     - 0.28
+     - -13.3
+     - -22.4
+     - 16.85
+     - 0.019
+   * - fast_hot
+     - low
+     - 3.33
+     - 3.05
+     - 0.28
+     - -13.5
+     - -22.7
+     - 15.92
+     - 0.023
+
+The model's gain sits 0.21 to 0.28 dB above the transistors at every corner
+in both ranges, inside the 1 dB of rows model_gain_high and model_gain_low.
+About 0.17 dB of it is the followers, which pass less with the LO ripple on
+their gates than in their own small-signal bench. Without the quad's output
+admittance the model read 1.0 dB high (``doc/design_failures.rst``).
+
+The other figures beside the transistor runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Agreement
+   * - IIP3, high range, tt (dBm)
+     - -13.7
+     - -12.2 (``make two-tone``, levels -32.5 and -30 dBm), -13.4 at
+       -40 dBm
+     - 1.5 dB under the quoted figure, 0.3 dB under the -40 dBm level
+   * - IIP3, high range, slow_hot (dBm)
+     - -12.5
+     - -12.0 (levels -40 to -30 dBm)
+     - 0.5 dB under
+   * - Input 1 dB point, tt (dBm)
+     - pair expands by 1 dB at -22.8 (high) and -23.6 (low)
+     - compresses by 1 dB at -22.1 (high) and -19.9 (low)
+     - opposite sense, see below
+   * - DSB noise figure estimate, high range (dB)
+     - 8.81, 8.23, 10.62, 9.99
+     - 8.64, 8.09, 10.41, 9.76 (noise bench, CI run)
+     - 0.14 to 0.23 dB over, at tt, slow_cold, slow_hot and fast_hot
+   * - DSB noise figure estimate, low range (dB)
+     - 13.86, 12.83, 16.85, 15.92
+     - 13.44, 12.48, 16.39, 15.39 (noise bench, below)
+     - 0.35 to 0.53 dB over
+   * - LO tone at tt, high / low range (mV rms)
+     - 0.099 / 0.024 at one sigma
+     - 0.082 / 0.023 rms over the 30 samples of the CI run, worst
+       0.187 / 0.052
+     - 1.6 dB and 0.4 dB over the samples' rms
+
+At tt the two IM3 products differ by up to 2 dB at the lowest levels, which
+a memoryless cubic cannot give, so the transistors carry a second mechanism
+besides the pair's g3. The model's figure sits between the level at -40 dBm
+and the figure quoted where the slope is 3. The disagreement with the quoted
+figure exceeds 1 dB. Its cause was not isolated, and the model's figure is
+the lower, so the stretch row is judged on the more pessimistic value.
+
+The pair alone expands: its g3 is positive at every corner, as an exponential
+device without a tail gives. The mixer compresses instead, because the pair's
+even-order term raises its mean current while the feeds hold the gates' mean,
+and the loads then drop more until the quad and the pair leave saturation.
+The fit's g2 predicts that rise as g2 a^2 / 2 per device for a tone of peak a
+at each gate: at tt in the high range, 47.4 mS/V and 56 mV at -20 dBm give
+73 uA per device, where the compression run's supply rises by 119 uA for
+both (60 uA per device). The same rectification explains the collapse of the
+gain above -17.5 dBm and the supply power of 944 uW at -5 dBm. The model's
+1 dB point is therefore the pair's own, labelled so, and the datasheet gives
+the transistors' compression point.
+
+The noise estimate of the model counts the pair's density at the pins, the
+loads' density shunted by the quad's output admittance, and the followers',
+and it holds the sink bias ideal. It lies 0.14 to 0.23 dB over the noise
+bench in the high range. The low range's figures come from
+``signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot
+--at high_range=0`` on the same day, a run of the noise bench that no row
+reads.
+
+The LO tone's sigma rests on the kit's nfet_01v8 threshold mismatch alone.
+The quad's own mismatch and the drawn asymmetry add to the transistors' tone,
+and the finite LO slope at the quad takes from it, so the agreement within
+1.6 dB is as close as this estimate can be taken.
+
+The model's follower bench also explains the IF response above. In the low
+range the followers pass 0.761 at 10 MHz against 0.842 in the high range,
+because half of each sink is off and the followers' gm into their 1 pF loads
+is halved, which puts their pole near the load's and rolls the low range off
+sooner.
