@@ -29,6 +29,12 @@ extraction. lo_coupling, if_buffer, bias and replica stay schematics,
 simulated with junction areas and estimated wire loads, so `signoff` labels
 the mixer's rows as schematic figures.
 
+A Python model of gain, noise, compression and LO feedthrough,
+`model/mixer_model.py`, is fitted at each corner and range from block
+simulations by `model/bench.py`, the `model` bench of
+`signoff/mixer.toml`, which then simulates the whole mixer and compares the
+two conversion gains.
+
 ![Drawn core: rf_pair, quad and load](doc/layout_core.png)
 
 The picture is written by `make layout-plot` from the GDS.
@@ -52,8 +58,9 @@ res and cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.86 | core extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | core extracted, dtmos |
 | Bias loop phase margin, worse range (degrees) | at least 45 | 78.2 | 75.5 | 87.1 | 85.0 | core extracted, loop |
-| Model gain against transistors, both ranges (dB) | at most 1 | not measured | | | | no model yet |
-| IIP3, high range, stretch (dBm) | at least -18 | not measured | | | | no model yet |
+| Model gain against transistors, high range (dB) | at most 1 | 0.21 | 0.24 | 0.23 | 0.21 | model and core extracted, model |
+| Model gain against transistors, low range (dB) | at most 1 | 0.27 | 0.27 | 0.28 | 0.28 | model and core extracted, model |
+| IIP3, high range, stretch (dBm) | at least -18 | -13.7 | -14.2 | -12.5 | -12.8 | model, model |
 
 The noise figure is an estimate from `.noise` with the quad held in each
 switching state, because ngspice has no periodic noise analysis. The loop
@@ -70,20 +77,23 @@ DRC errors in Magic and KLayout and an LVS match.
 | quad | Commutation efficiency, worst of four bias cases | at least 0.7 | 0.980 | 0.982 | 0.976 | 0.977 | 93 |
 | load | IF pole, both sides (MHz) | 25 to 80 | 47.0 | 37.7 | 61.1 | 60.2 | 2158 |
 
-The mixer's run ends in SIGNOFF OPEN, and the three blocks' runs in SIGNOFF
-PASS. Every transistor row is met with the core extracted. The rows that need
-the Python model (model_gain_high, model_gain_low, and the stretch row
-iip3_high) are not met yet, because the model is not written. Every open
-item is listed with its reason in `signoff/pending`, which `.ci/run` prints,
-together with two findings of the recorded runs: the pair's tracking of 16
-replicas misses 3% at tt and in the low range at fast_hot, and the
-body-source peak reaches 0.524 V at a slow and cold crossing, where the
-junction draws no current.
+Every run, the mixer's and the three blocks', ends in SIGNOFF PASS. Every
+row is met with the core extracted, and the planted faults are caught: the
+replica's body on its source by converts_tt, two bias nets exchanged in
+mixer_core by model_gain_high, and an unstrapped p-well tap by rf_pair's
+LVS. `signoff/pending`, which `.ci/run` prints, lists two findings of the
+recorded runs that no row of the specification bounds: the pair runs 4 to 6%
+over 16 replicas at tt and in the low range at fast_hot, against the 3% the
+design review set, and the body-source peak reaches 0.524 V at a slow and
+cold crossing, where the junction draws no current.
 
-The recorded runs (`doc/recorded_runs.rst`) add the corners' crossings, a
-30-seed mismatch run (low-range power 169 to 189 uW at tt), the loop margin
-with other networks on the RF pins (48.6 degrees at the worst, RF pins open
-at slow_cold), bias tracking and the RANGE toggle.
+The datasheet, `doc/datasheet.rst`, gives the IP's pins, operating
+conditions and performance over corners, mismatch, temperature, LO drive, IF
+and RF level, with its plots in `doc/plots/`. The recorded runs
+(`doc/recorded_runs.rst`) add the corners' crossings, a 30-seed mismatch run,
+the loop margin with other networks on the RF pins, bias tracking, the RANGE
+toggle, power-up, RF overdrive, the two-tone and compression runs, and the
+model against every transistor run.
 
 ## Ports
 
@@ -100,7 +110,7 @@ at slow_cold), bias tracking and the RANGE toggle.
 ## Getting started
 
 You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT`
-(sky130A), Python 3 with numpy and pytest (`requirements.txt`), a Python with
+(sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), a Python with
 the klayout module for the layout (`$PYTHON_EXE`, or `pip install klayout`),
 and `signoff`, the sign-off command installed on this machine. `signoff` is
 the project's sign-off: only a run that ends in SIGNOFF PASS is signed off.
@@ -117,14 +127,16 @@ Run the tests of the measurement code:
 `make check` runs the tests, draws the layout and runs `signoff run` on every
 configuration in `signoff/` (the mixer and the three drawn blocks), which is
 what `.ci/run` calls. `make bench` takes any bench of `signoff/mixer.toml`
-and any corner. The recorded runs are `make dtmos-sweep`, `make bias-track`,
-`make range-toggle`, `make loop-networks`, `make crossings` and
-`make mismatch`, whose results are in `doc/recorded_runs.rst`. RANGE is a
-static level into a transistor-level inverter and the IP holds no clocked
-logic, so there is no logic bench, reset test or digital flow.
+and any corner. `make help` lists the recorded runs (sweeps, crossings,
+mismatch, the transistor runs beside the model), whose results are in
+`doc/recorded_runs.rst`. `make datasheet` draws the datasheet's plots from
+the CSV files that those runs leave in `build/sweeps/`. RANGE is a static
+level into a transistor-level inverter and the IP holds no clocked logic, so
+there is no logic bench, reset test or digital flow (OpenROAD).
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP's datasheet.
 - `doc/design_review.rst`: the review of the plan and the test or run that
   covers each finding.
 - `doc/design_failures.rst`: failures seen while the mixer was brought up
