@@ -6,7 +6,7 @@ BENCH ?= conversion
 SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch power-up overdrive clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -21,6 +21,8 @@ help:
 	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
 	@echo "make crossings                          every row's bench at the crossing corners"
 	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
+	@echo "make power-up                           supply ramp from zero, settling and operating point, three corners"
+	@echo "make overdrive                          -10 dBm RF tone at fast_hot, body current and recovery"
 
 # One bench at one corner
 bench:
@@ -99,6 +101,29 @@ mismatch:
 	mkdir -p $(SWEEPS)
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
+
+# Supply ramp from zero in both ranges, LO off until the last 2 us
+# Every run goes ahead, and the target fails at the end if any post failed.
+power-up:
+	mkdir -p $(SWEEPS)
+	for corner in tt slow_cold fast_hot; do \
+	  for range in 1 0; do \
+	    echo "power_up: corner $$corner, high range $$range"; \
+	    signoff sim sweeps/events.toml power_up --corner $$corner --at high_range=$$range \
+	      --out $(SWEEPS)/power_up_$${corner}_$$range || echo "power_up $$corner range $$range failed"; \
+	  done; \
+	done 2>&1 | tee $(SWEEPS)/power_up.log; \
+	! grep -q "failed\|exited with" $(SWEEPS)/power_up.log
+
+# -10 dBm RF tone from 30 to 40 us at fast_hot, LO running, in both ranges
+overdrive:
+	mkdir -p $(SWEEPS)
+	for range in 1 0; do \
+	  echo "overdrive: corner fast_hot, high range $$range"; \
+	  signoff sim sweeps/events.toml overdrive --corner fast_hot --at high_range=$$range \
+	    --out $(SWEEPS)/overdrive_$$range || echo "overdrive range $$range failed"; \
+	done 2>&1 | tee $(SWEEPS)/overdrive.log; \
+	! grep -q "failed\|exited with" $(SWEEPS)/overdrive.log
 
 clean:
 	rm -rf build
