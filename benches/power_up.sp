@@ -5,7 +5,7 @@ Return-link mixer power-up from an unpowered block
 .param flo=393meg
 .param alo=0.6325
 .param ramp=1u
-.param lo_start=300u
+.param lo_start=1500u
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
 
@@ -64,13 +64,16 @@ let lobias = v(xdut.lobias)
 let vifp = v(ifp)
 let vifn = v(ifn)
 let vlo = v(lop) - v(lon)
-wrdata power_up_op.txt vsupply issrf feed gatefeed vgp vgn lobias vifp vifn vlo
+let sinkhigh = v(xdut.xcore.sinkhigh)
+wrdata power_up_op.txt vsupply issrf feed gatefeed vgp vgn lobias sinkhigh vifp vifn vlo
 
 * Ramp, settle with the LO off at steps of up to 10 ns, then run the LO.
-* Under 150,000 steps: 30,000 before lo_start and about 45,000 per LO microsecond.
+* Under 250,000 steps: 150,000 before lo_start and about 45,000 per LO microsecond.
+* 1.5 ms, because the high range's switched sink gate settles for about 1 ms
+* at slow_cold.
 save v(vdd) i(vssrf) v(xdut.xcore.feed) v(xdut.xcore.gatefeed) v(rfp) v(rfn)
-save v(xdut.lobias) v(ifp) v(ifn) v(lop) v(lon)
-tran 10n 302u 0 10n
+save v(xdut.lobias) v(xdut.xcore.sinkhigh) v(ifp) v(ifn) v(lop) v(lon)
+tran 10n 1502u 0 10n
 let vsupply = v(vdd)
 let issrf = i(vssrf)
 let feed = v(xdut.xcore.feed)
@@ -81,6 +84,7 @@ let lobias = v(xdut.lobias)
 let vifp = v(ifp)
 let vifn = v(ifn)
 let vlo = v(lop) - v(lon)
-wrdata power_up.txt vsupply issrf feed gatefeed vgp vgn lobias vifp vifn vlo
+let sinkhigh = v(xdut.xcore.sinkhigh)
+wrdata power_up.txt vsupply issrf feed gatefeed vgp vgn lobias sinkhigh vifp vifn vlo
 .endc
 .end

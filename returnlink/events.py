@@ -17,16 +17,19 @@ CURRENT_SHARE = 0.01
 VOLTAGE_BAND = 1e-3
 
 # power-up timeline, as in benches/power_up.sp
-RAMP = 1e-6
-LO_START = 300e-6
-FINAL = (290e-6, 300e-6)
-LO_WINDOW = (301e-6, 302e-6)
+LO_START = 1500e-6
+FINAL = (1400e-6, 1500e-6)
+LO_WINDOW = (1501e-6, 1502e-6)
 
-POWER_UP_COLUMNS = ["vsupply", "issrf", "feed", "gatefeed", "vgp", "vgn", "lobias", "vifp", "vifn", "vlo"]
+# Between the final window's halves a settled value moves by less than this share of its band.
+DRIFT_SHARE = 0.1
+
+POWER_UP_COLUMNS = ["vsupply", "issrf", "feed", "gatefeed", "vgp", "vgn", "lobias", "sinkhigh", "vifp", "vifn",
+                    "vlo"]
 
 # settled quantities and their units, currents first
 POWER_UP_SIGNALS = {"issrf": "A", "feed": "V", "gatefeed": "V", "vgp": "V", "vgn": "V", "lobias": "V",
-                    "vifp": "V", "vifn": "V"}
+                    "sinkhigh": "V", "vifp": "V", "vifn": "V"}
 
 # The LO must stay under this before it starts, and reach this peak after.
 LO_IDLE = 1e-6
@@ -166,20 +169,26 @@ def power_up():
         raise MeasurementError(f"the supply settles at {supply:.4f} V, not the corner's {vdd:g} V")
     idle = np.abs(data["vlo"][time < LO_START]).max()
     if idle > LO_IDLE:
-        raise MeasurementError(f"the LO reaches {idle * 1e3:.3g} mV before {LO_START * 1e6:g} us")
+        raise MeasurementError(f"the LO reaches {idle * 1e3:.3g} mV before it starts at {LO_START * 1e6:g} us")
     whole_periods(*LO_WINDOW, [LO])
     running = abs(tone(time, data["vlo"], LO, *LO_WINDOW))
     if running < LO_RUNNING:
         raise MeasurementError(f"the LO reads {running:.3g} V peak after it starts, under {LO_RUNNING} V")
 
-    # settled values, settling times and the plain operating point
-    finals, times, offsets, late = {}, {}, {}, []
+    # settled values, drift over the final window, settling times and the plain operating point
+    middle = (start + stop) / 2
+    finals, times, offsets, failures = {}, {}, {}, []
     for name, unit in POWER_UP_SIGNALS.items():
         final = mean(time, data[name], start, stop)
-        settled = settling_time(time, data[name], final, band(unit, final), start)
+        tolerance = band(unit, final)
+        drift = mean(time, data[name], middle, stop) - mean(time, data[name], start, middle)
+        settled = settling_time(time, data[name], final, tolerance, start)
         finals[name] = final
         if settled is None:
-            late.append(name)
+            failures.append(f"{name} is still outside its band at {start * 1e6:g} us")
+        elif abs(drift) > DRIFT_SHARE * tolerance:
+            value, scale = scaled(unit, drift)
+            failures.append(f"{name} still drifts by {value:+.3g} {scale} between the final window's halves")
         else:
             times[name] = settled
         offsets[name] = point[name] - final
@@ -194,8 +203,8 @@ def power_up():
                          f"operating point {difference:+.3g} {scale} from it")
             figures[f"settle_us_{name}"] = times[name] * 1e6
         else:
-            notes.append(f"{name}: still outside its band at {start * 1e6:g} us, mean {value:.5g} {scale} "
-                         f"over the final window")
+            notes.append(f"{name}: not settled by {start * 1e6:g} us, mean {value:.5g} {scale} over the final "
+                         f"window, operating point {difference:+.3g} {scale} from it")
         figures[f"final_{name}_{scale.lower()}"] = value
         figures[f"op_offset_{name}_{scale.lower()}"] = difference
     if times:
@@ -206,8 +215,6 @@ def power_up():
         notes.append(f"{name} with the LO running: {value * 1e3:.5g} mV, "
                      f"{(value - finals[name]) * 1e3:+.3g} mV from the LO-off value")
         figures[f"lo_on_{name}_mv"] = value * 1e3
-
-    failures = [f"{name} is still outside its band at {start * 1e6:g} us" for name in late]
     return figures, notes, failures
 
 

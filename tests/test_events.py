@@ -124,7 +124,7 @@ def test_power_up_figures(tmp_path):
 
 
 def test_power_up_latest_in_the_other_order(tmp_path):
-    expected = cases.write_power_up(tmp_path, rises={"feed": (0.515, 35e-6)})
+    expected = cases.write_power_up(tmp_path, rises={"feed": (0.515, 170e-6)})
     done = run_post("power_up", tmp_path)
     assert done.returncode == 0, f"post failed: {done.stderr}"
     assert "latest to settle: feed" in done.stdout
@@ -132,11 +132,20 @@ def test_power_up_latest_in_the_other_order(tmp_path):
 
 
 def test_power_up_unsettled_fails(tmp_path):
-    cases.write_power_up(tmp_path, rises={"vifn": (0.371, 100e-6)})
+    cases.write_power_up(tmp_path, rises={"vifn": (0.371, 400e-6)})
     done = run_post("power_up", tmp_path)
     assert done.returncode != 0, "post passed a run that had not settled"
     assert "vifn is still outside its band" in done.stderr
     assert "settle_us_vifn" not in figures(done.stdout)
+
+
+def test_power_up_drift_fails(tmp_path):
+    # 3 uV/us moves the halves' means 0.15 mV apart, inside the 1 mV band but over its tenth
+    cases.write_power_up(tmp_path, drift=3.0)
+    done = run_post("power_up", tmp_path)
+    assert done.returncode != 0, "post passed a value that still drifts"
+    assert "vgp still drifts by +0.15 mV" in done.stderr
+    assert "settle_us_vgp" not in figures(done.stdout)
 
 
 @pytest.mark.parametrize("damage, reason", [
@@ -144,7 +153,7 @@ def test_power_up_unsettled_fails(tmp_path):
     ("no_table", "cannot read"),
     ("garbled", "not a number"),
     ("garbled_op", "not a number"),
-    ("lo_early", "before 300 us"),
+    ("lo_early", "before it starts"),
 ])
 def test_power_up_broken_input_fails(damage, reason, tmp_path):
     cases.write_power_up(tmp_path, lo_early=damage == "lo_early")
@@ -246,6 +255,6 @@ def test_unknown_bench_is_refused(tmp_path):
 
 def test_point_reader_refuses_a_second_row(tmp_path):
     path = tmp_path / "power_up_op.txt"
-    path.write_text(cases.point_text() + " 0.0" * 11 + "\n")
+    path.write_text(cases.point_text() + " 0.0" * 12 + "\n")
     with pytest.raises(MeasurementError, match="not a header and one row"):
         events.read_point(path, events.POWER_UP_COLUMNS)

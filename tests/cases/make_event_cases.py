@@ -15,17 +15,19 @@ CURRENT_SHARE = 0.01
 
 # power-up: final value and time constant of each signal's exponential rise
 RISES = {"issrf": (260e-6, 30e-6), "feed": (0.515, 20e-6), "gatefeed": (0.478, 1e-6), "vgp": (0.474, 21e-6),
-         "vgn": (0.474, 19e-6), "lobias": (1.003, 1e-6), "vifp": (0.371, 28e-6), "vifn": (0.371, 26e-6)}
+         "vgn": (0.474, 19e-6), "lobias": (1.003, 1e-6), "sinkhigh": (0.58, 100e-6), "vifp": (0.371, 128e-6),
+         "vifn": (0.371, 126e-6)}
 CURRENTS = {"issrf"}
-LO_START = 300e-6
-FINAL = (290e-6, 300e-6)
-LO_WINDOW = (301e-6, 302e-6)
+LO_START = 1500e-6
+FINAL = (1400e-6, 1500e-6)
+LO_WINDOW = (1501e-6, 1502e-6)
 LO_PEAK = 0.6
 # IF shift once the LO runs, and the operating point's offsets from the settled values
 LO_SHIFT = {"vifp": -19e-3, "vifn": -18e-3, "vgp": 0.1e-3, "vgn": 0.1e-3}
 OP_OFFSET = {"issrf": 0.3e-6, "feed": -0.2e-3, "vgp": 0.5e-3, "vifp": -0.4e-3}
 
-POWER_UP_COLUMNS = ["vsupply", "issrf", "feed", "gatefeed", "vgp", "vgn", "lobias", "vifp", "vifn", "vlo"]
+POWER_UP_COLUMNS = ["vsupply", "issrf", "feed", "gatefeed", "vgp", "vgn", "lobias", "sinkhigh", "vifp", "vifn",
+                    "vlo"]
 
 # overdrive timeline, as the post reads it
 TONE_ON = 30e-6
@@ -79,13 +81,16 @@ def power_up_expected(rises=RISES):
                           for name in rises}}
 
 
-def power_up_columns(rises=RISES, lo_early=False):
+def power_up_columns(rises=RISES, lo_early=False, drift=0.0):
     rises = RISES | rises
     time = grid([(1e-6, 5e-9), (LO_START, 100e-9), (LO_WINDOW[1], 100e-12)], jitter=0.3)
     running = time > LO_START
     columns = {"vsupply": VDD * np.minimum(time / 1e-6, 1.0)}
     for name, (final, constant) in rises.items():
         columns[name] = final * (1 - np.exp(-time / constant))
+
+    # A drifting record lets vgp creep by drift volts per second through the final window.
+    columns["vgp"] = columns["vgp"] + drift * np.clip(time - FINAL[0], 0.0, None)
     for name, shift in LO_SHIFT.items():
         columns[name] = columns[name] + np.where(running, shift + 5e-3 * sine(LO, time, 0.3), 0.0)
 
@@ -108,11 +113,11 @@ def point_text(rises=RISES):
     return header.rstrip() + "\n" + " ".join(f"{value: .10e}" for value in cells) + "\n"
 
 
-def write_power_up(folder, rises=None, lo_early=False):
+def write_power_up(folder, rises=None, lo_early=False, drift=0.0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rises = rises or {}
-    names, columns = power_up_columns(rises, lo_early)
+    names, columns = power_up_columns(rises, lo_early, drift)
     (folder / "power_up.txt").write_text(format_rows(names, columns))
     (folder / "power_up_op.txt").write_text(point_text(rises))
     return power_up_expected(rises)
