@@ -123,7 +123,8 @@ def running_mean(time, signal, centres, span):
 
 
 def recovery_time(time, signal, reference, tolerance, start, stop, span=SPAN, step=TRACE_STEP):
-    # Return the time after start at which the signal's running mean last enters the band.
+    # Return the time after start at which the signal's running mean last enters the band, what is left at the
+    # end, and the running mean's largest excursion from the reference.
     count = int(math.floor((stop - span / 2 - start) / step + 1e-9)) + 1
     if count < 2:
         raise MeasurementError(f"no room for a {span * 1e6:.3g} us mean between {start * 1e6:.6g} "
@@ -131,7 +132,9 @@ def recovery_time(time, signal, reference, tolerance, start, stop, span=SPAN, st
     centres = start + step * np.arange(count)
     trace = running_mean(time, signal, centres, span)
     settled = settling_time(centres, trace, reference, tolerance, centres[-1])
-    return (None if settled is None else max(settled - start, 0.0)), trace[-1] - reference
+    excursion = trace - reference
+    largest = excursion[np.argmax(np.abs(excursion))]
+    return (None if settled is None else max(settled - start, 0.0)), trace[-1] - reference, largest
 
 
 def read_point(path, columns):
@@ -289,7 +292,8 @@ def overdrive():
     # recovery of each DC after the tone stops
     times, failures = {}, []
     for name in RECOVERING:
-        recovered, left = recovery_time(time, data[name], reference[name], VOLTAGE_BAND, TONE_OFF, STOP)
+        recovered, left, largest = recovery_time(time, data[name], reference[name], VOLTAGE_BAND, TONE_OFF, STOP)
+        figures[f"excursion_{name}_mv"] = largest * 1e3
         figures[f"offset_end_{name}_mv"] = left * 1e3
         if recovered is None:
             failures.append(f"{name} is not back within 1 mV {(STOP - TONE_OFF) * 1e6:g} us after the tone "

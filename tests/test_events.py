@@ -89,19 +89,23 @@ def test_recovery_of_a_known_record():
     time = np.linspace(0, 150e-6, 600001)
     offset = np.where(time > 40e-6, -15e-3 * np.exp(-(time - 40e-6) / 20e-6), -15e-3)
     signal = 0.44 + offset + 5e-3 * np.sin(2 * np.pi * events.LO * time)
-    recovered, left = events.recovery_time(time, signal, 0.44, 1e-3, 40e-6, 150e-6)
+    recovered, left, largest = events.recovery_time(time, signal, 0.44, 1e-3, 40e-6, 150e-6)
     expected = 20e-6 * math.log(15)
     print(f"recovered in {recovered * 1e6:.4f} us, expected {expected * 1e6:.4f} us, {left * 1e3:.4f} mV left")
     assert abs(recovered - expected) < 0.1e-6
     assert abs(left + 15e-3 * math.exp(-109.5 / 20)) < 5e-6
 
+    # The first mean straddles the tone's end, half at -15 mV and half recovering.
+    first = -15e-3 / 2 - 15e-3 * 20e-6 / 1e-6 * (1 - math.exp(-0.5 / 20))
+    assert abs(largest - first) < 5e-6, f"largest excursion {largest * 1e3:.4f} mV, expected {first * 1e3:.4f} mV"
+
 
 def test_recovery_that_never_ends_is_none():
     time = np.linspace(0, 150e-6, 150001)
     signal = 0.44 + np.where(time > 40e-6, 20e-3 * np.exp(-(time - 40e-6) / 60e-6), 20e-3)
-    recovered, left = events.recovery_time(time, signal, 0.44, 1e-3, 40e-6, 150e-6)
+    recovered, left, largest = events.recovery_time(time, signal, 0.44, 1e-3, 40e-6, 150e-6)
     assert recovered is None
-    assert left > 1e-3
+    assert left > 1e-3 and largest > 19e-3
 
 
 # power-up
@@ -193,6 +197,9 @@ def test_overdrive_figures(overdrive_record):
         assert abs(found[f"shift_{name}_mv"] - value * 1e3) < 0.01, f"{name} shift"
     for name, value in expected["recovery"].items():
         assert abs(found[f"recovery_us_{name}"] - value * 1e6) < 0.2, f"{name} recovery"
+    # The first mean after the tone holds part of a 403 MHz cycle of the overdrive, about 0.1 mV.
+    for name, value in expected["excursion"].items():
+        assert abs(found[f"excursion_{name}_mv"] - value * 1e3) < 0.2, f"{name} excursion"
     assert abs(found["latest_recovery_us"] - expected["recovery"]["vifp"] * 1e6) < 0.2
     assert "latest to recover: vifp" in done.stdout
 
