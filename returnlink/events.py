@@ -124,7 +124,7 @@ def running_mean(time, signal, centres, span):
 
 def recovery_time(time, signal, reference, tolerance, start, stop, span=SPAN, step=TRACE_STEP):
     # Return the time after start at which the signal's running mean last enters the band, what is left at the
-    # end, and the running mean's largest excursion from the reference.
+    # end, and the largest excursion from the reference of a mean that lies wholly after start.
     count = int(math.floor((stop - span / 2 - start) / step + 1e-9)) + 1
     if count < 2:
         raise MeasurementError(f"no room for a {span * 1e6:.3g} us mean between {start * 1e6:.6g} "
@@ -132,7 +132,7 @@ def recovery_time(time, signal, reference, tolerance, start, stop, span=SPAN, st
     centres = start + step * np.arange(count)
     trace = running_mean(time, signal, centres, span)
     settled = settling_time(centres, trace, reference, tolerance, centres[-1])
-    excursion = trace - reference
+    excursion = (trace - reference)[centres >= start + span / 2 - step / 2]
     largest = excursion[np.argmax(np.abs(excursion))]
     return (None if settled is None else max(settled - start, 0.0)), trace[-1] - reference, largest
 

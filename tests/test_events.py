@@ -95,8 +95,8 @@ def test_recovery_of_a_known_record():
     assert abs(recovered - expected) < 0.1e-6
     assert abs(left + 15e-3 * math.exp(-109.5 / 20)) < 5e-6
 
-    # The first mean straddles the tone's end, half at -15 mV and half recovering.
-    first = -15e-3 / 2 - 15e-3 * 20e-6 / 1e-6 * (1 - math.exp(-0.5 / 20))
+    # The first mean wholly after the tone's end is the largest.
+    first = -15e-3 * 20e-6 / 1e-6 * (1 - math.exp(-1 / 20))
     assert abs(largest - first) < 5e-6, f"largest excursion {largest * 1e3:.4f} mV, expected {first * 1e3:.4f} mV"
 
 
@@ -197,9 +197,9 @@ def test_overdrive_figures(overdrive_record):
         assert abs(found[f"shift_{name}_mv"] - value * 1e3) < 0.01, f"{name} shift"
     for name, value in expected["recovery"].items():
         assert abs(found[f"recovery_us_{name}"] - value * 1e6) < 0.2, f"{name} recovery"
-    # The first mean after the tone holds part of a 403 MHz cycle of the overdrive, about 0.1 mV.
+    # The record's 5 ns step from the last sample of the overdrive at 40 us moves the first mean by up to 0.4 mV.
     for name, value in expected["excursion"].items():
-        assert abs(found[f"excursion_{name}_mv"] - value * 1e3) < 0.2, f"{name} excursion"
+        assert abs(found[f"excursion_{name}_mv"] - value * 1e3) < 0.5, f"{name} excursion"
     assert abs(found["latest_recovery_us"] - expected["recovery"]["vifp"] * 1e6) < 0.2
     assert "latest to recover: vifp" in done.stdout
 

@@ -189,7 +189,7 @@ def overdrive_expected(recovery=RECOVERY, tone_peak=TONE_PEAK, body_early=BODY_E
     onset_gate = {side: float(dc_level(f"vg{side}", np.array([ONSET[0]]), recovery)[0]) + tone_peak[side]
                   for side in ("p", "n")}
     return {"recovery": times,
-            "excursion": {name: mean_level(name, TONE_OFF - 0.5e-6, TONE_OFF + 0.5e-6, recovery) - DC[name]
+            "excursion": {name: mean_level(name, TONE_OFF, TONE_OFF + 1e-6, recovery) - DC[name]
                           for name in DC},
             "shift": {name: mean_level(name, *LAST) - DC[name] for name in DC},
             "body_onset_pct": {side: 100 * body_early[side] / DRAIN for side in ("p", "n")},
