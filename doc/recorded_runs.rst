@@ -497,3 +497,317 @@ of 2026-12-25, with rf_pair, quad and load extracted.
 The held quad acts as a cascode, so its noise during the LO transitions is not
 counted. The pair's flicker noise is counted at 10 MHz, although the
 commutation moves it away from the IF, which makes that share pessimistic.
+
+Power-up
+--------
+
+``make power-up`` runs ``benches/power_up.sp`` from ``sweeps/events.toml`` at
+tt, slow_cold and fast_hot in each range, with rf_pair, quad and load
+extracted. The supply, IREF and RANGE ramp together from zero over 1 us, with
+RANGE tied to the supply or to ground through the bench's 1 kOhm. The LO
+sources stay at zero until 1.5 ms, so the quad gates sit at LOBIAS and the
+steps can grow to 10 ns. The LO then runs for 2 us at steps near 22 ps, held
+there by an idle bench pulse whose breakpoints ngspice must land on. Each run
+takes about 239,000 steps and 2.5 to 3 minutes on one core. Before the
+transient, the deck solves a plain operating point at the full supply with
+the LO off.
+
+``returnlink/events.py`` takes each settled value as the mean over 1.4 to
+1.5 ms and refuses it if it moves by more than a tenth of its band between
+the two halves of that window. The settling time is when the quantity last
+enters its band, which is 1% for the pair current from VSSRF and 1 mV for
+every voltage, counted from the start of the ramp. The figures are from the
+run of 2026-12-25 (``make power-up``, commit accc686).
+
+.. list-table:: Settled values, LO off
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Pair current (uA)
+     - FEED (mV)
+     - GATEFEED (mV)
+     - Pair gates (mV)
+     - LOBIAS (mV)
+     - SINKHIGH (mV)
+     - IF outputs (mV)
+   * - tt
+     - high
+     - 261.48
+     - 515.5
+     - 478.2
+     - 474.3
+     - 1003.3
+     - 618.2
+     - 370.9
+   * - tt
+     - low
+     - 102.77
+     - 466.5
+     - 441.2
+     - 439.8
+     - 1003.2
+     - 0.0
+     - 599.6
+   * - slow_cold
+     - high
+     - 240.81
+     - 599.3
+     - 500.8
+     - 499.8
+     - 1041.0
+     - 648.9
+     - 237.6
+   * - slow_cold
+     - low
+     - 93.98
+     - 558.4
+     - 468.1
+     - 467.7
+     - 1041.0
+     - 0.0
+     - 471.0
+   * - fast_hot
+     - high
+     - 275.67
+     - 452.9
+     - 464.4
+     - 438.8
+     - 931.4
+     - 576.7
+     - 536.3
+   * - fast_hot
+     - low
+     - 107.99
+     - 364.1
+     - 409.1
+     - 399.9
+     - 921.8
+     - 0.0
+     - 751.5
+
+Both gates, and both IF outputs, settle to the same value within 0.01 mV.
+The plain operating point agrees with every settled value in every run. The
+pair current agrees within 0.0002 uA and every voltage within 0.001 mV,
+except at slow_cold in the high range, where SINKHIGH reads 0.2 mV and the
+IF outputs 0.08 mV from the operating point. The bias therefore comes
+up from zero to the one operating point that ``.op`` finds, in both ranges
+and at the three corners, and latches nowhere on the way. ngspice needed
+gmin stepping for the operating point in the low range at slow_cold and
+fast_hot, and it completed. The transient does not rest on it.
+
+.. list-table:: Settling time from the start of the ramp (us)
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Pair current
+     - FEED
+     - GATEFEED
+     - Pair gates
+     - LOBIAS
+     - SINKHIGH
+     - IF outputs
+   * - tt
+     - high
+     - 149.0
+     - 136.9
+     - 2.4
+     - 129.7
+     - 6.0
+     - 5.1
+     - 184.0
+   * - tt
+     - low
+     - 155.6
+     - 143.1
+     - 3.9
+     - 133.9
+     - 5.9
+     - 0.6
+     - 176.1
+   * - slow_cold
+     - high
+     - 174.3
+     - 157.7
+     - 2.8
+     - 149.7
+     - 6.0
+     - 916.2
+     - 670.6
+   * - slow_cold
+     - low
+     - 176.5
+     - 158.9
+     - 4.8
+     - 150.2
+     - 5.9
+     - 0.6
+     - 196.6
+   * - fast_hot
+     - high
+     - 98.4
+     - 88.9
+     - 6.0
+     - 88.2
+     - 5.1
+     - 1.0
+     - 131.9
+   * - fast_hot
+     - low
+     - 120.1
+     - 111.6
+     - 3.3
+     - 105.6
+     - 5.1
+     - 0.5
+     - 137.1
+
+GATEFEED, held by the native follower, and LOBIAS settle within 6 us. The
+pair gates follow in 88 to 150 us, because each charges the bench's 1 nF
+coupling capacitor through its 20 kOhm feed, and FEED and the pair current
+follow the gates. The IF outputs settle last in most runs. They follow the
+pair current through the loads, and the bench's 1 nF output capacitors charge
+through 20 kOhm.
+
+The slow_cold high-range run settles far later. SINKHIGH, the gate of the
+switched half of each follower sink, takes 916 us, and the IF outputs 671 us.
+The likely cause is the pass device between SINKBIAS and SINKHIGH
+(nfet_01v8, W 1 um, L 0.15 um). It has RANGE on its gate, 1.14 V, and about
+0.65 V on both other terminals, so at ss and 0 C it conducts weakly and
+charges the sink gates slowly. Its conduction was not probed. It carries no
+current once the gates are charged, so the operating point is unchanged. A
+first run that ended at 300 us read the IF outputs 4.6 mV above the operating
+point there, which is why the bench now runs to 1.5 ms and the post checks
+for drift.
+
+With the LO running, the IF outputs read as follows, over 1 to 2 us after the
+LO starts. No CI bench prints the IF DC, so the comparison is with the RANGE
+toggle run above, whose windows lie 9 to 10 us after the LO starts in the
+high range and 99 to 100 us after the fall of RANGE in the low range. The pair
+gates move by less than 0.1 mV when the LO starts.
+
+.. list-table:: IF output DC with the LO running (mV), high / low range
+   :header-rows: 1
+
+   * - Corner
+     - Power-up, LO off
+     - Power-up, LO running
+     - RANGE toggle run
+   * - tt
+     - 370.9 / 599.6
+     - 351.8 / 592.7
+     - 352 / 589
+   * - slow_cold
+     - 237.6 / 471.0
+     - 216.1 / 463.2
+     - 216 / 458
+   * - fast_hot
+     - 536.3 / 751.5
+     - 520.8 / 745.8
+     - 521 / 743
+
+The high range agrees within 1 mV. In the low range the power-up reads 3 to
+5 mV higher. The RANGE toggle run takes that value 99 us after the fall of
+RANGE rather than from a settled state, which may leave part of its step, but
+the difference was not traced. The LO lowers the IF DC by 15 to 22 mV in the
+high range and by 6 to 8 mV in the low range.
+
+RF overdrive
+------------
+
+``make overdrive`` runs ``benches/overdrive.sp`` from ``sweeps/events.toml``
+at fast_hot in each range, with rf_pair, quad and load extracted and the LO at
+0 dBm throughout. A behavioural bench source multiplies a 403 MHz sine by a
+PWL envelope, behind the usual 100 ohm and 1 nF on each side. The tone is
+-40 dBm until 30 us, -10 dBm from 30 to 40 us (0.4 V open-circuit
+differential peak, 40 times the power of the DTMOS row), with 1 ns edges, and
+-40 dBm again until 150 us. Each run takes 1.5 million steps of at most 100 ps
+and about 17.5 minutes on one core.
+
+The post reads the body current and the body-source peak as the DTMOS bench
+does, from the mean current into each gate through its feed resistor and the
+bench's coupling capacitor, the drain current from VSSRF less both body
+currents, and the peak gate voltage over VSSRF. It reads them over 30.5 to
+31.5 us, which is the DTMOS bench's window relative to the tone's start, and
+over the tone's last microsecond. It follows each pair gate's and IF output's
+DC as a running mean over 1 us, which holds whole periods of RF, LO and IF,
+and gives the time after the tone stops at which that mean last enters 1 mV
+of its mean over 29 to 30 us. The gain is read at -40 dBm over 29 to 30 us and
+over 149 to 150 us. The figures are from the run of 2026-12-25
+(``make overdrive``, fast_hot, commit 41829d3). The largest excursion after
+the tone was added to the post afterwards and read by running the post again
+on that run's tables (commit ec7e305).
+
+The specification bounds the body current at 2% and the body-source peak at
+0.5 V only at -30 dBm. At -10 dBm these figures are recorded, not judged
+against a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fast_hot
+     - High range
+     - Low range
+   * - Body current, worse device, 30.5 to 31.5 us (% of drain)
+     - 3.99 (xmn, 15.3 of 384 uA)
+     - 2.02 (xmn, 6.7 of 334 uA)
+   * - Body current, worse device, 39 to 40 us (% of drain)
+     - 1.68
+     - 1.31
+   * - Body-source peak, 30.5 to 31.5 us (V)
+     - 0.593
+     - 0.562
+   * - Body-source peak, 39 to 40 us (V)
+     - 0.554
+     - 0.540
+   * - Body-source peak over the whole tone (V)
+     - 0.602
+     - 0.569
+   * - Pair gates before the tone (mV)
+     - 438.7
+     - 399.8
+   * - Pair gates at the tone's end, from before, larger of two (mV)
+     - -54.5
+     - -31.9
+   * - IF outputs before the tone (mV)
+     - 520.5 / 520.2
+     - 744.8 / 744.5
+   * - IF outputs at the tone's end, from before, larger of two (mV)
+     - -243.6
+     - -190.2
+   * - IF outputs, largest excursion after the tone, larger of two (mV)
+     - +202.5
+     - +46.5
+   * - Pair gates back within 1 mV, later of two (us after the tone)
+     - 51.6
+     - 57.6
+   * - IF outputs back within 1 mV, later of two (us after the tone)
+     - 84.0
+     - 76.7
+   * - Gain at -40 dBm, before / after (dB)
+     - 11.224 / 11.223
+     - 3.128 / 3.128
+
+The tone rectifies in the pair, and the mean pair current rises from 292 to
+822 uA in the high range and from 115 to 694 uA in the low range. The
+junction current is drawn through each coupling capacitor, so the gates fall,
+by 54 mV in the high range, and the body current and the body-source peak
+fall with them during the tone. The highest gate, 0.602 V, comes in the first
+cycles. The larger load current pulls the IF outputs down to 223 mV in the
+high range. When the tone stops the gates sit low, the pair current drops to
+82 uA in the high range and 53 uA in the low range, and the IF outputs
+overshoot to 723 mV and 791 mV. The second is above the top of the IF range
+that the Ports table of *Return-link mixer* gives with the LO running,
+0.743 V. Both return within 1 mV as the gates recharge through the 20 kOhm
+feeds, the IF outputs last, 84 us after the tone in the high range. The gain
+after recovery equals the gain before within 0.002 dB. The pair currents and
+the IF extremes in this paragraph were read from the same tables with the
+post's running mean, in a separate Python session.
+
+The gates drift by 0.02 mV and the IF outputs by 0.1 to 0.2 mV over the 10 us
+before the tone, well inside the 1 mV band. The gains read 0.02 dB (high) and
+0.08 dB (low) above the CI rows at fast_hot. Steps of 100 ps, against 20 ps
+there, read the 403 MHz tone about 0.5% low, which accounts for 0.05 dB, and
+the window lies 29 us after the start rather than 0.5 us. The rest of the
+difference was not traced.
