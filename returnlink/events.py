@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from returnlink.measure import COVER_SLACK, MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods, worst
+from returnlink.measure import (COVER_SLACK, MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods,
+                                worst)
 
 RF = 403e6
 LO = 393e6

@@ -36,7 +36,6 @@ BEFORE = (29e-6, 30e-6)
 ONSET = (30.5e-6, 31.5e-6)
 LAST = (39e-6, 40e-6)
 AFTER = (149e-6, 150e-6)
-FINE = [BEFORE, ONSET, LAST, AFTER]
 
 # DC before the tone, shift at its end as an exponential of TONE_TIME, recovery time constant
 DC = {"vgp": 0.440, "vgn": 0.441, "vifp": 0.520, "vifn": 0.519}
