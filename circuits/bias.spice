@@ -10,8 +10,12 @@ xiref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4
 xsinkfeed IREF SINKBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 
 * Sink halves for the high range, switched at the gate
-* The pass device only carries the gates' charge, so it adds no mirror error.
+* The pass gate only carries the gates' charge, so it adds no mirror error.
+* The nfet alone sees under 0.5 V of gate drive at slow_cold and took 0.9 ms
+* to charge the sink gates, so a low-threshold pfet conducts beside it.
 xsinkpass SINKBIAS RANGE SINKHIGH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkpassp SINKBIAS rangeb SINKHIGH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkoff SINKHIGH rangeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

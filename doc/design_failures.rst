@@ -238,3 +238,20 @@ parallel with the load. The model now reads 0.21 to 0.28 dB above the
 transistors at every corner in both ranges. The rest is mostly the
 followers, which pass 0.17 dB less with the LO ripple on their gates than in
 their own small-signal bench.
+
+Slow sink switch at slow_cold
+-----------------------------
+
+*Failed.* At power-up at slow_cold in the high range, the gate of the
+followers' switched sink halves (SINKHIGH) took 916 us to settle within
+1 mV, and the IF outputs 671 us, where every other node settled within
+200 us.
+
+*Cause.* An nfet of W 1 um, L 0.15 um alone passed SINKBIAS to SINKHIGH. Its
+gate sits at the supply and its source near 0.65 V, so at ss, 1.14 V and
+0 C it had under 0.5 V of gate drive and conducted in weak inversion. The
+off pulldown's leakage also held SINKHIGH a little under SINKBIAS.
+
+*Fix.* A pfet_01v8_lvt of W 1 um, L 0.35 um, driven from the range
+inverter's output, conducts beside the nfet. SINKHIGH now settles in about
+1 us at slow_cold.

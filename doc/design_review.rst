@@ -173,7 +173,7 @@ results are in ``recorded_runs.rst``.
        patched mixer reads -57 dB at tt).
    * - 15
      - The IIP3 referral reads 6 dB low.
-     - At gm/ID 22 the differential IIP3 amplitude is 2 sqrt(4/3 |g1/g3|),
+     - At gm/ID 22 the differential IIP3 amplitude is ``2 sqrt(4/3 |g1/g3|)``,
        about -13.8 dBm, where the first formula gave -19.8 dBm.
      - moderate
      - The formula with its factor of 2, referred through the pins'

@@ -916,13 +916,13 @@ load extracted:
 - an .ac and a .noise of the load, of the followers with their bench load,
   and of the pair with its drains held.
 
-The conversion gain is then (2/pi)(eta gm)|Z_L || 1/Y_q| A_f from the RF pins
-to the IF pins. The IIP3 is the differential amplitude 2 sqrt(4/3 |g1/g3|)
+The conversion gain is then ``(2/pi)(eta gm)|Z_L || 1/Y_q| A_f`` from the RF pins
+to the IF pins. The IIP3 is the differential amplitude ``2 sqrt(4/3 |g1/g3|)``
 at the pins, referred to available power from 200 ohm through the pins'
 impedance, and the 1 dB point comes from the same cubic. The DSB noise
 figure is pi^2/8 times the static noise factor with the quad held, built from
 the pair's density at the pins and the loads' and followers' at the IF pins.
-The LO tone is (4/pi) gm dV |Z_L(393 MHz)| A_f(393 MHz), where dV is one
+The LO tone is ``(4/pi) gm dV |Z_L(393 MHz)| A_f(393 MHz)``, where dV is one
 sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch
 slope (3.356 mV um with the card's length and width scaling, 0.564 mV at
 W 320 um, L 0.3 um). The same bench then runs the conversion bench's own
@@ -1116,7 +1116,8 @@ the LO off.
 the two halves of that window. The settling time is when the quantity last
 enters its band, which is 1% for the pair current from VSSRF and 1 mV for
 every voltage, counted from the start of the ramp. The figures are from the
-run of 2026-12-25 (``make power-up``, commit accc686).
+run of 2026-12-25 (``make power-up``) on the commit that puts a pfet beside
+the sink switch's nfet.
 
 .. list-table:: Settled values, LO off
    :header-rows: 1
@@ -1155,8 +1156,8 @@ run of 2026-12-25 (``make power-up``, commit accc686).
      - 500.8
      - 499.8
      - 1041.0
-     - 648.9
-     - 237.6
+     - 650.9
+     - 236.8
    * - slow_cold
      - low
      - 93.98
@@ -1187,9 +1188,8 @@ run of 2026-12-25 (``make power-up``, commit accc686).
 
 Both gates, and both IF outputs, settle to the same value within 0.01 mV.
 The plain operating point agrees with every settled value in every run. The
-pair current agrees within 0.0002 uA and every voltage within 0.001 mV,
-except at slow_cold in the high range, where SINKHIGH reads 0.2 mV and the
-IF outputs 0.08 mV from the operating point. The bias therefore comes
+pair current agrees within 0.0002 uA and every voltage within 0.001 mV. The
+bias therefore comes
 up from zero to the one operating point that ``.op`` finds, in both ranges
 and at the three corners, and latches nowhere on the way. ngspice needed
 gmin stepping for the operating point in the low range at slow_cold and
@@ -1214,7 +1214,7 @@ fast_hot, and it completed. The transient does not rest on it.
      - 2.4
      - 129.7
      - 6.0
-     - 5.1
+     - 1.0
      - 184.0
    * - tt
      - low
@@ -1232,8 +1232,8 @@ fast_hot, and it completed. The transient does not rest on it.
      - 2.8
      - 149.7
      - 6.0
-     - 916.2
-     - 670.6
+     - 1.0
+     - 211.6
    * - slow_cold
      - low
      - 176.5
@@ -1241,7 +1241,7 @@ fast_hot, and it completed. The transient does not rest on it.
      - 4.8
      - 150.2
      - 5.9
-     - 0.6
+     - 0.7
      - 196.6
    * - fast_hot
      - high
@@ -1269,16 +1269,15 @@ follow the gates. The IF outputs settle last in most runs. They follow the
 pair current through the loads, and the bench's 1 nF output capacitors charge
 through 20 kOhm.
 
-The slow_cold high-range run settles far later. SINKHIGH, the gate of the
-switched half of each follower sink, takes 916 us, and the IF outputs 671 us.
-The likely cause is the pass device between SINKBIAS and SINKHIGH
-(nfet_01v8, W 1 um, L 0.15 um). It has RANGE on its gate, 1.14 V, and about
-0.65 V on both other terminals, so at ss and 0 C it conducts weakly and
-charges the sink gates slowly. Its conduction was not probed. It carries no
-current once the gates are charged, so the operating point is unchanged. A
-first run that ended at 300 us read the IF outputs 4.6 mV above the operating
-point there, which is why the bench now runs to 1.5 ms and the post checks
-for drift.
+SINKHIGH, the gate of the switched half of each follower sink, settles in
+about 1 us in every run. A first run of this target, with the nfet alone
+between SINKBIAS and SINKHIGH, took 916 us for SINKHIGH and 671 us for the IF
+outputs at slow_cold in the high range, because that nfet had under 0.5 V of
+gate drive there. A low-threshold pfet now conducts beside it
+(``doc/design_failures.rst``), and the tables above come from the run after
+that change. A still earlier run that ended at 300 us read the IF outputs
+4.6 mV above the operating point at slow_cold, which is why the bench runs to
+1.5 ms and the post checks for drift.
 
 With the LO running, the IF outputs read as follows, over 1 to 2 us after the
 LO starts. No CI bench prints the IF DC, so the comparison is with the RANGE
@@ -1298,8 +1297,8 @@ gates move by less than 0.1 mV when the LO starts.
      - 351.8 / 592.7
      - 352 / 589
    * - slow_cold
-     - 237.6 / 471.0
-     - 216.1 / 463.2
+     - 236.8 / 471.0
+     - 215.0 / 463.2
      - 216 / 458
    * - fast_hot
      - 536.3 / 751.5

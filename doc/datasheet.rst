@@ -1,0 +1,461 @@
+Return-link mixer datasheet
+===========================
+
+The return-link mixer is a down-conversion Gilbert mixer, hard IP on SKY130
+for the 402 to 405 MHz MICS receiver of an implant chip. It converts a
+403 MHz carrier to a 10 MHz IF with a 393 MHz LO and runs from 1.14 to
+1.26 V between 0 and 70 C. Its RF transconductor is a dynamic-threshold
+(DTMOS) nfet_01v8 pair, each device in a p-well isolated by a deep n-well
+on VDD, with its body tied to its gate. An nfet_01v8 quad, AC-coupled to the
+LO, commutates the pair's current into res_high_po loads shunted by MIM
+capacitors, and nfet_01v8_lvt source followers drive the IF off the block.
+RANGE selects a high bias range for the link and a low range for listening.
+
+Every figure below names the run that made it and whether it comes from the
+Python model, from the schematic, or from the whole mixer with rf_pair, quad
+and load extracted (C only, Magic) and the other blocks simulated as
+schematics with junction areas and estimated wire loads. The last is called
+"extracted core" below. "CI run" is ``.ci/run`` of 2026-12-25 on a clean
+clone, which runs ``signoff run`` on every configuration in ``signoff/``. The
+other runs are the make targets named beside each figure, recorded in
+``doc/recorded_runs.rst``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function, level and load
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V. Also ties the deep n-wells of the DTMOS devices and
+       of the followers
+   * - VSS
+     - supply
+     - Ground and substrate
+   * - VSSRF
+     - return
+     - Sources of the DTMOS pair. Tie it to VSS next to the block
+   * - RFP, RFN
+     - input
+     - RF, differential. Biased inside at 0.40 to 0.50 V through 20 kOhm
+       feeds, so couple the source in with a capacitor (the benches use
+       1 nF per side from 100 ohm)
+   * - LOP, LON
+     - input
+     - LO, differential, AC-coupled inside through 1 pF. 0 dBm available
+       from 50 ohm per side, terminated off the block
+   * - IFP, IFN
+     - output
+     - IF, differential, from source followers. DC 0.214 to 0.746 V at
+       tt, slow_cold and fast_hot in both ranges with the LO running
+       (``make power-up``). Rated load per side 1 pF, and 20 kOhm through a
+       coupling capacitor
+   * - IREF
+     - input
+     - Bias reference, 10 uA sunk into a diode-connected nfet_01v8
+   * - RANGE
+     - input
+     - CMOS level. 1 selects the high range, 0 the low range
+
+RANGE is a static level into a transistor-level inverter inside the bias
+block. The IP holds no clocked logic, so it has no logic bench, no reset
+test and no digital flow (OpenROAD). The bias has one operating point and
+no start-up circuit.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.14 to 1.26 V
+   * - Temperature
+     - 0 to 70 C
+   * - RF source
+     - 200 ohm differential, AC-coupled, 402 to 405 MHz
+   * - LO
+     - 393 MHz, 0 dBm available from 50 ohm per side (0.32 V peak per side
+       at the terminated pin)
+   * - IF load
+     - 1 pF per side, and 20 kOhm per side through a coupling capacitor
+   * - IREF
+     - 10 uA
+   * - Corners simulated
+     - tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res and cap high),
+       slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot (ff, 1.26 V,
+       70 C, res and cap low)
+
+Performance
+-----------
+
+The tables give the lowest, typical (tt) and highest figure over the four
+corners. The specification's limit stands beside each figure that a row
+bounds.
+
+.. list-table:: High range (RANGE = 1)
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Conversion gain, 403 MHz to 10 MHz (dB)
+     - 10.02 (slow_hot)
+     - 13.15
+     - 14.10 (slow_cold)
+     - at least 6
+     - CI run, extracted core, conversion
+   * - Supply power, LO drive excluded (uW)
+     - 362.7 (slow_cold)
+     - 410.9
+     - 451.2 (fast_hot)
+     - at most 700 at tt
+     - CI run (tt), ``make temperature`` (corners), extracted core
+   * - DSB noise figure estimate, 10 MHz (dB)
+     - 8.09 (slow_cold)
+     - 8.64
+     - 10.41 (slow_hot)
+     - at most 13
+     - CI run, extracted core, noise (an estimate, see Noise)
+   * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
+     -
+     - 0.082 (rms of the samples)
+     - 0.187
+     - at most 2
+     - CI run, extracted core, lo_leak
+   * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
+     - -14.2 (slow_cold)
+     - -13.7
+     - -12.5 (slow_hot)
+     - at least -18 (stretch)
+     - CI run, model. Transistors: -12.2 at tt, -12.0 at slow_hot
+       (``make two-tone``)
+   * - Input 1 dB compression (dBm)
+     -
+     - -22.1
+     -
+     -
+     - ``make compression``, extracted core
+   * - IF response, gain at 30 MHz against 1 MHz (dB)
+     -
+     - -2.33
+     -
+     -
+     - ``make if-response``, extracted core
+   * - Gain against LO drive, -6 / +6 dBm against 0 dBm (dB)
+     -
+     - -0.95 / -0.44
+     -
+     -
+     - ``make lo-drive``, extracted core
+
+.. list-table:: Low range (RANGE = 0)
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Conversion gain, 403 MHz to 10 MHz (dB)
+     - 2.36 (slow_hot)
+     - 5.07
+     - 6.16 (slow_cold)
+     - at least -2
+     - CI run, extracted core, conversion
+   * - Supply power, LO drive excluded (uW)
+     - 159.0 (slow_cold)
+     - 179.5
+     - 195.9 (fast_hot)
+     - at most 220 at tt
+     - CI run (tt), ``make temperature`` (corners), extracted core
+   * - DSB noise figure estimate, 10 MHz (dB)
+     - 12.48 (slow_cold)
+     - 13.44
+     - 16.39 (slow_hot)
+     -
+     - noise bench at ``--at high_range=0``, extracted core (an estimate)
+   * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
+     -
+     - 0.023 (rms of the samples)
+     - 0.052
+     - at most 2
+     - CI run, extracted core, lo_leak
+   * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
+     - -15.1 (slow_cold)
+     - -14.5
+     - -13.3 (slow_hot)
+     -
+     - CI run, model. No transistor two-tone run in this range
+   * - Input 1 dB compression (dBm)
+     -
+     - -19.9
+     -
+     -
+     - ``make compression``, extracted core
+   * - IF response, gain at 30 MHz against 1 MHz (dB)
+     -
+     - -3.71
+     -
+     -
+     - ``make if-response``, extracted core. 3 dB point near 26 MHz
+   * - Gain against LO drive, -6 / +6 dBm against 0 dBm (dB)
+     -
+     - -0.83 / +0.42
+     -
+     -
+     - ``make lo-drive``, extracted core
+
+With tt devices at 1.2 V the gain falls from 13.87 dB at 0 C to 11.72 dB at
+70 C in the high range, and from 5.72 to 3.91 dB in the low range
+(``make temperature``). Over the MICS band's IFs (9 to 12 MHz) the gain moves
+by a few tenths of a dB.
+
+.. image:: plots/gain_corners.png
+   :alt: Conversion gain at the corners and over temperature, transistors and model
+
+.. image:: plots/lo_drive.png
+   :alt: Conversion gain against LO drive
+
+.. image:: plots/if_response.png
+   :alt: Conversion gain against IF frequency
+
+Linearity
+---------
+
+The model gives the IIP3 from the pair's Taylor coefficients,
+``2 sqrt(4/3 |g1/g3|)`` of differential amplitude at the pins, referred to available power
+from 200 ohm through the pins' impedance. It is -13.7 dBm at tt and at worst
+-14.2 dBm (slow_cold) in the high range, over the stretch bar of -18 dBm. The
+transistors' two-tone run gives -12.2 dBm at tt and -12.0 dBm at slow_hot
+where the IM3 slope is 3, and -13.4 dBm at tt from the lowest level. The
+mixer compresses by 1 dB at -22.1 dBm (high) and -19.9 dBm (low). Past
+-17.5 dBm the gain collapses and the supply current rises with the tone, as
+the pair's even-order term predicts, which points at the pair's rectified
+current taking the loads' headroom. The mechanism was not probed further.
+Keep the RF input under about -25 dBm for linear operation.
+
+.. image:: plots/two_tone.png
+   :alt: Two-tone fundamental and IM3 against input power
+
+.. image:: plots/compression.png
+   :alt: Conversion gain against RF input power
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate.
+The noise bench holds the quad in each switching state, runs a .noise and an
+.ac at 10 MHz against a 200 ohm source at 290 K, and multiplies the mean
+static noise factor of the two states by pi^2/8, the factor between a static
+amplifier and an ideal commutating mixer with both sidebands counted. It
+misses the quad's noise during the LO transitions and counts the pair's
+flicker noise at 10 MHz. The pair's thermal noise is about half of the
+output noise at every corner, its flicker noise 13 to 19%, the source's 13
+to 18% (``make noise-shares``).
+
+.. image:: plots/noise_shares.png
+   :alt: Output noise contributors at each corner, high range
+
+Mismatch
+--------
+
+Thirty fixed mismatch seeds at tt (``make mismatch``, extracted core) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - High range
+     - Low range
+   * - Conversion gain (dB)
+     - 12.39 to 13.79
+     - 4.50 to 5.63
+   * - Supply power (uW)
+     - 380.8 to 435.7
+     - 169.3 to 188.9
+   * - LO tone at the IF, untrimmed (mV rms), CI run
+     - 0.187 worst
+     - 0.052 worst
+
+The spread comes mostly from the pair current, which follows the replica's
+small area. The LO tone comes mostly from the pair's threshold mismatch. There
+is no trim.
+
+Model
+-----
+
+``model/mixer_model.py`` is a Python model of gain, noise, compression and
+LO feedthrough. ``model/bench.py`` fits it at each corner and range from
+block simulations (an operating point of bias, replica and pair; rf_pair and
+quad at 403 MHz with the LO through lo_coupling; a DC sweep of the pair; an
+.ac and a .noise of the load, the followers and the pair) and then runs the
+whole mixer's conversion on the extracted core. CI runs it at every corner in
+both ranges. The conversion gain is::
+
+    G = (2/pi) (eta gm) |Z_L || 1/Y_q| A_f
+
+from the RF pins to the IF pins, where eta gm is the pair's transconductance
+with the 403 MHz current that its drain capacitance diverts, Z_L the load at
+the IF, Y_q the switching quad's mean output admittance and A_f the
+followers' gain into their load.
+
+.. list-table:: Conversion gain, model against transistors (CI run)
+   :header-rows: 1
+
+   * - Corner
+     - High range, model / transistors (dB)
+     - Low range, model / transistors (dB)
+   * - tt
+     - 13.35 / 13.15
+     - 5.34 / 5.07
+   * - slow_cold
+     - 14.34 / 14.10
+     - 6.43 / 6.16
+   * - slow_hot
+     - 10.25 / 10.02
+     - 2.64 / 2.36
+   * - fast_hot
+     - 11.41 / 11.20
+     - 3.33 / 3.05
+
+The model sits 0.21 to 0.28 dB above the transistors, inside the
+specification's 1 dB. Its other figures and their agreement with the
+transistor runs are in ``doc/recorded_runs.rst`` (The Python model). The
+model's 1 dB point is that of the pair's cubic alone, which expands, so the
+compression figure above is the transistors'.
+
+DTMOS junction
+--------------
+
+Each DTMOS device's body-source junction is the base of a vertical NPN into
+the deep n-well, which the kit's models omit. The design bounds it through
+the body current and the body-source voltage with a -30 dBm tone at fast,
+1.26 V and 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, -30 dBm at fast_hot
+     - High range
+     - Low range
+     - Limit
+   * - Body current, share of drain current, worse device (%)
+     - 0.86
+     - 0.79
+     - at most 2
+   * - Body-source peak, worse device (V)
+     - 0.463
+     - 0.422
+     - at most 0.5
+
+These are from the CI run on the extracted core. At the crossing ss,
+1.14 V, 0 C with the passives low, the high range reaches 0.524 V of
+body-source peak, but the junction is cold there and its mean current reads
+nil (-0.007%) (``make crossings``). An RF input of -10 dBm at fast_hot draws
+far more (``make overdrive``, see Overdrive and power-up). These two cases lie
+outside the specification's bound and are written down, not limited.
+
+Bias loop
+---------
+
+A replica of one sixteenth of a pair device, in a loop through the bias
+block's FEED node (13 pF) and a native follower, sets the pair's gate. Its
+phase margin, with the RF pins on the benches' 1 nF from 100 ohm, is 75.5
+to 87.4 degrees over the corners and both ranges (CI run, row
+bias_loop_stable, at least 45). With the RF pins open, or on 2 pF or 10 pF
+from 50 ohm, it is at least 48.6 degrees (``make loop-networks``). Couple the
+RF source in with a large capacitor to keep the margin.
+
+Overdrive and power-up
+----------------------
+
+A -10 dBm RF tone at fast_hot, 20 dB over the DTMOS rows' level, forward
+biases the junction well past the -30 dBm bounds. Its body current reaches
+3.99% of the drain current in the high range (2.02% in the low range) in the
+first microsecond and 1.68% (1.31%) after 10 us, with a body-source peak of
+0.60 V (0.57 V). The gates' mean falls by 54 mV (32 mV) and the IF common
+mode by 244 mV (190 mV) while the tone lasts. When it stops, the gates
+return within 1 mV in 52 us (58 us) and the IF outputs in 84 us (77 us),
+after an excursion of up to 203 mV (47 mV) over their final value, which
+takes the low range's IF common mode briefly to 0.79 V. The gain at -40 dBm
+afterwards equals the gain before within 0.002 dB (``make overdrive``,
+extracted core). Keep the RF input at or under -30 dBm where the junction
+bounds must hold.
+
+From a supply ramp of 1 us, the bias comes up to the operating point that a
+plain .op gives, in both ranges at tt, slow_cold and fast_hot, and latches
+nowhere. Every node is within 1 mV (the pair current within 1%) of its final
+value after 212 us at the latest (``make power-up``, extracted core).
+A change of RANGE settles with a time constant of 16 to 24 us, set by the
+20 kOhm gate feeds and the 1 nF coupling capacitors of the benches
+(``make range-toggle``).
+
+Area
+----
+
+Area is reported and binds nothing. The drawn core measures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - rf_pair
+     - 52.43 x 16.48
+     - 864
+   * - quad
+     - 6.67 x 13.87
+     - 93
+   * - load
+     - 54.21 x 39.81
+     - 2158
+
+bias, replica, if_buffer and lo_coupling are not drawn, so the IP's whole
+area is not known. Their MIM capacitors alone take about 8300 um2 of plate
+(four of 40 x 40 um and one of 30 x 30 um in bias, two of 22.2 x 22.2 um in
+lo_coupling).
+
+.. image:: layout_core.png
+   :alt: Drawn core, rf_pair, quad and load
+
+What is not checked
+-------------------
+
+- The noise figure is an estimate. ngspice has no periodic noise analysis,
+  and the estimate misses the quad's noise during the LO transitions.
+- Only rf_pair, quad and load are drawn and extracted, with capacitance only
+  (no resistance, no inductance). bias, replica, if_buffer and lo_coupling
+  are schematics with junction areas and estimated wire loads, and the top
+  level is not drawn, so its wiring is estimated.
+- The parasitic vertical NPN of each DTMOS device is not in the kit's models.
+  It is bounded through the body current and the body-source voltage only.
+- The pair runs 4 to 6% over 16 replicas at tt and in the low range at
+  fast_hot, against the 3% that the design review set for tracking
+  (``make bias-track``). Every gain row holds with these currents.
+- At the crossing ss, 1.14 V, 0 C with the passives low, the body-source peak
+  reaches 0.524 V with a -30 dBm tone. The specification bounds it at fast,
+  1.26 V, 70 C, and the junction draws no current there.
+- The two-tone run covers the high range at tt and slow_hot only. At tt the
+  two third-order products differ by up to 2 dB at low levels, a cause that
+  was not isolated.
+- The gain's fall at +6 dBm of LO drive in the high range, and the gain
+  collapse with supply current rise above -17.5 dBm of RF, were not probed
+  beyond the model's g2.
+- The 1 dB compression point is the transistors'. The model's cubic gives
+  only the pair's expansion.
+- Mismatch runs cover tt only, with 30 fixed seeds.
+- There is no logic, so there is no logic bench, reset test or OpenROAD
+  flow.
+- No ESD, pad or package parasitics are included.

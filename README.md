@@ -103,7 +103,7 @@ model against every transistor run.
 | VSSRF | return | Sources of the RF pair. Tie it to VSS next to the block |
 | RFP, RFN | input | Biased inside near 0.40 to 0.50 V. Couple the source in with a capacitor |
 | LOP, LON | input | AC-coupled inside. 0 dBm available from 50 ohm per side, terminated off the block |
-| IFP, IFN | output | Source followers, DC 0.216 to 0.743 V over corners and ranges, with the LO running (`make range-toggle`). Load per side 1 pF, and 20 kohm through a coupling capacitor |
+| IFP, IFN | output | Source followers, DC 0.214 to 0.746 V at tt, slow_cold and fast_hot in both ranges, with the LO running (`make power-up`). Load per side 1 pF, and 20 kohm through a coupling capacitor |
 | IREF | input | 10 uA sunk into a diode-connected nfet |
 | RANGE | input | CMOS level, 1 selects the high range |
 
