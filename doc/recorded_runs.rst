@@ -387,7 +387,11 @@ after it, and the extremes of the bias loop node (FEED, between bias and
 replica) in the 4 us after each edge. The figures are from the run of
 2026-12-25 on the commit that feeds the replica gate through 18 units, at
 fast_hot and tt by the target and at slow_cold by
-``signoff sim signoff/mixer.toml range_toggle --corner slow_cold``.
+``signoff sim signoff/mixer.toml range_toggle --corner slow_cold``. After a
+pfet was put beside the sink switch's nfet, tt and slow_cold were run again
+the same way. Every figure at tt repeats, and at slow_cold only the
+high range's IF common mode moves, by 1 mV, to 215 mV, which the table
+gives.
 
 .. list-table::
    :header-rows: 1
@@ -417,13 +421,13 @@ fast_hot and tt by the target and at slow_cold by
      - 499.8 / 468.2
      - 57 / 89
      - 57 / 89
-     - 216 / 458
+     - 215 / 458
      - 66
      - 100 / 31
 
 The gates settle in both directions with a time constant of 16 to 24 us,
 set by the 20 kOhm feeds and the bench's 1 nF coupling capacitors, and the
-IF follows them. The IF common mode stays within 0.216 to 0.743 V. The low
+IF follows them. The IF common mode stays within 0.215 to 0.743 V. The low
 range sits some 30 mV higher than before the follower sinks were halved in
 that range. On the falling edge the bias loop node dips 100 to 150 mV under
 its final value for some microseconds and recovers without ringing. The
@@ -1299,7 +1303,7 @@ gates move by less than 0.1 mV when the LO starts.
    * - slow_cold
      - 236.8 / 471.0
      - 215.0 / 463.2
-     - 216 / 458
+     - 215 / 458
    * - fast_hot
      - 536.3 / 751.5
      - 520.8 / 745.8
