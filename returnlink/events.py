@@ -8,6 +8,7 @@ import numpy as np
 
 from returnlink.measure import (COVER_SLACK, MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods,
                                 worst)
+from returnlink.post import DEVICES, dtmos_window
 
 RF = 403e6
 LO = 393e6
@@ -54,7 +55,6 @@ TRACE_STEP = 50e-9
 
 OVERDRIVE_COLUMNS = ["vgp", "vgn", "vifp", "vifn", "ifeedp", "ifeedn", "icapp", "icapn", "issrf", "envelope"]
 RECOVERING = ["vgp", "vgn", "vifp", "vifn"]
-DEVICES = {"p": "xpair.xmp", "n": "xpair.xmn"}
 
 # The envelope must match the source's planned amplitude within this share.
 ENVELOPE_TOLERANCE = 1e-3
@@ -220,18 +220,6 @@ def power_up():
                      f"{(value - finals[name]) * 1e3:+.3g} mV from the LO-off value")
         figures[f"lo_on_{name}_mv"] = value * 1e3
     return figures, notes, failures
-
-
-def dtmos_window(data, start, stop):
-    # body and drain currents, and the gate peaks, as the DTMOS bench reads them
-    time = data["time"]
-    body = {side: mean(time, data[f"ifeed{side}"] + data[f"icap{side}"], start, stop) for side in DEVICES}
-    drain = 0.5 * (mean(time, data["issrf"], start, stop) - body["p"] - body["n"])
-    if drain <= 0:
-        raise MeasurementError(f"drain current of each device is {drain * 1e6:.4g} uA, not positive")
-    share = {side: 100 * body[side] / drain for side in DEVICES}
-    gates = {side: peak(time, data[f"vg{side}"], start, stop) for side in DEVICES}
-    return body, drain, share, gates
 
 
 def gain_db(data, start, stop):

@@ -71,10 +71,8 @@ def conversion():
     return {"gain_db": gain_db, "power_uw": power_uw}, notes
 
 
-def dtmos():
-    data = table("dtmos.txt", ["vgp", "vgn", "ifeedp", "ifeedn", "icapp", "icapn", "issrf"])
-    start, stop = WINDOW
-    whole_periods(start, stop, [RF, LO, IF])
+def dtmos_window(data, start, stop):
+    """Body and drain currents of each device, their share, and the gate peaks, over one window."""
     time = data["time"]
 
     # split body and drain currents
@@ -83,10 +81,18 @@ def dtmos():
     if drain <= 0:
         raise MeasurementError(f"drain current of each device is {drain * 1e6:.4g} uA, not positive")
     share = {side: 100 * body[side] / drain for side in DEVICES}
-    side, body_current_pct = worst(share, "max")
 
     # take body-source peaks at the gates, which carry the bodies
-    gates = {other: peak(time, data[f"vg{other}"], start, stop) for other in DEVICES}
+    gates = {side: peak(time, data[f"vg{side}"], start, stop) for side in DEVICES}
+    return body, drain, share, gates
+
+
+def dtmos():
+    data = table("dtmos.txt", ["vgp", "vgn", "ifeedp", "ifeedn", "icapp", "icapn", "issrf"])
+    start, stop = WINDOW
+    whole_periods(start, stop, [RF, LO, IF])
+    body, drain, share, gates = dtmos_window(data, start, stop)
+    side, body_current_pct = worst(share, "max")
     highest, vbs_v = worst(gates, "max")
 
     notes = [f"worse body current: {DEVICES[side]}, {body[side] * 1e6:.4g} uA into the body "
