@@ -111,12 +111,12 @@ bounds.
    * - Conversion gain, 403 MHz to 10 MHz (dB)
      - 10.02 (slow_hot)
      - 13.15
-     - 14.10 (slow_cold)
+     - 14.13 (slow_cold)
      - at least 6
      - CI run, extracted core, conversion
    * - Supply power, LO drive excluded (uW)
-     - 362.7 (slow_cold)
-     - 410.9
+     - 363.0 (slow_hot)
+     - 411.0
      - 451.2 (fast_hot)
      - at most 700 at tt
      - CI run (tt), ``make temperature`` (corners), extracted core
@@ -128,8 +128,8 @@ bounds.
      - CI run, extracted core, noise (an estimate, see Noise)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
-     - 0.082 (rms of the samples)
-     - 0.187
+     - 0.083 (rms of the samples)
+     - 0.213
      - at most 2
      - CI run, extracted core, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
@@ -188,7 +188,7 @@ bounds.
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
      - 0.023 (rms of the samples)
-     - 0.052
+     - 0.057
      - at most 2
      - CI run, extracted core, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
@@ -216,7 +216,7 @@ bounds.
      -
      - ``make lo-drive``, extracted core
 
-With tt devices at 1.2 V the gain falls from 13.87 dB at 0 C to 11.72 dB at
+With tt devices at 1.2 V the gain falls from 13.88 dB at 0 C to 11.72 dB at
 70 C in the high range, and from 5.72 to 3.91 dB in the low range
 (``make temperature``). Over the MICS band's IFs (9 to 12 MHz) the gain moves
 by a few tenths of a dB.
@@ -279,14 +279,14 @@ Thirty fixed mismatch seeds at tt (``make mismatch``, extracted core) give:
      - High range
      - Low range
    * - Conversion gain (dB)
-     - 12.39 to 13.79
-     - 4.50 to 5.63
+     - 12.48 to 14.16
+     - 4.47 to 5.98
    * - Supply power (uW)
-     - 380.8 to 435.7
-     - 169.3 to 188.9
+     - 383.9 to 457.5
+     - 168.2 to 198.7
    * - LO tone at the IF, untrimmed (mV rms), CI run
-     - 0.187 worst
-     - 0.052 worst
+     - 0.213 worst
+     - 0.057 worst
 
 The spread comes mostly from the pair current, which follows the replica's
 small area. The LO tone comes mostly from the pair's threshold mismatch. There
@@ -320,7 +320,7 @@ followers' gain into their load.
      - 13.35 / 13.15
      - 5.34 / 5.07
    * - slow_cold
-     - 14.34 / 14.10
+     - 14.36 / 14.13
      - 6.43 / 6.16
    * - slow_hot
      - 10.25 / 10.02
@@ -329,7 +329,7 @@ followers' gain into their load.
      - 11.41 / 11.20
      - 3.33 / 3.05
 
-The model sits 0.21 to 0.28 dB above the transistors, inside the
+The model sits 0.20 to 0.28 dB above the transistors, inside the
 specification's 1 dB. Its other figures and their agreement with the
 transistor runs are in ``doc/recorded_runs.rst`` (The Python model). The
 model's 1 dB point is that of the pair's cubic alone, which expands, so the

@@ -234,7 +234,7 @@ load.
 
 *Fix.* The drain sources of the block run carry a 5 mV tone at 11 MHz, and
 the model takes the quad's mean output admittance from it and puts it in
-parallel with the load. The model now reads 0.21 to 0.28 dB above the
+parallel with the load. The model now reads 0.20 to 0.28 dB above the
 transistors at every corner in both ranges. The rest is mostly the
 followers, which pass 0.17 dB less with the LO ripple on their gates than in
 their own small-signal bench.

@@ -6,6 +6,16 @@ blocks and the noise contributors, which come from the CI run. Each section
 names the run that made its figures and whether rf_pair, quad and load were
 extracted. Run the target again after any change to the circuits it names.
 
+A pfet was put beside the nfet that switches the followers' sink halves
+(see Power-up) after most of these runs. It carries no current once the sink
+gates are charged. Across that change the CI rows moved by at most 0.033 dB
+of gain (slow_cold, high range) and 0.13 uW of power, so the runs made
+before it are quoted as they were made. The power-up, the RANGE toggle at tt
+and slow_cold, the mismatch spread, gain and power over temperature and the
+model's figures were run again after it. Every other section's figures come from before it. The change
+adds one device to the mismatch draws, so the 30 seeds' samples differ from
+those of the earlier runs.
+
 DTMOS device size
 -----------------
 
@@ -271,7 +281,8 @@ in each range, from ``sweeps/mismatch.toml``, with rf_pair, quad and load
 extracted. Its rows repeat the gain and power rows on every sample, and hold
 the low range's power to 210 uW, 10 uW under the specification's limit, so
 that a datasheet maximum can rest on it. The figures are from the run of
-2026-12-25 on the commit that feeds the replica gate through 18 units.
+2026-12-25 after the sink switch change, which also changed the samples'
+draws.
 
 .. list-table::
    :header-rows: 1
@@ -280,15 +291,15 @@ that a datasheet maximum can rest on it. The figures are from the run of
      - High range
      - Low range
    * - Gain, lowest to highest (dB)
-     - 12.39 to 13.79
-     - 4.50 to 5.63
+     - 12.48 to 14.16
+     - 4.47 to 5.98
    * - Supply power, lowest to highest (uW)
-     - 380.8 to 435.7
-     - 169.3 to 188.9
+     - 383.9 to 457.5
+     - 168.2 to 198.7
 
 With the follower sinks at 20 uA in both ranges, the first cut's low range
 spanned 189 to 219 uW on the schematic. Half of each sink is now switched
-off in the low range, and the worst sample sits at 188.9 uW. The spread
+off in the low range, and the worst sample sits at 198.7 uW. The spread
 comes mostly from the pair current, which follows the replica's small area
 (6 um2 against the pair's 96 um2).
 
@@ -836,8 +847,8 @@ Gain and power over temperature
 0 dBm in both ranges, at the four corners of the specification and at three
 corners of ``sweeps/linearity.toml`` that hold tt devices at 1.2 V with the
 passives typical: tt_0c, tt_27c and tt_70c at 0, 27 and 70 C. rf_pair, quad
-and load are extracted. The figures are from the run of 2026-12-25, and the
-CSV is ``build/sweeps/temperature.csv``.
+and load are extracted. The figures are from the run of 2026-12-25 after the
+sink switch change, and the CSV is ``build/sweeps/temperature.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -852,19 +863,19 @@ CSV is ``build/sweeps/temperature.csv``.
      - 27
      - 13.15
      - 5.07
-     - 410.9
+     - 411.0
      - 179.5
    * - slow_cold
      - 0
-     - 14.10
+     - 14.13
      - 6.16
-     - 362.7
+     - 364.0
      - 159.0
    * - slow_hot
      - 70
      - 10.02
      - 2.36
-     - 362.9
+     - 363.0
      - 162.3
    * - fast_hot
      - 70
@@ -874,15 +885,15 @@ CSV is ``build/sweeps/temperature.csv``.
      - 195.9
    * - tt_0c
      - 0
-     - 13.87
+     - 13.88
      - 5.72
-     - 409.0
+     - 409.3
      - 177.9
    * - tt_27c
      - 27
      - 13.15
      - 5.07
-     - 410.9
+     - 411.0
      - 179.5
    * - tt_70c
      - 70
@@ -891,7 +902,7 @@ CSV is ``build/sweeps/temperature.csv``.
      - 401.6
      - 178.8
 
-With tt devices the gain falls by 2.15 dB in the high range and 1.81 dB in
+With tt devices the gain falls by 2.16 dB in the high range and 1.81 dB in
 the low range from 0 to 70 C, while the supply power moves by 2.3% at most.
 tt_27c repeats tt exactly, and the four locked corners repeat the gain rows
 and the tt power rows of the CI run.
@@ -934,7 +945,8 @@ deck on the whole mixer and prints the difference.
 
 ``make model-corners`` runs the bench at the four corners in both ranges and
 writes ``build/sweeps/model.csv``. The figures below are from its run of
-2026-12-25.
+2026-12-25 after the sink switch change, and they equal the rows of the CI
+run.
 
 .. list-table:: Model against the transistors
    :header-rows: 1
@@ -952,20 +964,20 @@ writes ``build/sweeps/model.csv``. The figures below are from its run of
      - high
      - 13.35
      - 13.15
-     - 0.21
+     - 0.20
      - -13.7
      - -22.8
      - 8.81
      - 0.099
    * - slow_cold
      - high
-     - 14.34
-     - 14.10
-     - 0.24
+     - 14.36
+     - 14.13
+     - 0.22
      - -14.2
      - -23.4
-     - 8.23
-     - 0.091
+     - 8.22
+     - 0.092
    * - slow_hot
      - high
      - 10.25
@@ -1021,7 +1033,7 @@ writes ``build/sweeps/model.csv``. The figures below are from its run of
      - 15.92
      - 0.023
 
-The model's gain sits 0.21 to 0.28 dB above the transistors at every corner
+The model's gain sits 0.20 to 0.28 dB above the transistors at every corner
 in both ranges, inside the 1 dB of rows model_gain_high and model_gain_low.
 About 0.17 dB of it is the followers, which pass less with the LO ripple on
 their gates than in their own small-signal bench. Without the quad's output
@@ -1050,7 +1062,7 @@ The other figures beside the transistor runs:
      - compresses by 1 dB at -22.1 (high) and -19.9 (low)
      - opposite sense, see below
    * - DSB noise figure estimate, high range (dB)
-     - 8.81, 8.23, 10.62, 9.99
+     - 8.81, 8.22, 10.62, 9.99
      - 8.64, 8.09, 10.41, 9.76 (noise bench, CI run)
      - 0.14 to 0.23 dB over, at tt, slow_cold, slow_hot and fast_hot
    * - DSB noise figure estimate, low range (dB)
@@ -1059,9 +1071,9 @@ The other figures beside the transistor runs:
      - 0.35 to 0.53 dB over
    * - LO tone at tt, high / low range (mV rms)
      - 0.099 / 0.024 at one sigma
-     - 0.082 / 0.023 rms over the 30 samples of the CI run, worst
-       0.187 / 0.052
-     - 1.6 dB and 0.4 dB over the samples' rms
+     - 0.083 / 0.023 rms over the 30 samples of the CI run, worst
+       0.213 / 0.057
+     - 1.5 dB and 0.3 dB over the samples' rms
 
 At tt the two IM3 products differ by up to 2 dB at the lowest levels, which
 a memoryless cubic cannot give, so the transistors carry a second mechanism
@@ -1093,7 +1105,7 @@ reads.
 The LO tone's sigma rests on the kit's nfet_01v8 threshold mismatch alone.
 The quad's own mismatch and the drawn asymmetry add to the transistors' tone,
 and the finite LO slope at the quad takes from it, so the agreement within
-1.6 dB is as close as this estimate can be taken.
+1.5 dB is as close as this estimate can be taken.
 
 The model's follower bench also explains the IF response above. In the low
 range the followers pass 0.761 at 10 MHz against 0.842 in the high range,

@@ -49,16 +49,16 @@ res and cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | at least 6 | 13.15 | 14.10 | 10.02 | 11.20 | core extracted, conversion |
+| Conversion gain, high range (dB) | at least 6 | 13.15 | 14.13 | 10.02 | 11.20 | core extracted, conversion |
 | Conversion gain, low range (dB) | at least -2 | 5.07 | 6.16 | 2.36 | 3.05 | core extracted, conversion |
-| Supply power, high range (uW) | at most 700 | 410.9 |  |  |  | core extracted, conversion |
+| Supply power, high range (uW) | at most 700 | 411.0 |  |  |  | core extracted, conversion |
 | Supply power, low range (uW) | at most 220 | 179.5 |  |  |  | core extracted, conversion |
 | DSB noise figure estimate, high range (dB) | at most 13 | 8.64 | 8.09 | 10.41 | 9.76 | core extracted, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.187 |  |  |  | core extracted, lo_leak |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.213 |  |  |  | core extracted, lo_leak |
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.86 | core extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | core extracted, dtmos |
 | Bias loop phase margin, worse range (degrees) | at least 45 | 78.2 | 75.5 | 87.1 | 85.0 | core extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.21 | 0.24 | 0.23 | 0.21 | model and core extracted, model |
+| Model gain against transistors, high range (dB) | at most 1 | 0.20 | 0.22 | 0.23 | 0.21 | model and core extracted, model |
 | Model gain against transistors, low range (dB) | at most 1 | 0.27 | 0.27 | 0.28 | 0.28 | model and core extracted, model |
 | IIP3, high range, stretch (dBm) | at least -18 | -13.7 | -14.2 | -12.5 | -12.8 | model, model |
 
