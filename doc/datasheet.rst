@@ -196,7 +196,8 @@ bounds.
      - -14.5
      - -13.3 (slow_hot)
      -
-     - CI run, model. No transistor two-tone run in this range
+     - ``make model-corners``, model. No transistor two-tone run in this
+       range
    * - Input 1 dB compression (dBm)
      -
      - -19.9

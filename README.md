@@ -27,7 +27,10 @@ drawn: `layout/core.py` draws rf_pair, quad and load with klayout.db into
 `build/gds/`, and every row of the mixer simulates their C-only Magic
 extraction. lo_coupling, if_buffer, bias and replica stay schematics,
 simulated with junction areas and estimated wire loads, so `signoff` labels
-the mixer's rows as schematic figures.
+the mixer's rows as schematic figures. `circuits/rf_gate_loads.spice` holds
+what loads the DTMOS gates outside rf_pair (the p-well to deep n-well
+junctions that the MOS card leaves out, and the RF wires), so that the
+model's block runs use the same gate loads as the whole mixer.
 
 A Python model of gain, noise, compression and LO feedthrough,
 `model/mixer_model.py`, is fitted at each corner and range from block
