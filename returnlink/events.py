@@ -8,7 +8,7 @@ import numpy as np
 
 from returnlink.measure import (COVER_SLACK, MeasurementError, finite_number, mean, peak, read_table, tone, whole_periods,
                                 worst)
-from returnlink.post import DEVICES, dtmos_window
+from returnlink.post import DEVICES, dtmos_window, report
 
 RF = 403e6
 LO = 393e6
@@ -306,34 +306,8 @@ BENCHES = {"power_up": power_up, "overdrive": overdrive}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"returnlink.events: give one bench, one of {', '.join(BENCHES)}; got {' '.join(arguments) or 'none'}",
-              file=sys.stderr)
-        return 2
-    bench = arguments[0]
-
-    # Measure everything before printing, so that a broken input leaves no figure behind.
-    try:
-        figures, notes, failures = BENCHES[bench]()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
-    except MeasurementError as error:
-        print(f"returnlink.events {bench}: {error}", file=sys.stderr)
-        return 1
-
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner:
-        print(f"run: corner {corner}, high range {os.environ.get('SIGNOFF_HIGH_RANGE', 'unset')}")
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
     # A settling or recovery that did not finish is a result, printed, and the run fails on it.
-    for failure in failures:
-        print(f"returnlink.events {bench}: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return report("returnlink.events", BENCHES, arguments)
 
 
 if __name__ == "__main__":

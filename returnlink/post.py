@@ -128,21 +128,23 @@ BENCHES = {"conversion": conversion, "dtmos": dtmos, "lo_leak": lo_leak, "noise"
            "commutation": commutation}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"returnlink.post: give one bench, one of {', '.join(BENCHES)}; got {' '.join(arguments) or 'none'}",
+def report(program, benches, arguments):
+    """Run one bench's measurement and print its figures, or refuse with a reason."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"{program}: give one bench, one of {', '.join(benches)}; got {' '.join(arguments) or 'none'}",
               file=sys.stderr)
         return 2
     bench = arguments[0]
 
     # Measure everything before printing, so that a failure leaves no figure behind.
     try:
-        figures, notes = BENCHES[bench]()
+        figures, notes, *rest = benches[bench]()
+        failures = rest[0] if rest else []
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")
     except MeasurementError as error:
-        print(f"returnlink.post {bench}: {error}", file=sys.stderr)
+        print(f"{program} {bench}: {error}", file=sys.stderr)
         return 1
 
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -152,7 +154,15 @@ def main(arguments):
         print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+    # A result that the bench itself judges unfinished is printed, and the run fails on it.
+    for failure in failures:
+        print(f"{program} {bench}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(arguments):
+    return report("returnlink.post", BENCHES, arguments)
 
 
 if __name__ == "__main__":
