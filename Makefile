@@ -7,7 +7,7 @@ SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet two-tone compression lo-drive if-response temperature power-up overdrive clean
+.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet two-tone compression lo-drive if-response temperature power-up overdrive lo-tolerance clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -21,9 +21,10 @@ help:
 	@echo "make range-toggle                       gate and IF settling after RANGE edges, fast_hot and tt"
 	@echo "make loop-networks                      bias loop margin with other networks on the RF pins, every corner"
 	@echo "make crossings                          every row's bench at the crossing corners"
+	@echo "make lo-tolerance                       LO tone of ten mismatch samples at reltol 1e-3, 1e-4 and 1e-5, tt, high range"
 	@echo "make mismatch                           conversion on 30 fixed mismatch seeds at tt, both ranges"
 	@echo "make two-tone                           IIP3 from tones at 403.0 and 403.2 MHz, tt and slow_hot, high range"
-	@echo "make compression                        gain against RF power and the 1 dB point, tt, both ranges"
+	@echo "make compression                        gain against RF power and the 1 dB point, every corner, both ranges"
 	@echo "make lo-drive                           gain against LO drive, -6 to +6 dBm, tt, both ranges"
 	@echo "make if-response                        gain against IF, 1 to 30 MHz, tt, both ranges"
 	@echo "make temperature                        gain and power at every corner and at 0, 27 and 70 C, both ranges"
@@ -105,6 +106,12 @@ crossings:
 	done 2>&1 | tee $(SWEEPS)/crossings.log; \
 	grep -q "missed\|not measured" $(SWEEPS)/crossings.log && exit 1 || true
 
+# LO tone of the first ten mismatch samples, which hold the worst of 60, at three tolerances
+lo-tolerance:
+	mkdir -p $(SWEEPS)
+	signoff sim $(CONFIG) lo_leak --corner tt --samples 10 --at high_range=1 --at lo_reltol=1e-3,1e-4,1e-5 \
+	  -j $(JOBS) --out $(SWEEPS)/lo_tolerance 2>&1 | tee $(SWEEPS)/lo_tolerance.log
+
 # Gain and power spread over 30 fixed mismatch seeds
 mismatch:
 	mkdir -p $(SWEEPS)
@@ -120,7 +127,8 @@ COMPRESSION_DBM := -40,-35,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10,-7.5,-5
 LO_DBM := -6,-4,-2,0,2,4,6
 # RF for IFs of 1, 2, 5, 10, 15, 20, 25 and 30 MHz
 IF_RF := 394e6,395e6,398e6,403e6,408e6,413e6,418e6,423e6
-TEMPERATURE_CORNERS := tt,slow_cold,slow_hot,fast_hot,tt_0c,tt_27c,tt_70c
+CORNERS := tt,slow_cold,slow_hot,fast_hot
+TEMPERATURE_CORNERS := $(CORNERS),tt_0c,tt_27c,tt_70c
 
 count = $(words $(subst $(comma), ,$(1)))
 comma := ,
@@ -135,10 +143,10 @@ two-tone:
 
 compression:
 	mkdir -p $(SWEEPS)
-	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at prf_dbm=$(COMPRESSION_DBM) \
+	{ signoff sim $(LINEARITY) sweep_conversion --corner $(CORNERS) --at high_range=1,0 --at prf_dbm=$(COMPRESSION_DBM) \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/compression && \
 	  python3 -m returnlink.linearity table compression $(SWEEPS)/compression $(SWEEPS)/compression.csv \
-	    $$(( 2 * $(call count,$(COMPRESSION_DBM)) )); } 2>&1 | tee $(SWEEPS)/compression.log
+	    $$(( 2 * $(call count,$(CORNERS)) * $(call count,$(COMPRESSION_DBM)) )); } 2>&1 | tee $(SWEEPS)/compression.log
 	tail -n 1 $(SWEEPS)/compression.log | grep -q "^wrote .*rows$$"
 
 lo-drive:
@@ -175,7 +183,7 @@ model-corners:
 # Noise contributors from the noise bench's post.log at each corner, mean of both held states
 noise-shares:
 	mkdir -p $(SWEEPS)
-	signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot --out $(SWEEPS)/noise_shares
+	signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(SWEEPS)/noise_shares
 	python3 doc/plots.py noise-shares $(SWEEPS)/noise_shares $(SWEEPS)/noise_shares.csv
 
 # Plots only: the sweeps are their own targets, and a missing CSV file fails here

@@ -5,6 +5,13 @@ Return-link mixer LO feedthrough at the IF output
 .param flo=393meg
 * 0 dBm available from 50 ohm: 0.632 V peak open circuit per side
 .param alo=0.6325
+* Relative tolerance of the transient
+* The LO tone is 1 to 200 uV on IF outputs near 0.5 V. make lo-tolerance
+* sweeps this parameter to show that the worst sample holds at the default
+* of 1e-3, and the deck writes it through .csparam so that the control
+* section can set it.
+.param lo_reltol=1e-3
+.csparam lo_reltol_value={lo_reltol}
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
 
@@ -42,6 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+option reltol=$&lo_reltol_value
 save v(ifp) v(ifn)
 * 33,000 steps: 0.4 us to settle, then 100 LO periods
 tran 20p 655n 0 20p

@@ -69,13 +69,16 @@ xfollower VDD FEED GATEFEED VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 nf=1
 xfollowersink GATEFEED IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Loop node bypass, 13 pF
-* Sets the replica loop's dominant pole. The second pole is the replica
-* gate's, 360 kOhm on about 0.1 pF near 4.4 MHz.
-xcfeed1 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed2 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed3 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcfeed4 FEED VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Loop node bypass, 13 pF behind 5 kOhm
+* The capacitor sets the replica loop's dominant pole. The resistor's zero,
+* near 2.3 MHz, cancels the second pole, which moves with the RF network: the
+* replica gate's (360 kOhm on about 0.1 pF) with the pins at AC ground, the
+* follower's output on the pair gates through their feeds with the pins open.
+xfeedzero FEED feedcap VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+xcfeed1 feedcap VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed2 feedcap VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed3 feedcap VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcfeed4 feedcap VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * LO bias, 1.875 uA into a quad-density diode plus 140 kOhm
 * The 0.26 V across the resistors holds the quad sources above 0.2 V at the

@@ -19,10 +19,12 @@ xcascode FEED LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * Replica gate feed, 18 units of the pair's feed in series
-* The replica's one shared source strip is exactly 1/18 of a pair device's
-* 18 strips in area and edge, so its junction current through 18 units drops
-* its gate as far as each pair gate drops through its own unit. With 16
-* units the drawn pair ran 2.5% under 16 replicas at fast_hot.
+* The replica's one shared source strip is 1/18 of a pair device's 18 strips
+* in area. The kit's junction model also counts each strip's edge away from
+* the gate, and only the pair has such edges (10 um on each of its four outer
+* strips), so a pair device draws 20.8 times the replica's junction current
+* and its gate sits 2.8 mV under the replica's at slow_hot. With 16 units the
+* drawn pair ran 2.5% under 16 replicas at fast_hot.
 xrf1 GATEFEED rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3

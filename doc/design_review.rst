@@ -6,7 +6,9 @@ specification and the kit's model cards, with hand calculation and no
 simulation. Findings 1 to 8 come from that first round. After the first cut
 converted, its netlists, benches and figures were read again together with
 the updated plan (replica loop, layout, block rows, model), and findings 9 to
-19 came from that second round. Each finding below was fixed in the plan. The
+19 came from that second round. The third round read the drawn core, the
+model and the datasheet, ran corners outside the lock and new mismatch
+draws, and gave findings 20 to 33. Each finding below was fixed in the plan. The
 last column names the row, pytest case or recorded run that covers it. Rows
 run in every ``signoff run``, and recorded runs are make targets whose
 results are in ``recorded_runs.rst``.
@@ -218,3 +220,131 @@ results are in ``recorded_runs.rst``.
        70.3 fF on RFN at 0.75 V).
      - Read in ``circuits/rf_gate_loads.spice`` against the drawn wells' areas and
        edges.
+   * - 20
+     - The model's gain agreed with the transistors by construction.
+     - Every corner. eta times gm was read from a transient of rf_pair and
+       quad with the real LO, as the IF current over the RF at the pins, so
+       the model restated the transistors' own conversion current and could
+       not fail on commutation, drain loss or extraction.
+     - serious
+     - The gain is composed from block figures alone:
+       (2/pi) |y21(f_RF)| |Y_s/(Y_s + j w C_d)| eps |Z_L parallel 1/Y_q| A_f.
+       The joint run stays as a printed diagnostic that no figure uses.
+     - Rows model_gain_high and model_gain_low at every corner in both
+       ranges. ``tests/test_model.py`` composes the gain from known factors.
+       The model bench's log prints every factor and the diagnostic.
+   * - 21
+     - The noise estimate referred the source through the pins at the IF.
+     - tt and slow_hot, high range. The bench ran .noise at 10 MHz, where the
+       pins pass 0.99 of the source, and counted the pair's flicker noise at
+       the IF.
+     - serious
+     - The input side (source and pair) is taken at 403 MHz with the pair's
+       drains held at the mean quad-source level of an LO-running run, the
+       output side at 10 MHz, and the pair's flicker noise at the IF is not
+       counted. Still an estimate with the quad held, labelled so.
+     - Row nf_dsb_high at every corner. ``tests/test_noise.py`` (an
+       amplifier behind a known divider at both frequencies, a missing
+       frequency). Old and new figures side by side in
+       ``recorded_runs.rst``.
+   * - 22
+     - The DTMOS junction's worst corner is slow and hot, where no locked row
+       reads it.
+     - slow_hot, high range, -30 dBm: body current 1.745%, Vbs 0.483 V,
+       against 0.86% at fast_hot.
+     - serious
+     - A project row holds the body current at every corner in both ranges.
+     - Row dtmos_body_current_corners in ``signoff/mixer.toml``.
+   * - 23
+     - The bias loop's margin is thin when the RF pins are not held at AC
+       ground.
+     - slow_cold, high range: 48.6 degrees with the pins open, 48.8 degrees
+       with 2 pF from 50 ohm.
+     - moderate
+     - A project row holds the margin with the pins open at every corner in
+       both ranges. FEED's capacitor now sits behind a resistor whose zero
+       cancels the second pole.
+     - Row bias_loop_stable_open_pins in ``signoff/mixer.toml``.
+       ``make loop-networks``, recorded.
+   * - 24
+     - lo_leak's figure rested on ngspice's default tolerance.
+     - Tones of 0.001 to 0.21 mV rms, where a 0.1 mV two-tone product once
+       read 4.8 dB high at the default reltol.
+     - moderate
+     - The worst sample was run at reltol 1e-3, 1e-4 and 1e-5. It moves by
+       0.03%, so the default stands.
+     - ``make lo-tolerance``, recorded.
+   * - 25
+     - Compression was recorded at tt only.
+     - slow_cold, high range: a 1 dB point near -24.8 dBm against -22.1 dBm
+       at tt.
+     - moderate
+     - Compression at every corner, the datasheet's input range from the
+       worst. The model's 1 dB point takes the rectified mean current (g2).
+     - ``make compression`` at the four corners, recorded beside the model.
+   * - 26
+     - Drawing if_buffer or replica drops their p-well junctions, and a
+       macro whose LVS reference holds junction models or estimated wires
+       fails LVS.
+     - Magic extracts the p-well's area capacitance but no junction.
+     - serious
+     - Junction models and estimated wires live in levels that the benches
+       add, never in a drawn cell's reference.
+     - Covered when if_buffer, replica and the macro are drawn, which comes
+       next: LVS of every drawn block and of the macro.
+   * - 27
+     - y21 and the input-side noise would be read with the pair's drains at
+       the loads' level.
+     - At 0.84 to 1.1 V the pair carries 16 to 27% more current than in the
+       mixer, so y21 reads 1.3 to 2.1 dB high.
+     - serious
+     - Both hold the drains at the mean quad-source level of an LO-running
+       run. The model bench stops when the pair's current there differs by
+       more than 2% from half the whole mixer's.
+     - The model log at every corner. The noise bench refuses an input-side
+       current more than 2% from its LO run's.
+   * - 28
+     - A body-current row at every corner would fail a healthy design cold.
+     - slow_cold: -0.007%, a residue of either sign, fails a lone maximum.
+     - serious
+     - The row holds at least -0.1% as well as at most 2%.
+     - Row dtmos_body_current_corners at slow_cold.
+   * - 29
+     - Three planned block rows could not fail on anything drawn.
+     - A capacitance-only extraction changes no DC figure.
+     - serious
+     - Rows that the drawing moves, each run once on the schematic and once
+       extracted.
+     - Covered when bias, replica and if_buffer are drawn, which comes next.
+   * - 30
+     - The replica drawn like the pair's units would double its source
+       junction, unseen by LVS.
+     - The pair's units end in sources, and netgen drops junction areas.
+     - serious
+     - The replica is drawn drain-source-drain around one inner source strip.
+     - Covered when the replica is drawn, which comes next: its junction-ratio
+       row and ``make bias-track``.
+   * - 31
+     - The noise, loop and junction benches cannot run on a flat macro.
+     - They reach the quad gates, GATEFEED and the gate feeds inside it.
+     - moderate
+     - signoff/mixer.toml keeps the extracted leaves, and the macro's own row
+       judges the wires between blocks.
+     - Covered when the macro is drawn, which comes next.
+   * - 32
+     - The output-side noise referred through the 10 MHz static gain is
+       underweighted.
+     - The static gain passes none of the 403 MHz drain loss, so it overstates
+       the signal path by about 1 dB.
+     - moderate
+     - The output side is referred through
+       |y21(f_RF)| |Y_s/(Y_s + j w C_d)| |Z_L parallel 1/Y_q| A_f.
+     - Row nf_dsb_high. ``tests/test_noise.py`` (the divider case and its
+       slips).
+   * - 33
+     - CI time with every block drawn is near the aim.
+     - About 100 core-minutes by hand once the macro is drawn.
+     - moderate
+     - A timed clean-clone run decides.
+     - Covered when the macro is drawn, which comes next. The clean-clone
+       time of each CI run is in the README.

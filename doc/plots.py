@@ -472,8 +472,8 @@ def draw_noise_shares(axes, data):
         axes.bar_label(bars, fmt="%.1f", fontsize=5.5, padding=2)
     axes.set_yticks(range(len(contributors)), contributors)
     axes.invert_yaxis()
-    axes.set_xlabel("Share of the output noise at 10 MHz, mean of both held states (%)")
-    axes.set_title("Output noise contributors, high range")
+    axes.set_xlabel("Share of the noise referred to the pins, source at 290 K, mean of both held states (%)")
+    axes.set_title("Noise contributors, high range")
     axes.legend(fontsize=7)
 
 

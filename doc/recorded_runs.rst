@@ -158,15 +158,111 @@ ranges and the low range at fast_hot miss 3%. The gain rows hold at every
 corner with these currents, and the misses are listed in
 ``signoff/pending``.
 
+DTMOS junction at every corner
+------------------------------
+
+The row dtmos_body_current_corners holds the body current at every corner in
+both ranges, because slow devices need the most gate for the same current
+and the gate forward-biases the junction. The design aims at 1% or less.
+The figures below are from ``signoff sim signoff/mixer.toml dtmos`` at the
+four corners in both ranges on 2026-12-25, rf_pair, quad and load extracted,
+-30 dBm at 403 MHz.
+
+.. list-table:: Body current (% of drain current) and peak Vbs (V), worse device
+   :header-rows: 1
+
+   * - Corner
+     - High range
+     - Low range
+   * - slow_hot
+     - 1.745, 0.483
+     - 1.590, 0.443
+   * - fast_hot
+     - 0.863, 0.463
+     - 0.786, 0.422
+   * - tt
+     - 0.093, 0.499
+     - 0.079, 0.462
+   * - slow_cold
+     - -0.004, 0.524
+     - -0.008, 0.489
+
+Only slow_hot is over the 1% aim. DC sweeps of one pair device at 0.4 V of
+drain, in the kit's models, show what sets the ratio:
+
+- The junction's ideality is 1.29, so at 70 C its current rises by e every
+  38 mV of gate. The DTMOS drain current at 130 uA rises by e every 42 mV.
+  The two slopes are nearly equal, so width and current barely move the
+  ratio (it goes as W^-0.10 from 240 to 400 um, and as I^+0.07 from 50 to
+  130 uA).
+- What moves it is the gate voltage for a given current and junction. At
+  70 C and 130 uA the gate sits at 0.460 V (ss), 0.447 V (tt) and 0.435 V
+  (ff), which gives 1.72%, 1.23% and 0.89% in DC. At ss the ratio is 0.03%
+  at 0 C, 0.18% at 27 C, 0.64% at 50 C and 1.72% at 70 C.
+- The source junction current is 83% area and 17% edge, since the kit's
+  model counts only the edge away from the gate. The pair's four outer
+  source strips carry 40 um of such edge, 14% of the total.
+- L 0.15 um buys only 2.5 mV of gate, because the halo cancels the shorter
+  channel, and L 0.18, 0.25 and 0.5 um are worse than 0.3 um. Another 0.1 V
+  on the drain buys 1.3 mV, and LOBIAS cannot rise to give it, because the
+  LO-bias pfet bank has only about 0.1 V across it at slow_cold.
+
+Reaching 1% at slow_hot needs the gate about 11 mV lower at 130 uA, which no
+nfet_01v8 size or drain level found here gives. Three attempts were
+simulated on scratch copies with rf_pair as a schematic (``--schematic``).
+The drain capacitance after extraction is estimated as the extracted
+286.5 fF plus the schematic's change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Body current, slow_hot high / slow_hot low / fast_hot high (%)
+     - Drain capacitance, schematic (extracted, estimated) (fF)
+     - Gain at slow_hot, high / low (dB)
+     - Power at tt, high / low (uW)
+   * - As built
+     - 1.730 / 1.558 / 0.882
+     - 247.4 (286.5)
+     - 10.35 / 2.65
+     - 410.8 / 179.5
+   * - 1: every source strip inside, each unit drawn drain first, replica
+       chain of 16 units
+     - 1.331 / 1.188 / 0.674
+     - 258.8 (about 298)
+     - 10.87 / 2.90
+     - 415.2 / 180.2
+   * - 2: attempt 1 with L 0.15 um in the pair and replica
+     - 1.291 / 1.194 / 0.496
+     - 258.6 (about 298)
+     - 11.50 / 3.06
+     - 450.4 / 200.1
+   * - 3: attempt 2 with 16 fingers of 20 um
+     - 1.252 / 1.155 / 0.483
+     - 258.3 (about 297)
+     - 11.67 / 3.19
+     - 454.1 / 201.7
+
+None of the three reaches 1%, and each leaves the drain capacitance within
+about 2 fF of its 300 fF limit. Attempt 2 also runs the pair 15 to 23% over
+16 replicas and spends 21 uW more in the low range. The design is kept as
+built, the row (at most 2%) holds with 13% margin at slow_hot, and the aim
+stays in ``signoff/pending`` with its best figure, 1.25%. Attempt 1 is the
+one worth taking if the margin is ever wanted, at the cost of redrawing
+rf_pair.
+
 Bias loop with other RF networks
 --------------------------------
 
 The row bias_loop_stable measures the replica loop's phase margin with the
-RF pins on the benches' network (1 nF of coupling from 100 ohm per side).
+RF pins on the benches' network (1 nF of coupling from 100 ohm per side),
+and the row bias_loop_stable_open_pins with the pins open (1 aF).
 ``make loop-networks`` runs the same loop bench (``benches/loop.sp``, a Tian
 probe at GATEFEED between bias and replica, rf_pair, quad and load
-extracted) with the pins open (1 aF), and with 2 pF and 10 pF of coupling
-from 50 ohm. The figures are from the run of 2026-12-25.
+extracted) with the pins open, and with 2 pF and 10 pF of coupling from
+50 ohm. The figures are from the run of 2026-12-25 after the FEED resistor
+went in. The benches' network comes from the same bench at the same corners
+(``signoff sim signoff/mixer.toml loop``).
 
 .. list-table:: Phase margin (degrees), high / low range
    :header-rows: 1
@@ -176,32 +272,53 @@ from 50 ohm. The figures are from the run of 2026-12-25.
      - slow_cold
      - slow_hot
      - fast_hot
+   * - Benches' network, 1 nF from 100 ohm
+     - 99.6 / 94.2
+     - 100.2 / 94.8
+     - 97.7 / 92.8
+     - 100.0 / 94.1
    * - Pins open
-     - 56.3 / 69.8
-     - 48.6 / 67.0
-     - 85.0 / 83.9
-     - 80.2 / 81.1
+     - 88.6 / 88.3
+     - 84.6 / 87.9
+     - 98.3 / 92.6
+     - 100.4 / 93.1
    * - 2 pF from 50 ohm
-     - 54.4 / 63.4
-     - 48.8 / 61.2
-     - 83.8 / 81.4
-     - 77.5 / 76.7
+     - 84.0 / 80.1
+     - 82.1 / 80.1
+     - 97.1 / 89.9
+     - 97.2 / 88.2
    * - 10 pF from 50 ohm
-     - 61.8 / 61.9
-     - 58.9 / 61.0
-     - 80.8 / 75.3
-     - 74.7 / 70.4
+     - 86.5 / 74.8
+     - 87.1 / 75.7
+     - 93.5 / 83.0
+     - 92.4 / 80.2
 
-Every network keeps 45 degrees, but an application that leaves the RF pins
-open or couples them through a few picofarads has under 50 degrees at
-slow_cold in the high range, against 77 degrees with the benches' network.
-Without a large coupling capacitor the pair gates are no longer held at AC
-ground, and the native follower, which runs at about 2.5 uA, drives their
-capacitance through the 20 kOhm feeds, a second pole in the MHz range. Two
-changes were simulated on a scratch copy at slow_cold and tt and not taken
-into the design: two more 3.2 pF units on FEED raise the open-pin margin to
-57 degrees, and a follower sink of twice the current to 53 degrees, while
-lowering the margin with the benches' network to 72 degrees.
+Every network keeps 74.8 degrees or more at every corner, in both ranges,
+against the design aim of 60. The gain margin is 42.2 dB at its lowest
+(slow_cold, high range, pins open, at 149 MHz), and the crossover lies
+between 0.29 and 1.8 MHz.
+
+Before the change the open pins gave 48.6 degrees at slow_cold in the high
+range (56.3 at tt), and 2 pF from 50 ohm 48.8 degrees. Without a large
+coupling capacitor the pair gates are no longer held at AC ground, and the
+native follower, at about 2.5 uA, drives their capacitance through the
+20 kOhm feeds, a second pole in the MHz range. With the pins held, the
+second pole is the replica gate's. FEED's 13 pF now sits behind a
+res_high_po of about 5.3 kOhm (4.8 to 5.8 kOhm over corners), whose zero
+near 2.3 MHz cancels whichever of the two poles is present. Lengths of 3,
+4.4 and 6 um gave a lowest margin of 71.5, 74.8 and 78.6 degrees over all
+32 cases, and 4.4 um was kept. The loop gain then falls at about
+20 dB a decade from 0.1 to 30 MHz and never returns above unity, which
+``returnlink/loop.py`` now checks by judging every fall through unity.
+Conversion gain and supply power at tt in both ranges, and at slow_hot in
+the high range, moved by under 0.001 dB and 0.01 uW, since the resistor
+carries no DC. The RANGE toggle and the power-up at tt repeat their records,
+except the loop node's undershoot after the RANGE fall, 141.9 mV against
+146 mV.
+
+Two changes tried earlier on a scratch copy and not taken: two more 3.2 pF
+units on FEED raised the open-pin margin to 57 degrees, and a follower sink
+of twice the current to 53 degrees.
 
 Crossings
 ---------
@@ -302,6 +419,52 @@ spanned 189 to 219 uW on the schematic. Half of each sink is now switched
 off in the low range, and the worst sample sits at 198.7 uW. The spread
 comes mostly from the pair current, which follows the replica's small area
 (6 um2 against the pair's 96 um2).
+
+LO tone against the transient tolerance
+---------------------------------------
+
+The LO tone at the IF is 1 to 210 uV on outputs near 0.5 V, far under
+ngspice's default reltol of 1e-3, so ``make lo-tolerance`` runs the lo_leak
+bench at reltol 1e-3, 1e-4 and 1e-5 (the deck's ``lo_reltol``) on the first
+ten mismatch samples at tt in the high range. They hold the worst of the 60
+samples that the lo_feedthrough row runs, sample 10 of the high range
+(0.2129 mV in a run of all 60 at the default before the FEED resistor went
+in). The same command with ``--at high_range=0`` ran the low range, whose
+worst sample is also sample 10. The figures are from runs of 2026-12-25 with
+rf_pair, quad and load extracted and the FEED resistor in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, tt
+     - reltol 1e-3 (mV rms)
+     - reltol 1e-4 (mV rms)
+     - reltol 1e-5 (mV rms)
+     - Change, 1e-3 to 1e-4
+   * - 10, high range (worst of 60)
+     - 0.20868
+     - 0.20863
+     - 0.20861
+     - -0.03%
+   * - 9, high range (smallest of ten)
+     - 0.006004
+     - 0.005961
+     - 0.005948
+     - -0.73%
+   * - 10, low range (worst of 30)
+     - 0.05555
+     - 0.05551
+     - 0.05550
+     - -0.06%
+
+Across the ten high-range samples no figure moves by more than 0.73% when
+the tolerance is tightened tenfold, against the 10% that the design review
+set, so lo_leak keeps the default of 1e-3. The deck's maximum step of
+20 ps, 127 points a period of the LO, is the likely reason. The step was not
+varied. The low-range run's summary
+line reads "not measured", because signoff takes a figure 36 times under its
+limit for one printed without its unit's prefix. The figures themselves are
+in its log.
 
 Drawn blocks
 ------------

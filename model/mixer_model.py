@@ -8,6 +8,11 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHMS = 200.0
 
+RF = 403e6
+LO = 393e6
+IF = 10e6
+FREQUENCY_TOLERANCE = 1e-6
+
 # Square-wave commutation: the IF takes 2/pi of the RF current, and the LO
 # tone 4/pi of the pair's offset current.
 COMMUTATION_IF = 2 / math.pi
@@ -31,12 +36,31 @@ def decibels(ratio):
     return 20 * math.log10(ratio)
 
 
-def conversion_gain(eta_gm, load, follower):
-    """Pins to IF pins: (2/pi) eta gm |Z_L(f_IF)| A_f(f_IF)."""
-    for name, value in (("eta*gm", eta_gm), ("Z_L", load), ("A_f", follower)):
+def drain_division(source_admittance, drain_capacitance, frequency):
+    """Share of the pair's short-circuit RF current that enters the quad: Y_s / (Y_s + j w C_d)."""
+    if not np.isfinite(source_admittance) or source_admittance == 0:
+        raise ModelError(f"quad source admittance is {source_admittance!r}")
+    if not drain_capacitance >= 0 or not frequency > 0:
+        raise ModelError(f"drain capacitance {drain_capacitance!r} F at {frequency!r} Hz")
+    source_admittance = complex(source_admittance)
+    return source_admittance / (source_admittance + 2j * math.pi * frequency * drain_capacitance)
+
+
+def conversion_gain(y21, division, efficiency, load, follower):
+    """Pins to IF pins: (2/pi) |y21(f_RF)| |Y_s/(Y_s + j w_RF C_d)| eps |Z_L || 1/Y_q|(f_IF) A_f(f_IF)."""
+    terms = (("y21", y21), ("drain division", division), ("commutation efficiency", efficiency),
+             ("Z_L || 1/Y_q", load), ("A_f", follower))
+    for name, value in terms:
         if not np.isfinite(value) or abs(value) == 0:
             raise ModelError(f"{name} is {value!r}")
-    return COMMUTATION_IF * abs(eta_gm) * abs(load) * abs(follower)
+    if not 0 < abs(division) <= 1 + 1e-9:
+        raise ModelError(f"drain division {abs(division):.4g} is no share of the pair's current")
+    return COMMUTATION_IF * abs(y21) * abs(division) * abs(efficiency) * abs(load) * abs(follower)
+
+
+def held_path_gain(y21, division, load, follower):
+    """Pins at the RF to IF pins with the quad held in one state: |y21| |Y_s/(Y_s + j w C_d)| |Z_L || 1/Y_q| A_f."""
+    return abs(y21) * abs(division) * abs(load) * abs(follower)
 
 
 def shunt(load, admittance):
@@ -72,18 +96,70 @@ def iip3_amplitude(g1, g3):
     return 2 * math.sqrt(4 / 3 * abs(g1 / g3))
 
 
-def compression_amplitude(g1, g3, step_db=1.0):
-    """Differential peak at the pins where the fundamental gain has moved by step_db.
+def cubic_change_db(g1, g3, amplitude):
+    """Fundamental of g1 v + (g3/4) v^3 against g1 v, dB, for a differential peak v at the pins."""
+    return decibels(abs(1 + 3 / 16 * (g3 / g1) * amplitude ** 2))
 
-    The fundamental of g1 v_d + (g3/4) v_d^3 is g1 A (1 + (3/16)(g3/g1) A^2).
-    A negative g3/g1 compresses, a positive one expands.
+
+def mean_current_rise(g2, amplitude):
+    """Rectified rise of each device's mean current, g2 u^2 / 2 for a peak u = v/2 at each gate."""
+    return g2 * amplitude ** 2 / 8
+
+
+def shift_change_db(shift, rise):
+    """Gain change at a mean current rise, interpolated from (rise, dB) pairs of shifted block runs.
+
+    The unshifted point (0, 0 dB) is implied. Beyond the last pair the last
+    segment's slope carries on, and a fall carries on the first slope.
     """
-    if g1 == 0 or g3 == 0:
-        raise ModelError(f"no compression point from g1 {g1!r} and g3 {g3!r}")
-    ratio = g3 / g1
-    if ratio < 0:
-        return math.sqrt((1 - 10 ** (-step_db / 20)) * 16 / (3 * -ratio)), "compression"
-    return math.sqrt((10 ** (step_db / 20) - 1) * 16 / (3 * ratio)), "expansion"
+    points = sorted([(0.0, 0.0)] + [(float(a), float(b)) for a, b in shift])
+    rises = np.array([point[0] for point in points])
+    changes = np.array([point[1] for point in points])
+    if len(points) < 2 or np.any(np.diff(rises) <= 0) or not np.all(np.isfinite(changes)):
+        raise ModelError(f"bias shift table {shift!r} is not a set of distinct finite rises")
+    if rise <= rises[0]:
+        slope = (changes[1] - changes[0]) / (rises[1] - rises[0])
+        return changes[0] + slope * (rise - rises[0])
+    if rise >= rises[-1]:
+        slope = (changes[-1] - changes[-2]) / (rises[-1] - rises[-2])
+        return changes[-1] + slope * (rise - rises[-1])
+    return float(np.interp(rise, rises, changes))
+
+
+def compression_amplitude(g1, g2, g3, shift, step_db=1.0, largest=1.0):
+    """Differential peak at the pins where the gain has moved by step_db.
+
+    The replica loop holds each gate's mean through its feed, so a tone of
+    peak u at each gate raises the device's mean current by g2 u^2 / 2. The
+    loads then drop more and the quad and followers lose headroom, which the
+    shifted block runs give as a gain change s(rise) in dB. The fundamental
+    itself follows the cubic. The point is the least v at which
+
+        20 log10|1 + (3/16)(g3/g1) v^2| + s(g2 v^2 / 8) = -step_db or +step_db.
+    """
+    if g1 == 0 or not all(np.isfinite(value) for value in (g1, g2, g3)):
+        raise ModelError(f"no compression point from g1 {g1!r}, g2 {g2!r} and g3 {g3!r}")
+
+    def change(amplitude):
+        return cubic_change_db(g1, g3, amplitude) + shift_change_db(shift, mean_current_rise(g2, amplitude))
+
+    # step up until the gain has moved by step_db either way, then bisect
+    grid = np.linspace(0, largest, 2001)[1:]
+    moved = [abs(change(amplitude)) >= step_db for amplitude in grid]
+    if not any(moved):
+        raise ModelError(f"the gain moves by less than {step_db:g} dB up to {largest:g} V at the pins")
+    index = moved.index(True)
+    high = grid[index]
+    low = grid[index - 1] if index else 0.0
+    sense = "compression" if change(high) < 0 else "expansion"
+    target = -step_db if sense == "compression" else step_db
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (change(middle) - target) * (change(high) - target) <= 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2, sense
 
 
 def available_power_dbm(pins_peak, pins_impedance, source_ohms=SOURCE_OHMS):
@@ -100,19 +176,50 @@ def source_density(division, kelvin=REFERENCE_KELVIN, source_ohms=SOURCE_OHMS):
     return 4 * BOLTZMANN * kelvin * source_ohms * abs(division) ** 2
 
 
-def dsb_noise_factor(pair_density, output_density, static_gain, source_at_pins):
+def check_frequency(name, found, wanted):
+    if found is None or not np.isfinite(found) or abs(found - wanted) > FREQUENCY_TOLERANCE * wanted:
+        raise ModelError(f"the {name} is taken at {found!r} Hz, not at {wanted:.6g} Hz")
+
+
+def dsb_noise_factor(input_side, output_side, rf=RF, intermediate=IF):
     """(pi^2/8) times the static noise factor with the quad held in one state.
 
-    pair_density is referred to the pins, output_density (loads through the
-    followers, and the followers) sits at the IF pins, static_gain is pins to
-    IF pins with the quad held, and source_at_pins is the source's density.
+    input_side holds the pair's density referred to the pins (V^2/Hz) and the
+    source's division at the pins with the pair's drains held, both at the RF.
+    output_side holds the loads' and followers' density at the IF pins
+    (V^2/Hz), taken at the IF, the held gain from the pins at the RF to the IF
+    pins, and the source's division at the pins with the quad on the drains.
     """
-    if static_gain == 0 or source_at_pins <= 0:
+    check_frequency("input side", input_side.get("frequency"), rf)
+    check_frequency("output side", output_side.get("frequency"), intermediate)
+    gain = abs(output_side["path_gain"])
+    held, loaded = source_density(input_side["division"]), source_density(output_side["division"])
+    if gain == 0 or held <= 0 or loaded <= 0:
         raise ModelError("no gain or no source noise to refer the noise to")
-    if pair_density < 0 or output_density < 0:
+    if input_side["density"] < 0 or output_side["density"] < 0:
         raise ModelError("a noise density is negative")
-    static = 1 + (pair_density + output_density / abs(static_gain) ** 2) / source_at_pins
+    static = 1 + input_side["density"] / held + output_side["density"] / gain ** 2 / loaded
     return DSB_FACTOR * static
+
+
+def loaded_division(held, feedback, y21, source_admittance, output_admittance):
+    """The pins' division with the quad on the drains: a / (1 + b y21 / (Y_s + y22)).
+
+    held (a) is the gates' share of the source with the drains held, feedback
+    (b) the gates' share of a drain voltage with the source idle.
+    """
+    total = complex(source_admittance) + complex(output_admittance)
+    if total == 0:
+        raise ModelError("the drains see no admittance")
+    return complex(held) / (1 + complex(feedback) * complex(y21) / total)
+
+
+def pins_impedance(division, source_ohms=SOURCE_OHMS):
+    """Impedance at the pins that takes this share of the source's open-circuit voltage."""
+    division = complex(division)
+    if division == 1 or division == 0:
+        raise ModelError(f"division {division!r} gives no pins' impedance")
+    return source_ohms * division / (1 - division)
 
 
 def offset_sigma(width_um, length_um, slope=VTH_SLOPE):

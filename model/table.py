@@ -9,6 +9,11 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 RANGES = [1, 0]
 COLUMNS = ["model_gain_db", "transistor_gain_db", "gain_error_db", "iip3_dbm", "p1db_dbm", "nf_dsb_db",
            "lo_tone_mv_rms"]
+
+# Block figures behind the gain, written beside the table
+FACTORS = ["y21_ms", "drain_capacitance_ff", "source_admittance_ms", "drain_division", "efficiency",
+           "row_efficiency",
+           "quad_output_us", "shunted_load_ohm", "follower", "pins_division", "eta_gm_ms"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
@@ -16,7 +21,7 @@ class TableError(Exception):
     pass
 
 
-def read_run(path):
+def read_run(path, columns=COLUMNS):
     # Take each figure from the bench's own log, once.
     try:
         lines = path.read_text().splitlines()
@@ -25,7 +30,7 @@ def read_run(path):
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
-        if not match or match.group(1) not in COLUMNS:
+        if not match or match.group(1) not in columns:
             continue
         name, text = match.groups()
         if name in figures:
@@ -37,7 +42,7 @@ def read_run(path):
         if value != value or value in (float("inf"), float("-inf")):
             raise TableError(f"{path}: {name} is {text}")
         figures[name] = value
-    missing = [name for name in COLUMNS if name not in figures]
+    missing = [name for name in columns if name not in figures]
     if missing:
         raise TableError(f"{path} has no {', '.join(missing)}")
     return figures
@@ -56,21 +61,25 @@ def main(arguments):
     if len(arguments) != 2:
         raise TableError("usage: python3 -m model.table RUN_FOLDER CSV")
     folder, target = Path(arguments[0]), Path(arguments[1])
-    rows = []
+    rows, factors = [], []
     for high_range in RANGES:
         for corner in CORNERS:
-            figures = read_run(run_folder(folder, corner, high_range) / "command.log")
+            log = run_folder(folder, corner, high_range) / "command.log"
+            figures = read_run(log)
             rows.append({"corner": corner, "high_range": high_range} | figures)
+            factors.append({"corner": corner, "high_range": high_range} | read_run(log, FACTORS))
             print(f"table: {corner}, high range {high_range}: model {figures['model_gain_db']:.2f} dB, "
                   f"transistors {figures['transistor_gain_db']:.2f} dB")
 
-    # write the table
-    with open(target, "w", newline="") as file:
-        writer = csv.DictWriter(file, ["corner", "high_range"] + COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value) for name, value in row.items()})
-    print(f"table: wrote {target}")
+    # write the table and the factors beside it
+    for path, names, table in ((target, COLUMNS, rows), (target.with_name(f"{target.stem}_factors.csv"), FACTORS, factors)):
+        with open(path, "w", newline="") as file:
+            writer = csv.DictWriter(file, ["corner", "high_range"] + names)
+            writer.writeheader()
+            for row in table:
+                writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value)
+                                 for name, value in row.items()})
+        print(f"table: wrote {path}")
 
 
 if __name__ == "__main__":

@@ -37,16 +37,20 @@ def tian(voltage_run, current_run):
     return frequency, -1 / (1 - 1 / inner)
 
 
-def crossing(frequency, values, level):
-    # Interpolate on log frequency where values first fall through level.
+def crossings(frequency, values, level):
+    # Interpolate on log frequency wherever values fall through level.
     above = values >= level
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if not falls.size:
-        return None
-    index = falls[0]
-    share = (values[index] - level) / (values[index] - values[index + 1])
-    logs = np.log10(frequency[index:index + 2])
-    return index, 10 ** (logs[0] + share * (logs[1] - logs[0])), share
+    found = []
+    for index in np.nonzero(above[:-1] & ~above[1:])[0]:
+        share = (values[index] - level) / (values[index] - values[index + 1])
+        logs = np.log10(frequency[index:index + 2])
+        found.append((index, 10 ** (logs[0] + share * (logs[1] - logs[0])), share))
+    return found
+
+
+def crossing(frequency, values, level):
+    found = crossings(frequency, values, level)
+    return found[0] if found else None
 
 
 def margins(frequency, gain):
@@ -61,13 +65,17 @@ def margins(frequency, gain):
         raise MeasurementError(f"the loop gain is {magnitude_db[0]:.2f} dB at {frequency[0]:.4g} Hz, "
                                "under unity at the lowest frequency")
 
-    # phase margin at the unity-gain crossover
-    unity = crossing(frequency, magnitude_db, 0.0)
-    if unity is None:
+    # phase margin at the worst unity-gain crossover
+    # A lead zero can flatten the gain near unity, and a resonance beyond the first crossover can lift it
+    # back above unity, so every fall through unity is judged.
+    unity = crossings(frequency, magnitude_db, 0.0)
+    if not unity:
         raise MeasurementError(f"the loop gain never falls through unity below {frequency[-1]:.4g} Hz")
-    index, crossover_hz, share = unity
-    phase_at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
-    phase_margin_deg = 180 + phase_at_crossover
+    judged = []
+    for index, crossover_hz, share in unity:
+        phase_at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
+        judged.append((180 + phase_at_crossover, crossover_hz))
+    phase_margin_deg, crossover_hz = min(judged)
 
     # gain margin where the phase falls through -180 deg
     turn = crossing(frequency, phase, -180.0)
@@ -78,7 +86,7 @@ def margins(frequency, gain):
         gain_margin_db = -(magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index]))
     return {"phase_margin_deg": phase_margin_deg, "crossover_hz": crossover_hz,
             "gain_margin_db": gain_margin_db, "phase_crossover_hz": phase_crossover_hz,
-            "low_frequency_gain_db": magnitude_db[0]}
+            "low_frequency_gain_db": magnitude_db[0], "unity_crossings": len(unity)}
 
 
 def loop_figures(voltage_path, current_path):
@@ -86,6 +94,9 @@ def loop_figures(voltage_path, current_path):
     found = margins(frequency, gain)
     notes = [f"loop gain at {frequency[0]:.4g} Hz: {found['low_frequency_gain_db']:.2f} dB",
              f"crossover: {found['crossover_hz'] / 1e6:.4g} MHz"]
+    if found["unity_crossings"] > 1:
+        notes.append(f"the loop gain falls through unity {found['unity_crossings']} times; "
+                     "the worst crossover is judged")
     if found["gain_margin_db"] is None:
         notes.append(f"gain margin: no phase crossover below {frequency[-1] / 1e6:.4g} MHz")
     else:

@@ -114,6 +114,25 @@ def test_gain_margin_is_reported_for_three_poles(tmp_path):
     assert margin == pytest.approx(expected, abs=0.2)
 
 
+def test_gain_back_above_unity_is_judged_at_its_worst_crossover(tmp_path):
+    # A resonance at 3 MHz lifts the gain back above unity after a first crossover near 0.9 MHz.
+    def loop(frequency):
+        ratio = frequency / 3e6
+        return 120 / ((1 + 1j * frequency / 7.5e3) * (1 + 1j * ratio / 5 - ratio ** 2))
+    dense = np.logspace(2, 9, 1401)
+    fine = np.logspace(5, 8, 300001)
+    exact = np.array(loop(fine))
+    above = np.abs(exact) >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    assert len(falls) == 2
+    worst = min(180 + math.degrees(np.unwrap(np.angle(exact))[index]) for index in falls)
+    figures, notes = loop_figures(*write_loop(tmp_path, loop, dense))
+    print(f"margin {figures['phase_margin_deg']:.2f} deg against {worst:.2f} deg; {notes}")
+    assert figures["phase_margin_deg"] == pytest.approx(worst, abs=1.0)
+    assert worst < 30
+    assert any("2 times" in note for note in notes)
+
+
 def test_halved_or_inverted_loop_is_told_apart(tmp_path):
     loop = two_pole(120, 7.5e3, 1.5e6)
     expected, _ = analytic_margin(loop, 7.5e3, 1.5e6)

@@ -42,18 +42,87 @@ def fundamental_gain(transfer, amplitude):
 
 # equations
 
-def test_conversion_gain_of_known_terms():
-    gain = model.conversion_gain(3e-3, 2500, 0.8)
-    print(f"gain {model.decibels(gain):.4f} dB")
-    assert model.decibels(gain) == pytest.approx(20 * math.log10(2 / math.pi * 3e-3 * 2500 * 0.8), abs=1e-9)
-    assert model.decibels(gain) == pytest.approx(11.640, abs=0.001)
+# Factors of the tt, high range figures, rounded, and the gain they give, worked by hand
+Y21 = complex(3.72e-3, -1.08e-3)
+SOURCE_ADMITTANCE = complex(1.975e-3, 0.132e-3)
+DRAIN_CAPACITANCE = 268e-15
+EFFICIENCY = 0.98
+LOAD = complex(2570, -540)
+QUAD_ADMITTANCE = complex(30.6e-6, 2.8e-6)
+FOLLOWER = complex(0.83, -0.14)
 
 
-def test_gain_refuses_a_missing_term():
+def composed(y21=Y21, source=SOURCE_ADMITTANCE, capacitance=DRAIN_CAPACITANCE, efficiency=EFFICIENCY, load=LOAD,
+             quad=QUAD_ADMITTANCE, follower=FOLLOWER, frequency=403e6):
+    division = model.drain_division(source, capacitance, frequency)
+    return model.decibels(model.conversion_gain(y21, division, efficiency, model.shunt(load, quad), follower))
+
+
+def hand_gain():
+    omega = 2 * math.pi * 403e6
+    division = abs(SOURCE_ADMITTANCE) / abs(SOURCE_ADMITTANCE + 1j * omega * DRAIN_CAPACITANCE)
+    shunted = abs(1 / (1 / LOAD + QUAD_ADMITTANCE))
+    return 20 * math.log10(2 / math.pi * abs(Y21) * division * EFFICIENCY * shunted * abs(FOLLOWER))
+
+
+def test_conversion_gain_of_known_factors():
+    gain = composed()
+    print(f"composed {gain:.4f} dB, by hand {hand_gain():.4f} dB")
+    assert gain == pytest.approx(hand_gain(), abs=1e-9)
+    assert gain == pytest.approx(13.227, abs=0.001)
+
+
+@pytest.mark.parametrize("fault, arguments", [
+    ("y21 doubled", {"y21": 2 * Y21}),
+    ("load halved", {"load": LOAD / 2}),
+    ("C_d in place of Y_s", {"source": complex(0, 2 * math.pi * 403e6 * DRAIN_CAPACITANCE),
+                             "capacitance": abs(SOURCE_ADMITTANCE) / (2 * math.pi * 403e6)}),
+    ("drain division at the IF", {"frequency": 10e6}),
+    ("efficiency left out", {"efficiency": 1.0}),
+    ("quad admittance left out", {"quad": 0}),
+])
+def test_gain_catches_a_wrong_factor(fault, arguments):
+    # Each slip moves the gain by more than the 0.05 dB that the composition must hold.
+    moved = composed(**arguments) - hand_gain()
+    print(f"{fault}: {moved:+.3f} dB")
+    assert abs(moved) > 0.05
+
+
+def test_drain_division_of_known_terms():
+    # A capacitance whose admittance equals a real Y_s passes 1/sqrt(2) at 45 degrees.
+    frequency = 403e6
+    capacitance = 2e-3 / (2 * math.pi * frequency)
+    division = model.drain_division(2e-3, capacitance, frequency)
+    assert abs(division) == pytest.approx(1 / math.sqrt(2))
+    assert math.degrees(np.angle(division)) == pytest.approx(-45)
+    assert model.drain_division(2e-3, 0, frequency) == pytest.approx(1)
+
+
+def test_gain_refuses_a_missing_factor():
+    division = model.drain_division(SOURCE_ADMITTANCE, DRAIN_CAPACITANCE, 403e6)
     with pytest.raises(model.ModelError):
-        model.conversion_gain(3e-3, 0, 0.8)
+        model.conversion_gain(Y21, division, EFFICIENCY, 0, FOLLOWER)
     with pytest.raises(model.ModelError):
-        model.conversion_gain(float("nan"), 2500, 0.8)
+        model.conversion_gain(float("nan"), division, EFFICIENCY, LOAD, FOLLOWER)
+    with pytest.raises(model.ModelError, match="no share"):
+        model.conversion_gain(Y21, 1.5, EFFICIENCY, LOAD, FOLLOWER)
+    with pytest.raises(model.ModelError):
+        model.drain_division(0, DRAIN_CAPACITANCE, 403e6)
+    with pytest.raises(model.ModelError):
+        model.drain_division(SOURCE_ADMITTANCE, -1e-15, 403e6)
+
+
+def test_loaded_division_and_pins_impedance():
+    # With no feedback the loaded division is the held one; a matched 200 ohm pins' impedance takes half.
+    assert model.loaded_division(0.95, 0, Y21, SOURCE_ADMITTANCE, 1e-3j) == pytest.approx(0.95)
+    feedback = complex(0.02, 0.05)
+    expected = 0.95 / (1 + feedback * Y21 / (SOURCE_ADMITTANCE + 1e-3j))
+    assert model.loaded_division(0.95, feedback, Y21, SOURCE_ADMITTANCE, 1e-3j) == pytest.approx(expected)
+    assert model.pins_impedance(0.5) == pytest.approx(200)
+    pins = complex(80, -540)
+    assert model.pins_impedance(pins / (pins + 200)) == pytest.approx(pins)
+    with pytest.raises(model.ModelError):
+        model.pins_impedance(1)
 
 
 def test_quad_admittance_shunts_the_load():
@@ -100,12 +169,65 @@ def test_fit_refuses_a_poor_sweep():
 
 @pytest.mark.parametrize("g3, sense, step", [(-0.4, "compression", -1.0), (0.4, "expansion", 1.0)])
 def test_compression_point_of_a_pure_cubic(g3, sense, step):
+    # With a flat bias shift the point is the cubic's own.
     g1 = 3.5e-3
-    amplitude, found = model.compression_amplitude(g1, g3)
+    amplitude, found = model.compression_amplitude(g1, 45e-3, g3, [(50e-6, 0.0)])
     gain = fundamental_gain(differential_pair(g1, g3), amplitude)
     print(f"{found} at {amplitude * 1e3:.2f} mV: {20 * math.log10(gain / g1):.4f} dB")
     assert found == sense
     assert 20 * math.log10(gain / g1) == pytest.approx(step, abs=0.01)
+
+
+def test_compression_point_of_the_bias_shift_alone():
+    # g3 = 0 and a gain that falls 2 dB per 50 uA of rise: g2 v^2 / 8 = 25 uA at the point.
+    g2 = 45e-3
+    amplitude, found = model.compression_amplitude(3.5e-3, g2, 0.0, [(50e-6, -2.0)])
+    print(f"{found} at {amplitude * 1e3:.2f} mV")
+    assert found == "compression"
+    assert amplitude == pytest.approx(math.sqrt(8 * 25e-6 / g2), rel=1e-6)
+
+
+def shifted_device(coefficients, slope_db_per_ampere):
+    # A device polynomial behind a stage whose gain follows the pair's mean current, read by FFT.
+    device = np.polynomial.polynomial.Polynomial(coefficients)
+
+    def change_db(amplitude):
+        count = 4096
+        phase = 2 * math.pi * np.arange(count) / count
+        gate = amplitude / 2 * np.cos(phase)
+        pair = device(gate) - device(-gate)
+        rise = np.mean(device(gate)) - coefficients[0]
+        fundamental = np.abs(np.fft.rfft(pair))[1] * 2 / count
+        return 20 * math.log10(fundamental / (coefficients[1] * amplitude)) + slope_db_per_ampere * rise
+
+    return change_db
+
+
+@pytest.mark.parametrize("g3", [0.36, -0.2])
+def test_compression_point_of_a_known_polynomial(g3):
+    # The cubic expands or compresses while the shift compresses; an FFT of the same polynomial gives the point.
+    coefficients = [130e-6, 3.7e-3, 47e-3, g3]
+    slope = -1.0 / 20e-6
+    change_db = shifted_device(coefficients, slope)
+    grid = np.linspace(1e-3, 0.3, 3000)
+    measured = grid[np.argmax([change_db(amplitude) <= -1 for amplitude in grid])]
+    shift = [(rise, slope * rise) for rise in (20e-6, 40e-6, 60e-6)]
+    amplitude, found = model.compression_amplitude(3.7e-3, 47e-3, g3, shift)
+    print(f"g3 {g3}: model {amplitude * 1e3:.2f} mV, FFT {measured * 1e3:.2f} mV")
+    assert found == "compression"
+    assert amplitude == pytest.approx(measured, rel=0.002)
+    assert abs(change_db(amplitude) + 1) < 0.005
+
+
+def test_bias_shift_table_is_checked():
+    with pytest.raises(model.ModelError):
+        model.shift_change_db([(20e-6, -0.5), (20e-6, -0.6)], 10e-6)
+    with pytest.raises(model.ModelError):
+        model.shift_change_db([(20e-6, float("nan"))], 10e-6)
+    assert model.shift_change_db([(20e-6, -0.5), (40e-6, -1.5)], 30e-6) == pytest.approx(-1.0)
+    assert model.shift_change_db([(20e-6, -0.5), (40e-6, -1.5)], 60e-6) == pytest.approx(-2.5)
+    with pytest.raises(model.ModelError, match="less than"):
+        model.compression_amplitude(3.7e-3, 47e-3, 0.0, [(50e-6, 0.0)])
 
 
 def test_available_power_through_the_pins():
@@ -118,24 +240,54 @@ def test_available_power_through_the_pins():
     assert matched - open_pins == pytest.approx(20 * math.log10(2), abs=1e-6)
 
 
-def test_dsb_noise_of_a_noiseless_transconductor():
-    source = model.source_density(1.0)
-    factor = model.dsb_noise_factor(0, 0, 5.0, source)
+def noise_sides(pair=0.0, output=0.0, held=0.95, loaded=0.88, gain=7.4, rf=403e6, intermediate=10e6):
+    return ({"frequency": rf, "division": held, "density": pair},
+            {"frequency": intermediate, "division": loaded, "density": output, "path_gain": gain})
+
+
+def test_dsb_noise_of_a_noiseless_amplifier():
+    factor = model.dsb_noise_factor(*noise_sides())
     print(f"noiseless: {10 * math.log10(factor):.4f} dB")
     assert 10 * math.log10(factor) == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=1e-9)
     assert 10 * math.log10(factor) == pytest.approx(0.912, abs=0.001)
 
 
-def test_dsb_noise_refers_each_density_to_the_pins():
-    # A pair density equal to the source's, or an output density equal to the source's times the gain
-    # squared, doubles the static factor.
-    source = model.source_density(0.9)
-    assert source == pytest.approx(4 * 1.380649e-23 * 290 * 200 * 0.81)
-    doubled = 10 * math.log10(2 * math.pi ** 2 / 8)
-    assert 10 * math.log10(model.dsb_noise_factor(source, 0, 5.0, source)) == pytest.approx(doubled)
-    assert 10 * math.log10(model.dsb_noise_factor(0, source * 25, 5.0, source)) == pytest.approx(doubled)
+def test_dsb_noise_behind_a_known_divider():
+    # A noiseless amplifier behind a divider of 0.9 at the RF and 0.99 at the IF, with one known noise
+    # at its input and one at its output, each equal to the source's own noise where it is referred.
+    kT4R = 4 * 1.380649e-23 * 290 * 200
+    rf_division, if_division, gain = 0.9, 0.99, 7.4
+    pair = kT4R * rf_division ** 2
+    output = kT4R * if_division ** 2 * gain ** 2
+    factor = model.dsb_noise_factor(*noise_sides(pair, output, rf_division, if_division, gain))
+    print(f"known divider: {10 * math.log10(factor):.4f} dB")
+    assert factor == pytest.approx(3 * math.pi ** 2 / 8)
+
+    # the pair's noise taken against the source at the IF's division instead reads 0.26 dB low
+    slipped = model.dsb_noise_factor(*noise_sides(pair, output, if_division, if_division, gain))
+    assert 10 * math.log10(factor / slipped) == pytest.approx(10 * math.log10(3 / (2 + 0.81 / 0.9801)))
+    assert 10 * math.log10(factor / slipped) > 0.25
+
+
+@pytest.mark.parametrize("slip", ["input at the IF", "output at the RF", "no input frequency", "no output frequency"])
+def test_dsb_noise_refuses_a_missing_or_wrong_frequency(slip):
+    inputs, outputs = noise_sides(1e-18, 1e-16)
+    if slip == "input at the IF":
+        inputs["frequency"] = 10e6
+    elif slip == "output at the RF":
+        outputs["frequency"] = 403e6
+    elif slip == "no input frequency":
+        del inputs["frequency"]
+    else:
+        outputs["frequency"] = None
+    with pytest.raises(model.ModelError) as error:
+        model.dsb_noise_factor(inputs, outputs)
+    print(f"{slip}: {error.value}")
+
+
+def test_dsb_noise_refuses_a_negative_density():
     with pytest.raises(model.ModelError):
-        model.dsb_noise_factor(-source, 0, 5.0, source)
+        model.dsb_noise_factor(*noise_sides(-1e-18, 0))
 
 
 def test_offset_and_lo_tone():
@@ -150,15 +302,122 @@ def test_offset_and_lo_tone():
 
 # readers of the block results
 
+STEP = 20e-12
+RF, LO, IF, DRAIN_TONE = 403e6, 393e6, 10e6, 11e6
+LOADING = (50e-6, 268e-15)
+QUAD_SOURCE = complex(1.975e-3, 0.13e-3)
+QUAD_OUTPUT = complex(30e-6, 3e-6)
+SOURCE_LEVEL = 0.3831
+
+
+def phasor_wave(time, value, frequency):
+    return np.real(value * np.exp(2j * math.pi * frequency * time))
+
+
+def quad_table(folder, level=SOURCE_LEVEL):
+    # Sinks draw 10 uA of RF a side; the node takes it through the quad and the pair's loading.
+    time = np.arange(0, 1.2e-6 + STEP / 2, STEP)
+    drawn = 2 * 10e-6 * np.exp(-0.5j * math.pi)
+    node = QUAD_SOURCE + LOADING[0] + 2j * math.pi * RF * LOADING[1]
+    sources = -drawn / node
+    ripple = 0.06 * np.cos(2 * math.pi * 2 * LO * time)
+    drains = 5e-3 * np.sin(2 * math.pi * DRAIN_TONE * time)
+    output = QUAD_OUTPUT * 5e-3 * np.exp(-0.5j * math.pi)
+    converted = 2 / math.pi * 0.96 * abs(drawn * QUAD_SOURCE / node)
+    difference = phasor_wave(time, output, DRAIN_TONE) + converted * np.cos(2 * math.pi * IF * time)
+    columns = {
+        "ioutp": 130e-6 + difference / 2, "ioutn": 130e-6 - difference / 2,
+        "isp": 130e-6 + phasor_wave(time, drawn / 2, RF), "isn": 130e-6 - phasor_wave(time, drawn / 2, RF),
+        "sources_p": level + ripple + phasor_wave(time, sources / 2, RF),
+        "sources_n": level + ripple - phasor_wave(time, sources / 2, RF),
+        "drains": drains,
+    }
+    rows = np.column_stack([time] + list(columns.values()))
+    header = "time " + " ".join(columns)
+    np.savetxt(folder / "quad.txt", rows, fmt="%.12e", header=header, comments="")
+
+
+def pair_rf_files(folder, drop=None, frequency=403e6):
+    files = {
+        "pair_rf_op.txt": {"current_p": 137.8e-6, "current_n": 137.8e-6, "return_current": 277.0e-6,
+                           "gate_p": 0.4743, "gate_n": 0.4743},
+        "pair_rf.txt": {"frequency_hz": frequency, "y21_real": 3.72e-3, "y21_imag": -1.08e-3, "pins_real": 13.2,
+                        "pins_imag": -684.0, "division_real": 0.95, "division_imag": 0.09},
+        "pair_rf_drain_if.txt": {"y22_hz": 11e6, "y22_real": 51e-6, "y22_imag": 2e-6},
+        "pair_rf_drain_rf.txt": {"y22_hz": 403e6, "y22_real": 170e-6, "y22_imag": 0.87e-3, "feedback_real": 0.01,
+                                 "feedback_imag": 0.05},
+        "pair_rf_noise.txt": {"noise_hz": 403e6, "density": 1.3e-22},
+    }
+    for name, found in files.items():
+        text = "".join(f"{key} = {value:.10e}\n" for key, value in found.items() if key != drop)
+        (folder / name).write_text(text)
+
+
+def test_quad_reader_on_known_tones(tmp_path):
+    quad_table(tmp_path)
+    quad = bench.read_quad(tmp_path, LOADING)
+    print(quad)
+    assert quad["source_admittance"] == pytest.approx(QUAD_SOURCE, rel=1e-3)
+    assert quad["output_admittance"] == pytest.approx(QUAD_OUTPUT, rel=1e-3)
+    assert quad["source_level"] == pytest.approx(SOURCE_LEVEL, abs=1e-6)
+    assert quad["efficiency"] == pytest.approx(0.96, rel=1e-3)
+
+    # read without the pair's loading, the source admittance comes out high by exactly that loading
+    unloaded = bench.read_quad(tmp_path, (0, 0))
+    assert unloaded["source_admittance"] - quad["source_admittance"] == pytest.approx(
+        LOADING[0] + 2j * math.pi * RF * LOADING[1], rel=1e-3)
+
+
+def test_pair_rf_reader(tmp_path):
+    pair_rf_files(tmp_path)
+    pair = bench.read_pair_rf(tmp_path)
+    assert pair["y21"] == complex(3.72e-3, -1.08e-3)
+    assert pair["current"] == pytest.approx(137.8e-6)
+    assert pair["return"] == pytest.approx(138.5e-6)
+    assert pair["density"] == pytest.approx(1.3e-22 / abs(complex(3.72e-3, -1.08e-3)) ** 2)
+    assert pair["division"] == complex(0.95, 0.09)
+
+
+@pytest.mark.parametrize("spoil", ["no feedback", "ac at the IF", "no noise file"])
+def test_pair_rf_reader_refuses_a_spoiled_result(tmp_path, spoil):
+    if spoil == "no feedback":
+        pair_rf_files(tmp_path, drop="feedback_imag")
+    elif spoil == "ac at the IF":
+        pair_rf_files(tmp_path, frequency=10e6)
+    else:
+        pair_rf_files(tmp_path)
+        os.remove(tmp_path / "pair_rf_noise.txt")
+    with pytest.raises((MeasurementError, model.ModelError)) as error:
+        bench.read_pair_rf(tmp_path)
+    print(f"{spoil}: {error.value}")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("drain_p_ff = 268.3\ndrain_n_ff = 268.1\ndrain_cap_ff = 268.3\n", 268.2e-15),
+    ("drain_p_ff = 268.3\n", None),
+    ("drain_p_ff = 268.3\ndrain_n_ff = 268.1\ndrain_n_ff = 268.1\n", None),
+    ("drain_p_ff = 268.3\ndrain_n_ff = nan\n", None),
+])
+def test_drain_reader(tmp_path, text, expected):
+    (tmp_path / "rf_pair_drain.log").write_text("Circuit: drain\n" + text)
+    if expected is None:
+        with pytest.raises(MeasurementError) as error:
+            bench.read_drain(tmp_path)
+        print(error.value)
+    else:
+        assert bench.read_drain(tmp_path) == pytest.approx(expected)
+
+
+def test_efficiency_reader_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasurementError):
+        bench.read_efficiency(tmp_path)
+
+
 def test_pair_quad_reader_on_known_tones(tmp_path):
     cases.pair_quad(tmp_path)
-    eta_gm, pins, admittance, drains = bench.read_pair_quad(tmp_path)
-    print(f"eta*gm {eta_gm * 1e3:.5f} mS, quad {admittance * 1e6} uS")
+    eta_gm = bench.read_pair_quad(tmp_path)
+    print(f"eta*gm {eta_gm * 1e3:.5f} mS")
     assert eta_gm == pytest.approx(cases.ETA_GM, rel=1e-3)
-    assert pins == cases.PINS_IMPEDANCE
-    assert admittance.real == pytest.approx(cases.QUAD_ADMITTANCE, rel=1e-3)
-    assert abs(admittance.imag) < 1e-3 * cases.QUAD_ADMITTANCE
-    assert drains == pytest.approx(cases.SOURCE_MEAN, abs=1e-6)
 
 
 def test_sweep_reader_fits_the_device(tmp_path):
@@ -167,44 +426,103 @@ def test_sweep_reader_fits_the_device(tmp_path):
     assert (g1, g2, g3) == pytest.approx((3.5e-3, 45e-3, 0.34), rel=1e-4)
 
 
+def operating_point(folder, **options):
+    cases.operating_point(folder, **options)
+    with open(folder / "operating_point.txt", "a") as file:
+        file.write("supply = 1.2000000000e+00\n")
+
+
 def test_operating_point_reader(tmp_path):
-    cases.operating_point(tmp_path)
-    assert bench.read_operating_point(tmp_path) == pytest.approx(cases.OPERATING_POINT)
+    operating_point(tmp_path)
+    assert bench.read_operating_point(tmp_path) == pytest.approx(cases.OPERATING_POINT | {"supply": 1.2})
 
 
-@pytest.mark.parametrize("spoil", ["missing file", "missing value", "garbled value", "short sweep", "no pins"])
+@pytest.mark.parametrize("spoil", ["missing file", "missing value", "garbled value", "no supply", "short sweep",
+                                   "short quad table"])
 def test_missing_or_garbled_block_result_fails(tmp_path, spoil):
     if spoil == "missing value":
-        cases.operating_point(tmp_path, drop=["lo_bias"])
+        operating_point(tmp_path, drop=["lo_bias"])
     elif spoil == "garbled value":
-        cases.operating_point(tmp_path, garble="gate_feed")
+        operating_point(tmp_path, garble="gate_feed")
+    elif spoil == "no supply":
+        cases.operating_point(tmp_path)
     elif spoil == "short sweep":
         cases.pair_sweep(tmp_path, [130e-6, 3.5e-3], 0.4743, rows=60)
-    elif spoil == "no pins":
-        cases.pair_quad(tmp_path)
-        os.remove(tmp_path / "pins.txt")
+    elif spoil == "short quad table":
+        quad_table(tmp_path)
+        lines = (tmp_path / "quad.txt").read_text().splitlines()
+        (tmp_path / "quad.txt").write_text("\n".join(lines[:30000]) + "\n")
     with pytest.raises((MeasurementError, model.ModelError)) as error:
-        if spoil in ("short sweep",):
+        if spoil == "short sweep":
             bench.read_pair_sweep(tmp_path, 0.4743)
-        elif spoil == "no pins":
-            bench.read_pair_quad(tmp_path)
+        elif spoil == "short quad table":
+            bench.read_quad(tmp_path, LOADING)
         else:
             bench.read_operating_point(tmp_path)
     print(f"{spoil}: {error.value}")
 
 
+# decks taken from other benches
+
+CONVERSION_TEXT = """Title
+.include ../circuits/mixer.spice
+.param vdd=1.2
+.param high_range=1
+.param prf_dbm=-40
+.control
+save v(rfp) v(rfn) i(vvdd)
+tran 20p 1.5u 0 20p
+wrdata conversion.txt rfd ifd isupply
+.endc
+.end
+"""
+
+
 def test_conversion_deck_takes_the_bench_stimulus(tmp_path):
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "conversion.sp").write_text(
-        "Title\n.include ../circuits/mixer.spice\n.param vdd=1.2\n.param high_range=1\n.param prf_dbm=-40\n.end\n")
+    (tmp_path / "benches" / "conversion.sp").write_text(CONVERSION_TEXT)
     deck = bench.conversion_deck(str(tmp_path))
     assert ".param vdd=" not in deck and ".param high_range=" not in deck
     assert ".param prf_dbm=-40" in deck
     assert f".include {tmp_path}/circuits/mixer.spice" in deck
     assert deck.index(".include header.spice") < deck.index(".include point.spice")
+    assert "save v(rfp) v(rfn) i(vvdd) i(vssrf)\n" in deck
+    assert deck.index("let ipair = i(vssrf)") < deck.index("wrdata conversion.txt rfd ifd isupply ipair")
     (tmp_path / "benches" / "conversion.sp").write_text("Title\n.param vdd=1.2\n.end\n")
     with pytest.raises(MeasurementError, match="no longer includes"):
         bench.conversion_deck(str(tmp_path))
+    (tmp_path / "benches" / "conversion.sp").write_text(CONVERSION_TEXT.replace("save v(rfp)", "* v(rfp)"))
+    with pytest.raises(MeasurementError, match="0 save"):
+        bench.conversion_deck(str(tmp_path))
+
+
+def test_the_project_conversion_deck_is_taken():
+    deck = bench.conversion_deck(str(ROOT))
+    assert "i(vssrf)" in deck and " ipair" in deck
+
+
+def test_drain_deck_runs_at_the_operating_point(tmp_path):
+    deck = bench.drain_deck(str(ROOT), 137.79e-6, 0.3831)
+    print(deck)
+    assert "vdp dp 0 dc 0.383100 ac 1" in deck and "vdn dn 0 dc 0.383100 ac 0" in deck
+    assert "when i(vdp)=-137.7900u" in deck and "when i(vdn)=-137.7900u" in deck
+    assert "drain_p_ua/137.7900 - 1" in deck
+    assert "130u" not in deck and "dc 0.4 " not in deck and ".param vdd=" not in deck
+    assert deck.index(".include header.spice") < deck.index("xdut")
+
+    # a drain bench that no longer reads as expected stops the model
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "rf_pair_drain.sp").read_text().replace("dc 0.4 ac 1", "dc 0.45 ac 1")
+    (tmp_path / "benches" / "rf_pair_drain.sp").write_text(text)
+    with pytest.raises(MeasurementError, match="0 times"):
+        bench.drain_deck(str(tmp_path), 137.79e-6, 0.3831)
+
+
+def test_efficiency_deck_runs_at_the_operating_point():
+    deck = bench.efficiency_deck(str(ROOT), 137.79e-6, 1.0033, 0.3706)
+    assert "isp sp_sink 0 151.5690u" in deck and "isn sn_sink 0 124.0110u" in deck
+    assert ".param lobias=1.003300" in deck and ".param load_drop=0.370600" in deck
+    assert "143u" not in deck and "lo_coupling.spice" not in deck
 
 
 def test_a_deck_that_writes_nothing_fails(tmp_path):

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from returnlink.measure import MeasurementError
-from returnlink.noise import estimate, read_values
+from returnlink.noise import INPUT_GROUPS, OUTPUT_GROUPS, HELD_INPUT_SIDE, estimate, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,11 +23,13 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)", re.M)
 
 SHARE = re.compile(r"^state (a|b) share, ([a-z ]+): (\S+) %$", re.M)
 
+BOLTZMANN = 1.380649e-23
 
-def run_post(folder, **settings):
+
+def run_post(folder, celsius=make_cases.NOISE_CELSIUS, **settings):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.26", "SIGNOFF_CORNER": "fast_hot",
-                    "SIGNOFF_HIGH_RANGE": "1", "SIGNOFF_TEMP": f"{make_cases.NOISE_CELSIUS:g}"}
+                    "SIGNOFF_HIGH_RANGE": "1", "SIGNOFF_TEMP": f"{celsius:g}"}
     environment |= settings
     environment = {name: value for name, value in environment.items() if value is not None}
     done = subprocess.run([sys.executable, "-m", "returnlink.post", "noise"], cwd=ROOT, env=environment,
@@ -36,14 +38,26 @@ def run_post(folder, **settings):
     return done
 
 
-def noise_run(tmp_path, spoiled=None):
+def noise_run(tmp_path, spoiled=None, case="noise"):
     # copy the clean run and lay a spoiled file over it
     folder = tmp_path / "run"
-    shutil.copytree(CASES / "noise", folder)
+    shutil.copytree(CASES / case, folder)
     if spoiled:
         for path in (CASES / spoiled).glob("*.txt"):
             shutil.copy(path, folder / path.name)
     return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{path.name} holds '{old}' {text.count(old)} times"
+    path.write_text(text.replace(old, new))
+
+
+def value_line(path, name):
+    found = re.search(rf"^{re.escape(name)} = (\S+)$", path.read_text(), re.M)
+    assert found, f"{path.name} has no line for {name}"
+    return found.group(0), float(found.group(1))
 
 
 def figures(text):
@@ -56,7 +70,7 @@ def assert_refused(done, reason):
     assert reason in done.stderr, f"post did not say '{reason}' on stderr"
 
 
-# known answer
+# known answers
 
 def test_noise_figure_reads_known_case(tmp_path):
     done = run_post(noise_run(tmp_path))
@@ -71,36 +85,68 @@ def test_noise_figure_reads_known_case(tmp_path):
 
 
 def test_case_answer_matches_hand_figure():
-    # Static factors of 10.090 and 11.221 at 70 C average to 10.655, and times pi^2/8 give 11.188 dB.
-    assert abs(make_cases.noise_factor("a") - 10.090) < 0.001, f"state A factor {make_cases.noise_factor('a'):.4f}"
-    assert abs(make_cases.noise_factor("b") - 11.221) < 0.001, f"state B factor {make_cases.noise_factor('b'):.4f}"
-    assert abs(make_cases.NF_DSB_DB - 11.188) < 0.001, f"case answer {make_cases.NF_DSB_DB:.4f} dB"
+    # Static factors of 8.766 and 9.604 at 70 C average to 9.185, and times pi^2/8 give 10.543 dB.
+    assert abs(make_cases.noise_factor("a") - 8.766) < 0.001, f"state A factor {make_cases.noise_factor('a'):.4f}"
+    assert abs(make_cases.noise_factor("b") - 9.604) < 0.001, f"state B factor {make_cases.noise_factor('b'):.4f}"
+    assert abs(make_cases.NF_DSB_DB - 10.543) < 0.001, f"case answer {make_cases.NF_DSB_DB:.4f} dB"
 
 
-def slipped_factor(state, ratio, source_scale=1.0):
-    total, shares = make_cases.group_shares(state)
-    source = shares["source"] * total * source_scale
-    return (total - source + source * ratio) / (source * ratio)
+def divider_factor(pins, gain_after_pins, output=None):
+    # Source noise and output noise both referred to the source's open-circuit voltage at 290 K
+    output = sum(make_cases.DIVIDER_OUTPUT.values()) if output is None else output
+    source = 4 * BOLTZMANN * 290 * 200
+    faint = 5e-12 * (make_cases.DIVIDER_CELSIUS + 273.15) / 290
+    return 1 + output / (source * (abs(pins) * gain_after_pins) ** 2) + faint
+
+
+def test_divider_gives_known_factor(tmp_path):
+    # The amplifier's path after the pins is y21 |Y_s/(Y_s + Y_d)| |Z| A_f, with the divider of 403 MHz before it.
+    path = (make_cases.DIVIDER_Y21 * make_cases.DIVIDER_DIVISION * make_cases.DIVIDER_LOAD
+            * make_cases.DIVIDER_FOLLOWER)
+    right = divider_factor(make_cases.DIVIDER_PINS["rf"], path)
+    print(f"divider case: static factor {right:.4f}, {10 * math.log10(right * math.pi ** 2 / 8):.3f} dB DSB")
+    done = run_post(noise_run(tmp_path, case="noise_divider"), celsius=make_cases.DIVIDER_CELSIUS)
+    assert done.returncode == 0, f"post failed: {done.stderr}"
+    factor = 10 ** (figures(done.stdout)["nf_dsb_db"] / 10) / (math.pi ** 2 / 8)
+    assert abs(factor / right - 1) < 0.005, f"static factor {factor:.5f} against {right:.5f}"
+
+    # Each slip moves the answer by more than twice the tolerance.
+    static = make_cases.DIVIDER_Y21 * make_cases.DIVIDER_LOAD * make_cases.DIVIDER_FOLLOWER
+    held = sum(make_cases.DIVIDER_OUTPUT.values()) + 2 * 2e-15 + 3e-16 + 2e-17 + 2 * 1e-20
+    slips = {"10 MHz static gain": divider_factor(make_cases.DIVIDER_PINS["if"], static),
+             "10 MHz pins' division": divider_factor(make_cases.DIVIDER_PINS["if"], path),
+             "half the test current": divider_factor(make_cases.DIVIDER_PINS["rf"], 2 * path),
+             "no drain division": divider_factor(make_cases.DIVIDER_PINS["rf"], path / make_cases.DIVIDER_DIVISION),
+             "held input side counted": divider_factor(make_cases.DIVIDER_PINS["rf"], path, held)}
+    for name, slipped in slips.items():
+        print(f"{name}: {slipped:.4f} against {right:.4f}")
+        assert abs(slipped / right - 1) > 0.01, f"{name} lands within the tolerance"
 
 
 def test_tolerance_separates_likely_slips():
-    # Each slip moves the answer by more than the 1 % that the known case allows.
-    right = 290 / (make_cases.NOISE_CELSIUS + 273.15)
+    # Each slip of the main case moves the answer by more than the 1 % that it allows.
+    ratio = 290 / (make_cases.NOISE_CELSIUS + 273.15)
     dsb = math.pi ** 2 / 8
 
-    def both(ratio, source_scale=1.0):
-        return (slipped_factor("a", ratio, source_scale) + slipped_factor("b", ratio, source_scale)) / 2
+    def factor(state, source_ratio=ratio, source_scale=1.0):
+        total, shares = make_cases.group_shares(state)
+        source = shares["source"] * total
+        return (total - source + source * source_scale * source_ratio / ratio) / (source * source_scale
+                                                                                   * source_ratio / ratio)
 
-    slips = {"no temperature ratio": both(1.0) * dsb,
-             "ratio on Celsius": both(290 / make_cases.NOISE_CELSIUS) * dsb,
-             "one source resistor": both(right, 0.5) * dsb,
-             "no DSB factor": both(right),
-             "state A alone": slipped_factor("a", right) * dsb}
+    def both(**slip):
+        return (factor("a", **slip) + factor("b", **slip)) / 2
+
+    slips = {"no temperature ratio": both(source_ratio=1.0) * dsb,
+             "ratio on Celsius": both(source_ratio=290 / make_cases.NOISE_CELSIUS) * dsb,
+             "one source resistor": both(source_scale=0.5) * dsb,
+             "no DSB factor": both(),
+             "state A alone": factor("a") * dsb}
     expected = 10 ** (make_cases.NF_DSB_DB / 10)
-    assert abs(both(right) * dsb / expected - 1) < 1e-9, "the slips do not start from the case's own answer"
-    for name, factor in slips.items():
-        print(f"{name}: {10 * math.log10(factor):.3f} dB against {make_cases.NF_DSB_DB:.3f} dB")
-        assert abs(factor / expected - 1) > 0.02, f"{name} lands within the tolerance"
+    assert abs(both() * dsb / expected - 1) < 1e-9, "the slips do not start from the case's own answer"
+    for name, slipped in slips.items():
+        print(f"{name}: {10 * math.log10(slipped):.3f} dB against {make_cases.NF_DSB_DB:.3f} dB")
+        assert abs(slipped / expected - 1) > 0.02, f"{name} lands within the tolerance"
 
 
 def test_shares_match_case(tmp_path):
@@ -124,26 +170,57 @@ def test_estimate_uses_simulated_temperature(tmp_path):
 
 # refused input
 
-def test_missing_file_is_refused(tmp_path):
+@pytest.mark.parametrize("name", ["noise_b.txt", "op_a.txt", "input_noise.txt", "input_op.txt", "lo_run.txt",
+                                  "drains_a.txt", "output_b.txt", "static_a.txt", "loaded_b.txt", "input_ac.txt"])
+def test_missing_file_is_refused(name, tmp_path):
     folder = noise_run(tmp_path)
-    (folder / "noise_b.txt").unlink()
+    (folder / name).unlink()
     assert_refused(run_post(folder), "cannot read")
 
 
-def test_missing_operating_point_is_refused(tmp_path):
+@pytest.mark.parametrize("name, key", [
+    ("input_ac.txt", "frequency_hz"),
+    ("input_noise.txt", "frequency"),
+    ("noise_a.txt", "frequency"),
+    ("output_b.txt", "frequency_hz"),
+    ("drains_a.txt", "frequency_hz"),
+])
+def test_missing_frequency_is_refused(name, key, tmp_path):
     folder = noise_run(tmp_path)
-    (folder / "op_a.txt").unlink()
-    assert_refused(run_post(folder), "cannot read")
+    line, _ = value_line(folder / name, key)
+    edit(folder / name, line + "\n", "")
+    assert_refused(run_post(folder), f"has no {key}")
+
+
+@pytest.mark.parametrize("name, key, other, reason", [
+    ("input_noise.txt", "frequency", 10e6, "not 4.03e+08 Hz"),
+    ("input_ac.txt", "frequency_hz", 10e6, "not 4.03e+08 Hz"),
+    ("drains_b.txt", "frequency_hz", 10e6, "not 4.03e+08 Hz"),
+    ("noise_b.txt", "frequency", 403e6, "not 1e+07 Hz"),
+    ("output_a.txt", "frequency_hz", 403e6, "not 1e+07 Hz"),
+])
+def test_swapped_frequency_is_refused(name, key, other, reason, tmp_path):
+    folder = noise_run(tmp_path)
+    line, _ = value_line(folder / name, key)
+    edit(folder / name, line, f"{key} = {other:.10e}")
+    assert_refused(run_post(folder), reason)
 
 
 @pytest.mark.parametrize("spoiled, reason", [
     ("noise_garbled", "not a number"),
     ("noise_unbalanced", "add up"),
-    ("noise_no_loads", "no device under xdut.xload"),
+    ("noise_no_loads", "no device under xload"),
     ("noise_silent_loads", "loads makes no noise"),
 ])
 def test_spoiled_case_is_refused(spoiled, reason, tmp_path):
     assert_refused(run_post(noise_run(tmp_path, spoiled)), reason)
+
+
+def test_missing_pair_at_the_rf_is_refused(tmp_path):
+    # the input side without the pair, and a total that matches what is left
+    folder = noise_run(tmp_path)
+    (folder / "input_noise.txt").write_text(make_cases.input_noise_text(skip=("xinpair",)))
+    assert_refused(run_post(folder), "no device under xinpair")
 
 
 def test_unswapped_state_is_refused(tmp_path):
@@ -154,12 +231,40 @@ def test_unswapped_state_is_refused(tmp_path):
 
 def test_components_that_miss_their_device_are_refused(tmp_path):
     folder = noise_run(tmp_path)
-    path = folder / "noise_a.txt"
-    text = path.read_text()
-    name = "onoise.m.xdut.xpair.xmp.msky130_fd_pr__nfet_01v8.id"
-    old = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.M)
-    path.write_text(text.replace(old.group(0), f"{name} = {2 * float(old.group(1)):.10e}"))
-    assert_refused(run_post(folder), "components of onoise.m.xdut.xpair.xmp")
+    line, value = value_line(folder / "noise_a.txt", "onoise.m.xpair.x0.msky130_fd_pr__nfet_01v8")
+    edit(folder / "noise_a.txt", line, f"onoise.m.xpair.x0.msky130_fd_pr__nfet_01v8 = {2 * value:.10e}")
+    assert_refused(run_post(folder), "components of onoise.m.xpair.x0")
+
+
+def test_failed_meas_is_refused(tmp_path):
+    # A failed meas leaves the drain hold at the deck's starting value of -1 V.
+    folder = noise_run(tmp_path)
+    line, _ = value_line(folder / "input_op.txt", "drain_n")
+    edit(folder / "input_op.txt", line, f"drain_n = {-1:.10e}")
+    assert_refused(run_post(folder), "meas failed")
+
+
+def test_unsettled_lo_run_is_refused(tmp_path):
+    folder = noise_run(tmp_path)
+    (folder / "lo_run.txt").write_text(make_cases.lo_run_text(make_cases.NOISE_LEVELS, make_cases.NOISE_LO_CURRENT,
+                                                              drift=3e-3))
+    assert_refused(run_post(folder), "has not settled")
+
+
+def test_pair_current_off_the_lo_run_is_refused(tmp_path):
+    folder = noise_run(tmp_path)
+    line, value = value_line(folder / "input_op.txt", "pair_current")
+    edit(folder / "input_op.txt", line, f"pair_current = {1.05 * value:.10e}")
+    assert_refused(run_post(folder), "from the LO run's")
+
+
+def test_source_off_the_ac_run_is_refused(tmp_path):
+    # y21 read twice as large as the noise run saw it
+    folder = noise_run(tmp_path)
+    for key in ("y21_real", "y21_imag"):
+        line, value = value_line(folder / "input_ac.txt", key)
+        edit(folder / "input_ac.txt", line, f"{key} = {2 * value:.10e}")
+    assert_refused(run_post(folder), "the noise and the .ac disagree")
 
 
 @pytest.mark.parametrize("settings, reason", [
@@ -176,3 +281,45 @@ def test_read_values_refuses_a_line_without_a_value(tmp_path):
     path.write_text("frequency = 1.0e+07\nonoise_spectrum\n")
     with pytest.raises(MeasurementError, match="not a name = number line"):
         read_values(path)
+
+
+# the bench deck
+
+def instances(lines, names):
+    found = {}
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0] in names:
+            found[words[0]] = words[1:]
+    return found
+
+
+def test_held_core_joins_the_blocks_as_mixer_core():
+    # mixer_core's own lines, its ports renamed to the deck's nets
+    text = (ROOT / "circuits" / "mixer.spice").read_text().lower()
+    body = text[text.index(".subckt mixer_core"):text.index(".ends mixer_core")].splitlines()
+    ports = body[0].split()[2:]
+    nets = dict(zip(ports, ["rfp", "rfn", "glop", "glon", "lobias", "ifp", "ifn", "iref", "range", "vdd", "0",
+                            "vssrf"]))
+    core = {line.split()[0]: [nets.get(word, word) for word in line.split()[1:]]
+            for line in body[1:] if line.strip() and line.split()[0][0] in "xc"}
+
+    # The deck puts an ammeter between each pair drain and its quad source.
+    deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    held = instances(deck, core)
+    ammeters = {"sp_quad": "sp", "sn_quad": "sn"}
+    held = {name: [ammeters.get(word, word) for word in words] for name, words in held.items()}
+    print(f"mixer_core: {len(core)} lines, the deck's held core: {len(held)}")
+    assert held == core, "the deck's held core and mixer_core join the blocks differently"
+    assert instances(deck, {"vquadp", "vquadn"}) == {"vquadp": ["sp", "sp_quad", "0"],
+                                                      "vquadn": ["sn", "sn_quad", "0"]}
+
+
+def test_groups_name_the_deck_instances():
+    deck = (ROOT / "benches" / "noise.sp").read_text().lower().splitlines()
+    names = {line.split()[0] for line in deck if line.strip() and not line.startswith(("*", "."))}
+    for groups in (INPUT_GROUPS, OUTPUT_GROUPS, HELD_INPUT_SIDE):
+        for group, prefixes in groups.items():
+            for prefix in prefixes:
+                print(f"{group}: {prefix[0]}")
+                assert prefix[0] in names, f"group {group} names {prefix[0]}, which the deck does not hold"

@@ -35,6 +35,7 @@ print lo_magnitude >> buffer.txt
 * output noise with the inputs held, V^2/Hz
 noise v(ifp, ifn) vinp lin 1 10meg 10meg 1
 let density = onoise_spectrum
-print density > buffer_noise.txt
+let noise_hz = real(frequency)
+print noise_hz density > buffer_noise.txt
 .endc
 .end

@@ -28,6 +28,7 @@ print lo_magnitude >> load.txt
 * output noise of both sides at the IF, V^2/Hz
 noise v(outp, outn) iloadp lin 1 10meg 10meg 1
 let density = onoise_spectrum
-print density > load_noise.txt
+let noise_hz = real(frequency)
+print noise_hz density > load_noise.txt
 .endc
 .end

@@ -45,6 +45,7 @@ let drain_p = v(sp)
 let drain_n = v(sn)
 let out_p = v(outp)
 let out_n = v(outn)
-print pair_current gate_p gate_n gate_feed lo_bias sink_bias sink_high drain_p drain_n out_p out_n > operating_point.txt
+let supply = v(vdd)
+print supply pair_current gate_p gate_n gate_feed lo_bias sink_bias sink_high drain_p drain_n out_p out_n > operating_point.txt
 .endc
 .end

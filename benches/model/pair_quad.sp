@@ -1,4 +1,4 @@
-Return-link mixer model, pair and quad at 403 MHz
+Return-link mixer model, pair and quad together at 403 MHz, a diagnostic
 .include header.spice
 .include cells.spice
 .include point.spice
@@ -11,16 +11,14 @@ Return-link mixer model, pair and quad at 403 MHz
 .param alo=0.6325
 
 * pair and quad, drains held at the loads' DC level
-* The 11 MHz tone on the drains reads the switching quad's mean output
-* admittance, which shunts the loads at the IF.
-.param adrain=5m
-.param fdrain=11meg
+* No model figure uses this run. Its IF current gives eta*gm, which the log
+* prints beside the product of the block figures.
 xpair sp sn gp gn vssrf vdd rf_pair
 xgates gp gn vdd 0 rf_gate_loads
 xquad outp outn sp sn glop glon 0 quad
 xlo lop lon glop glon lobias 0 lo_coupling
-vdp outp 0 dc {out_p} sin({out_p} {adrain} {fdrain})
-vdn outn 0 dc {out_n} sin({out_n} {-adrain} {fdrain})
+vdp outp 0 {out_p}
+vdn outn 0 {out_n}
 
 * bias from the operating point, the gate feed through the kit's 20 kOhm feeds
 * as bias has them, so the gates' junction currents drop them alike
@@ -32,8 +30,8 @@ vvdd vdd 0 {vdd}
 vssrf vssrf 0 0
 
 * RF source, 200 ohm differential, AC-coupled
-vrfp rf_srcp 0 dc 0 ac 0.5 sin(0 {arf/2} {frf})
-vrfn rf_srcn 0 dc 0 ac -0.5 sin(0 {-arf/2} {frf})
+vrfp rf_srcp 0 sin(0 {arf/2} {frf})
+vrfn rf_srcn 0 sin(0 {-arf/2} {frf})
 rrfp rf_srcp rf_cp 100
 rrfn rf_srcn rf_cn 100
 ccrfp rf_cp gp 1n
@@ -53,22 +51,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* pins' impedance at 403 MHz with the quad at rest
-ac lin 1 403meg 403meg
-let pins = v(gp) - v(gn)
-let current = -i(vrfp)
-let pin_real = real(pins/current)
-let pin_imag = imag(pins/current)
-print pin_real pin_imag > pins.txt
-
 * 60,000 steps: 0.2 us to settle, then a 1 us window
-save v(gp) v(gn) v(sp) v(sn) v(outp) v(outn) i(vdp) i(vdn)
+save v(gp) v(gn) i(vdp) i(vdn)
 tran 20p 1.2u 0 20p
 let rfd = v(gp) - v(gn)
-let drains = v(outp) - v(outn)
 let idiff = i(vdp) - i(vdn)
-let sources_p = v(sp)
-let sources_n = v(sn)
-wrdata pair_quad.txt rfd drains idiff sources_p sources_n
+wrdata pair_quad.txt rfd idiff
 .endc
 .end

@@ -3,10 +3,10 @@ Return-link mixer model, DC sweep of one DTMOS device
 .include cells.spice
 .include point.spice
 
-* pair with its gates driven and its drains held at their DC level
+* pair with its gates driven and its drains at the mean quad-source level
 xpair sp sn gp gn vssrf vdd rf_pair
-vdp sp 0 {drain_p}
-vdn sn 0 {drain_n}
+vdp sp 0 {source_level}
+vdn sn 0 {source_level}
 vgp gp 0 {gate_p}
 vgn gn 0 {gate_n}
 vvdd vdd 0 {vdd}

@@ -151,10 +151,26 @@ def broken_cases():
     yield "short_run", clean, "A clean table that stops at 1.2 us, short of the 1.5 us window end."
 
 
-# noise case, V^2/Hz at the output in each held state, simulated at 70 C
+# noise runs, simulated at 70 C (the main case) and 27 C (the divider case)
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 NOISE_CELSIUS = 70.0
+NOISE_LO_WINDOW = (0.3e-6, 0.3e-6 + 40 / LO)
 MOS_PARTS = ["1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"]
-NOISE_DEVICES = {
+NFET = "sky130_fd_pr__nfet_01v8"
+FOLLOWER = "sky130_fd_pr__nfet_01v8_lvt"
+JUNCTION = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+
+# Input side at 403 MHz, A^2/Hz of the differential drain current. The source's share follows from the .ac.
+NOISE_PINS = complex(0.90, -0.28)
+NOISE_Y21 = complex(-3.3e-3, 0.95e-3)
+NOISE_IMPEDANCE = complex(12.5, -690.0)
+NOISE_INPUT = {"pair": {"id": 1.05e-22, "1overf": 1.8e-24, "rbpb": 2.0e-26, "rbps": 6.0e-27, "rs": 1.0e-28},
+               "junction": {"id": 3.0e-32, "rs": 1.0e-34}, "bias_feed": 1.6e-26, "replica": {"id": 2.0e-30},
+               "range": 2.0e-40}
+
+# Held core at 10 MHz, V^2/Hz at the IF pins. The held pair, gates, bias and source are counted at 403 MHz instead.
+NOISE_HELD = {
     "a": {
         "pair": {"id": 3.6e-16, "1overf": 1.2e-16, "rbpb": 1.1e-18, "rbps": 2.8e-19, "rs": 2.5e-21},
         "load_body": 2.7e-17, "load_head": 2.0e-18,
@@ -167,47 +183,96 @@ NOISE_DEVICES = {
     },
 }
 # State B draws more pair current, so its noise differs and the mean of the two states matters.
-NOISE_DEVICES["b"] = NOISE_DEVICES["a"] | {"pair": {"id": 3.9e-16, "1overf": 1.4e-16, "rbpb": 1.2e-18,
-                                                      "rbps": 3.0e-19, "rs": 2.6e-21},
-                                             "source": 1.45e-16}
+NOISE_HELD["b"] = NOISE_HELD["a"] | {"pair": {"id": 3.9e-16, "1overf": 1.4e-16, "rbpb": 1.2e-18, "rbps": 3.0e-19,
+                                              "rs": 2.6e-21},
+                                     "load_body": 2.6e-17, "source": 1.45e-16}
 NOISE_POINT = {"a": {"hold_p": 0.316, "hold_n": -0.316, "lo_bias": 0.9228, "pair_current": 297e-6},
                "b": {"hold_p": -0.316, "hold_n": 0.316, "lo_bias": 0.9228, "pair_current": 301e-6}}
 
+# Held core's paths, per unit of differential current, and its static gain at 10 MHz. State B's quad takes less of
+# the drain current, so the two states' factors differ.
+NOISE_PATHS = {
+    "a": {"quad": complex(2.3e-3, 0.2e-3), "drain": complex(0.15e-3, 0.85e-3), "load": complex(-2700.0, 600.0),
+          "follower": complex(0.83, -0.11), "static_pins": complex(0.993, -0.009), "static_gain": complex(-8.9, 3.1),
+          "loaded_pins": complex(0.85, -0.29)},
+    "b": {"quad": complex(1.4e-3, 0.15e-3), "drain": complex(0.15e-3, 0.86e-3), "load": complex(-2400.0, 610.0),
+          "follower": complex(0.83, -0.11), "static_pins": complex(0.993, -0.009), "static_gain": complex(8.8, -3.1),
+          "loaded_pins": complex(0.85, -0.29)},
+}
 
-def noise_contributions(state, skip=()):
-    # lay the devices out under the names ngspice gives them
-    values = NOISE_DEVICES[state]
+# LO run: each drain's mean, a ripple at twice the LO, and the pair's mean current
+NOISE_LEVELS = {"p": 0.3551, "n": 0.3553}
+NOISE_RIPPLE = 0.025
+NOISE_LO_CURRENT = 255e-6
+NOISE_INPUT_POINT = {"gate_p": 0.4596, "gate_n": 0.4596, "pair_current": 253e-6}
+
+# Divider case: an amplifier behind a divider that passes 0.80 of the source at 403 MHz and 0.99 at 10 MHz. The
+# amplifier's own noise is 1e-12 of the source's, because a silent pair is refused.
+DIVIDER_CELSIUS = 27.0
+DIVIDER_PINS = {"rf": complex(0.64, -0.48), "if": complex(0.99, 0.0)}
+DIVIDER_Y21 = 4e-3
+DIVIDER_DIVISION = 0.8
+DIVIDER_LOAD = 2500.0
+DIVIDER_FOLLOWER = 0.8
+DIVIDER_OUTPUT = {"loads": 6.0e-17, "followers": 1.2e-16, "quad": 2.0e-18}
+
+
+def source_density(celsius, pins, y21):
+    return 4 * BOLTZMANN * (celsius + ZERO_CELSIUS) * 200 * abs(y21 * pins) ** 2
+
+
+def mos(devices, path, model, parts):
+    total = f"onoise.m.{path}.m{model}"
+    devices[total] = {f"{total}.{part}": parts.get(part, 0.0) for part in MOS_PARTS}
+
+
+def resistor(devices, total, value):
+    devices[total] = {f"{total}_1overf": 0.0, f"{total}_thermal": value}
+
+
+def junction(devices, path, parts):
+    total = f"onoise_d.{path}.d{JUNCTION}"
+    devices[total] = {f"{total}_1overf": 0.0, f"{total}_id": parts["id"], f"{total}_rs": parts["rs"]}
+
+
+def input_contributions(values, source):
+    # lay the devices out under the names ngspice gives them, the other circuits' silent
     devices = {}
+    for side, finger in (("p", "x0"), ("n", "x1")):
+        mos(devices, f"xinpair.{finger}", NFET, values["pair"])
+        junction(devices, f"xingates.xdw{side}", values["junction"])
+        resistor(devices, f"onoise_rin{side}", source / 2)
+    mos(devices, "xpair.x0", NFET, {})
+    resistor(devices, "onoise_r.xinbias.xfeedp.rbody", values["bias_feed"])
+    mos(devices, "xinreplica.xreplica", NFET, values["replica"])
+    mos(devices, "xrun.xcore.xquad.x0", NFET, {})
+    resistor(devices, "onoise_rrange", values["range"])
+    return devices
 
-    def mos(path, model, parts):
-        total = f"onoise.m.{path}.m{model}"
-        devices[total] = {f"{total}.{part}": parts.get(part, 0.0) for part in MOS_PARTS}
 
-    def resistor(total, value):
-        devices[total] = {f"{total}_1overf": 0.0, f"{total}_thermal": value}
-
-    for side in ("p", "n"):
-        mos(f"xdut.xpair.xm{side}", "sky130_fd_pr__nfet_01v8", values["pair"])
-        resistor(f"onoise_r.xdut.xload.xr{side}.rbody", values["load_body"])
-        resistor(f"onoise_r.xdut.xload.xr{side}.rhead", values["load_head"])
-        mos(f"xdut.xbuf.xf{side}", "sky130_fd_pr__nfet_01v8_lvt", values["follower"])
-        mos(f"xdut.xbuf.xs{side}", "sky130_fd_pr__nfet_01v8", values["sink"])
-        resistor(f"onoise_rrf{side}", values["source"] / 2)
-        junction = f"onoise_d.xdut.xgates.xdw{side}.dsky130_fd_pr__model__parasitic__diode_pw2dn"
-        devices[junction] = {f"{junction}_1overf": 0.0, f"{junction}_id": values["junction"]["id"],
-                             f"{junction}_rs": values["junction"]["rs"]}
+def held_contributions(state, values, skip=()):
+    devices = {}
+    for side, finger in (("p", "x0"), ("n", "x1")):
+        mos(devices, f"xpair.{finger}", NFET, values["pair"])
+        resistor(devices, f"onoise_r.xload.x{side}1.x0.rbody", values["load_body"])
+        resistor(devices, f"onoise_r.xload.x{side}1.x0.rhead", values["load_head"])
+        mos(devices, f"xbuf.xf{side}", FOLLOWER, values["follower"])
+        mos(devices, f"xbuf.xs{side}", NFET, values["sink"])
+        resistor(devices, f"onoise_rrf{side}", values["source"] / 2)
+        junction(devices, f"xgates.xdw{side}", values["junction"])
+    mos(devices, "xinpair.x0", NFET, {})
     on = ("1", "4") if state == "a" else ("2", "3")
     for number in "1234":
-        mos(f"xdut.xquad.xm{number}", "sky130_fd_pr__nfet_01v8", values["quad_on" if number in on else "quad_off"])
-    mos("xdut.xreplica.xreplica", "sky130_fd_pr__nfet_01v8", values["replica"])
-    resistor("onoise_r.xdut.xbias.xfeedp.rbody", values["bias_feed"])
-    resistor("onoise_rrange", values["range"])
+        mos(devices, f"xquad.xm{number}", NFET, values["quad_on" if number in on else "quad_off"])
+    mos(devices, "xreplica.xreplica", NFET, values["replica"])
+    resistor(devices, "onoise_r.xbias.xfeedp.rbody", values["bias_feed"])
+    resistor(devices, "onoise_rrange", values["range"])
     return {total: parts for total, parts in devices.items() if not any(word in total for word in skip)}
 
 
-def noise_text(devices, total=None):
+def noise_text(devices, frequency, total=None):
     # print totals and components as ngspice prints the noise plot
-    values = {"frequency": IF}
+    values = {"frequency": frequency}
     for name, parts in devices.items():
         values[name] = sum(parts.values())
         values |= parts
@@ -217,35 +282,131 @@ def noise_text(devices, total=None):
     return "".join(f"{name} = {values[name]:.10e}\n" for name in sorted(values))
 
 
-def point_text(state):
-    values = {"temper_c": NOISE_CELSIUS} | NOISE_POINT[state]
+def values_text(values):
     return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
 
 
+def complex_values(values):
+    found = {}
+    for name, value in values.items():
+        if isinstance(value, complex):
+            found |= {f"{name}_real": value.real, f"{name}_imag": value.imag}
+        else:
+            found[name] = value
+    return found
+
+
+def lo_run_text(levels, current, drift=0.0):
+    # A uniform grid of 4 points per LO period, on the window's ends, integrates both tones exactly.
+    start, stop = NOISE_LO_WINDOW
+    step = 1 / (4 * LO)
+    time = start + step * np.arange(-4, 4 * 40 + 1)
+    ramp = drift * (time - start) / (stop - start)
+    columns = [time]
+    for side, sign in (("p", 1), ("n", -1)):
+        columns.append(levels[side] + ramp + NOISE_RIPPLE * sine(2 * LO, time, 0.3) + sign * 2e-3 * sine(LO, time))
+    columns.append(current + 30e-6 * sine(2 * LO, time, 1.1))
+    return format_rows(["time", "drain_p", "drain_n", "pair_current"], columns)
+
+
+def held_files(state, celsius, point, paths, devices):
+    # Each held state's files: operating point, noise, and the .ac runs that refer the output to the drains
+    voltage = -1 / (paths["quad"] + paths["drain"])
+    return {f"op_{state}.txt": values_text({"temper_c": celsius} | point),
+            f"noise_{state}.txt": noise_text(devices, IF),
+            f"static_{state}.txt": values_text(complex_values({"frequency_hz": IF, "pins": paths["static_pins"],
+                                                               "gain": paths["static_gain"]})),
+            f"loaded_{state}.txt": values_text(complex_values({"frequency_hz": RF, "pins": paths["loaded_pins"]})),
+            f"output_{state}.txt": values_text(complex_values({"frequency_hz": IF, "load": paths["load"],
+                                                               "follower": paths["follower"]})),
+            f"drains_{state}.txt": values_text(complex_values({"frequency_hz": RF, "drains": voltage,
+                                                               "quad": paths["quad"] * voltage}))}
+
+
+def input_files(celsius, pins, y21, impedance, devices, point):
+    return {"lo_run.txt": lo_run_text(NOISE_LEVELS, NOISE_LO_CURRENT),
+            "input_op.txt": values_text({"temper_c": celsius, "drain_p": NOISE_LEVELS["p"],
+                                         "drain_n": NOISE_LEVELS["n"]} | point),
+            "input_ac.txt": values_text(complex_values({"frequency_hz": RF, "pins": pins, "impedance": impedance,
+                                                        "y21": y21})),
+            "input_noise.txt": noise_text(devices, RF)}
+
+
+def input_noise_text(skip=()):
+    source = source_density(NOISE_CELSIUS, NOISE_PINS, NOISE_Y21)
+    devices = input_contributions(NOISE_INPUT, source)
+    return noise_text({total: parts for total, parts in devices.items() if not any(word in total for word in skip)}, RF)
+
+
+def noise_case():
+    source = source_density(NOISE_CELSIUS, NOISE_PINS, NOISE_Y21)
+    files = input_files(NOISE_CELSIUS, NOISE_PINS, NOISE_Y21, NOISE_IMPEDANCE,
+                        input_contributions(NOISE_INPUT, source), NOISE_INPUT_POINT)
+    for state in ("a", "b"):
+        files |= held_files(state, NOISE_CELSIUS, NOISE_POINT[state], NOISE_PATHS[state],
+                            held_contributions(state, NOISE_HELD[state]))
+    return files
+
+
 def group_shares(state):
-    # sum each group straight from the device table
-    values = NOISE_DEVICES[state]
-    pair = 2 * sum(values["pair"].values())
-    groups = {"pair flicker": 2 * values["pair"]["1overf"],
-              "loads": 2 * (values["load_body"] + values["load_head"]),
-              "followers": 2 * sum(values["follower"].values()),
-              "quad": 2 * (sum(values["quad_on"].values()) + sum(values["quad_off"].values())),
-              "bias": sum(values["replica"].values()) + values["bias_feed"],
-              "source": values["source"],
-              "rest": 2 * (sum(values["sink"].values()) + sum(values["junction"].values())) + values["range"]}
-    groups["pair thermal"] = pair - groups["pair flicker"]
+    # sum each group straight from the device tables, at the drains and with the source at 290 K
+    source = source_density(NOISE_CELSIUS, NOISE_PINS, NOISE_Y21) * 290 / (NOISE_CELSIUS + ZERO_CELSIUS)
+    front = NOISE_INPUT
+    held = NOISE_HELD[state]
+    paths = NOISE_PATHS[state]
+    division = abs(paths["quad"] / (paths["quad"] + paths["drain"]))
+    referral = (division * abs(paths["load"]) * abs(paths["follower"])) ** 2
+    groups = {"source": source,
+              "pair": 2 * sum(front["pair"].values()),
+              "gate loads": 2 * sum(front["junction"].values()),
+              "bias": front["bias_feed"] + sum(front["replica"].values()),
+              "loads": 2 * (held["load_body"] + held["load_head"]) / referral,
+              "followers": 2 * (sum(held["follower"].values()) + sum(held["sink"].values())) / referral,
+              "quad": 2 * (sum(held["quad_on"].values()) + sum(held["quad_off"].values())) / referral,
+              "rest": front["range"] + held["range"] / referral}
     total = sum(groups.values())
     return total, {group: value / total for group, value in groups.items()}
 
 
 def noise_factor(state):
     total, shares = group_shares(state)
-    source = shares["source"] * total
-    ratio = 290 / (NOISE_CELSIUS + 273.15)
-    return (total - source + source * ratio) / (source * ratio)
+    return 1 / shares["source"]
 
 
 NF_DSB_DB = 10 * math.log10((noise_factor("a") + noise_factor("b")) / 2 * math.pi ** 2 / 8)
+
+
+def divider_case():
+    # the amplifier's noise, a millionth of a millionth of the source's, spread over the input groups
+    source = source_density(DIVIDER_CELSIUS, DIVIDER_PINS["rf"], DIVIDER_Y21)
+    faint = 1e-12 * source
+    front = {"pair": {"id": faint}, "junction": {"id": faint, "rs": 0.0}, "bias_feed": faint, "replica": {},
+             "range": 0.0}
+    point = {"gate_p": 0.47, "gate_n": 0.47, "pair_current": NOISE_LO_CURRENT}
+    files = input_files(DIVIDER_CELSIUS, DIVIDER_PINS["rf"], complex(DIVIDER_Y21, 0), complex(50.0, -300.0),
+                        input_contributions(front, source), point)
+
+    # Each side of the held core makes half of each output group's noise, and the held input side makes a lot.
+    share = {name: value / 2 for name, value in DIVIDER_OUTPUT.items()}
+    held = {"pair": {"id": 2e-15}, "load_body": share["loads"], "load_head": 0.0,
+            "follower": {"id": share["followers"]},
+            "sink": {}, "quad_on": {"id": share["quad"] / 2}, "quad_off": {"id": share["quad"] / 2},
+            "replica": {"id": 1e-17}, "bias_feed": 1e-17, "junction": {"id": 1e-20, "rs": 0.0}, "source": 3e-16,
+            "range": 0.0}
+
+    # The drain node is a capacitance that leaves 0.8 of the current to the quad. The static gain at 10 MHz sees
+    # neither the 403 MHz division nor this loss.
+    quad = complex(2e-3, 0)
+    drain = complex(0, quad.real * math.sqrt(1 / DIVIDER_DIVISION ** 2 - 1))
+    paths = {"quad": quad, "drain": drain, "load": complex(DIVIDER_LOAD, 0),
+             "follower": complex(DIVIDER_FOLLOWER, 0), "static_pins": DIVIDER_PINS["if"],
+             "static_gain": complex(DIVIDER_Y21 * DIVIDER_LOAD * DIVIDER_FOLLOWER, 0),
+             "loaded_pins": DIVIDER_PINS["rf"]}
+    for state in ("a", "b"):
+        point = {"hold_p": 0.316 if state == "a" else -0.316, "hold_n": -0.316 if state == "a" else 0.316,
+                 "lo_bias": 0.9, "pair_current": NOISE_LO_CURRENT}
+        files |= held_files(state, DIVIDER_CELSIUS, point, paths, held_contributions(state, held))
+    return files
 
 
 def write_cases(folder):
@@ -279,35 +440,50 @@ def write_cases(folder):
 
 def write_noise_cases(folder):
     written = []
+    notes = {"lo_run.txt": f"LO run: drains at {NOISE_LEVELS['p']:g} and {NOISE_LEVELS['n']:g} V mean under a "
+                           f"{NOISE_RIPPLE * 1e3:g} mV ripple at twice the LO, "
+                           f"pair current {NOISE_LO_CURRENT * 1e6:g} uA.",
+             "input_op.txt": "Input side's operating point, drains held at the LO run's levels.",
+             "input_ac.txt": "Input side at 403 MHz: pins' division, impedance and y21 per device.",
+             "input_noise.txt": "Input side's drain current noise at 403 MHz, the source's from 4kTR |y21 d|^2."}
     for state in ("a", "b"):
-        factor = noise_factor(state)
-        written += write(folder / "noise", f"noise_{state}.txt", noise_text(noise_contributions(state)),
-                         f"Noise run, held state {state.upper()} at {NOISE_CELSIUS:g} C: static noise factor "
-                         f"{factor:.4f} against the 200 ohm source at 290 K.")
-        written += write(folder / "noise", f"op_{state}.txt", point_text(state),
-                         f"Operating point of held state {state.upper()}.")
+        label = f"held state {state.upper()}"
+        notes |= {f"op_{state}.txt": f"Operating point of {label}.",
+                  f"noise_{state}.txt": f"Output noise at 10 MHz of {label}.",
+                  f"static_{state}.txt": f"Pins and static gain at 10 MHz of {label}.",
+                  f"loaded_{state}.txt": f"Pins at 403 MHz with the drains on the quad, {label}.",
+                  f"output_{state}.txt": f"Loads and followers at 10 MHz from a differential 1 A, {label}.",
+                  f"drains_{state}.txt": f"A differential 1 A drawn from the drains at 403 MHz, {label}."}
+    for name, text in noise_case().items():
+        written += write(folder / "noise", name, text, f"{notes[name]} Main case at {NOISE_CELSIUS:g} C, DSB "
+                                                       f"estimate {NF_DSB_DB:.3f} dB.")
+    for name, text in divider_case().items():
+        written += write(folder / "noise_divider", name, text,
+                         f"{notes[name]} Divider case at {DIVIDER_CELSIUS:g} C: a nearly noiseless amplifier behind "
+                         f"a divider of {abs(DIVIDER_PINS['rf']):g} at 403 MHz and {abs(DIVIDER_PINS['if']):g} at "
+                         "10 MHz.")
 
     # Each spoiled case holds one file, which the tests lay over a copy of the noise case.
-    garbled = noise_text(noise_contributions("a")).splitlines()
+    garbled = noise_text(held_contributions("a", NOISE_HELD["a"]), IF).splitlines()
     line = next(index for index, text in enumerate(garbled) if text.startswith("onoise_rrfp_thermal"))
     garbled[line] = garbled[line].replace("e-", "-")
     written += write(folder / "noise_garbled", "noise_a.txt", "\n".join(garbled) + "\n",
                      f"Line {line + 1} of state A lost its exponent letter.")
 
-    whole = sum(sum(parts.values()) for parts in noise_contributions("b").values())
+    whole = sum(sum(parts.values()) for parts in held_contributions("b", NOISE_HELD["b"]).values())
     written += write(folder / "noise_unbalanced", "noise_b.txt",
-                     noise_text(noise_contributions("b", skip=("xdut.xbuf.xsp",)), total=whole),
-                     "State B with the lines of xdut.xbuf.xsp left out, so the contributions fall short of the total.")
+                     noise_text(held_contributions("b", NOISE_HELD["b"], skip=("xbuf.xsp",)), IF, total=whole),
+                     "State B with the lines of xbuf.xsp left out, so the contributions fall short of the total.")
 
-    written += write(folder / "noise_no_loads", "noise_a.txt", noise_text(noise_contributions("a", skip=("xload",))),
+    written += write(folder / "noise_no_loads", "noise_a.txt",
+                     noise_text(held_contributions("a", NOISE_HELD["a"], skip=("xload",)), IF),
                      "State A without the load resistors, and a total that matches what is left.")
 
     silent = {name: {part: 0.0 if "xload" in name else value for part, value in parts.items()}
-              for name, parts in noise_contributions("a").items()}
-    written += write(folder / "noise_silent_loads", "noise_a.txt", noise_text(silent),
+              for name, parts in held_contributions("a", NOISE_HELD["a"]).items()}
+    written += write(folder / "noise_silent_loads", "noise_a.txt", noise_text(silent, IF),
                      "State A with the load resistors present but silent, as with a noiseless resistor model.")
     return written
-
 
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
