@@ -255,3 +255,189 @@ off pulldown's leakage also held SINKHIGH a little under SINKBIAS.
 *Fix.* A pfet_01v8_lvt of W 1 um, L 0.35 um, driven from the range
 inverter's output, conducts beside the nfet. SINKHIGH now settles in about
 1 us at slow_cold.
+
+Bias loop margin with the RF pins open
+--------------------------------------
+
+*Failed.* With the RF pins open or coupled through 2 pF from 50 ohm, the
+replica loop kept only 48.6 and 48.8 degrees of phase margin at slow_cold in
+the high range, against 75.5 degrees with the benches' 1 nF network.
+
+*Cause.* Without a large coupling capacitor the pair gates are not held at
+AC ground, and the native follower (about 2.5 uA) drives their capacitance
+through the 20 kOhm feeds, a second pole in the MHz range. Two more FEED
+units gave 57 degrees and a doubled follower sink 53 degrees, both short of
+the 60-degree aim.
+
+*Fix.* FEED's 13 pF sits behind a res_high_po of about 5.3 kOhm, whose zero
+near 2.3 MHz cancels the second pole, whichever network sets it. Every
+network now keeps 74.8 degrees or more at every corner in both ranges.
+
+Loop margin read at the first crossover only
+--------------------------------------------
+
+*Failed.* ``returnlink/loop.py`` read the phase margin where the loop gain
+first fell through unity. With a lead zero the gain can stay near unity and
+fall through it again at a worse phase, which the reading would miss.
+
+*Cause.* The reader stopped at the first fall.
+
+*Fix.* Every fall through unity is judged and the worst margin is reported,
+with a note when there is more than one. A test lifts the gain back above
+unity with a resonance and reads the second crossover within 0.03 degrees.
+
+Replica junction against the pair's outer strips
+------------------------------------------------
+
+*Failed.* With both gates at 0.46 V, a pair device drew 20.85 times the
+replica's body-source junction current at slow_hot and fast_hot, where the
+18-unit chain assumes 18. bias_track showed the pair's gate 2.8 mV under the
+replica's at slow_hot.
+
+*Cause.* The kit's junction model counts only the source edge away from the
+gate. The replica's one source strip is inner, while each pair device has
+four outer strips with 10 um of such edge each.
+
+*Fix.* None in the circuit yet. A 21-unit chain matched the gates within
+0.23 mV, but the pair then read 4.0 to 6.7% over 16 replicas against -3.0 to
++4.2% with 18 units, because the 18-unit chain partly cancels a separate
+error of about 5% from the drain levels. The chain stays at 18 units, its
+comment gives the ratio, and the pending bias_track item carries both
+errors. A replica row that expects 18 (0.95 to 1.05) would read about 0.86.
+
+DTMOS body current at slow_hot over the design aim
+--------------------------------------------------
+
+*Failed.* With a -30 dBm tone the body current reads 1.745% at slow_hot in
+the high range and 1.590% in the low range, against the design aim of 1%.
+The row (at most 2%) holds.
+
+*Cause.* The junction's current rises by e every 38 mV of gate at 70 C, and
+the DTMOS drain current by e every 42 mV, so the ratio follows the gate
+voltage that the slow corner needs at 130 uA and hardly moves with width or
+current.
+
+*Fix.* None taken. Three attempts are recorded in ``recorded_runs.rst``
+(DTMOS junction at every corner), the best 1.25%, each needing rf_pair
+redrawn and leaving its drain capacitance within 2 fF of the 300 fF limit.
+The aim stays in ``signoff/pending``.
+
+Model's quad admittance read at half
+------------------------------------
+
+*Failed.* The first quad run for the model, its sources fed from ideal
+current sinks, gave the quad's mean output admittance as 16.6 uS at tt in
+the high range, against about 37 uS in the joint run of pair and quad, and
+the composed gain read 0.4 to 0.6 dB high.
+
+*Cause.* The pair's drain capacitance and output conductance shunt the
+quad's shared sources at the IF.
+
+*Fix.* The quad run's sources carry the pair's output conductance through a
+DC block and C_d. It now reads 30.8 uS at tt.
+
+Model's commutation efficiency from the block row
+-------------------------------------------------
+
+*Failed.* With eps taken as the quad's block row defines it, from a 10% DC
+imbalance of the source currents, the composed gain read 1.07 dB under the
+transistors at slow_cold and 1.06 dB at slow_hot in the low range. With the
+pair's drain loading the sources, the same reading rose above 1 (1.027 at
+tt).
+
+*Cause.* The quad's source admittance swings strongly over the LO cycle,
+and the RF current enters mostly while one switch is fully on, which a mean
+admittance times a DC efficiency misses. Under the loading, LO-rate current
+through it was counted as commutated.
+
+*Fix.* The model takes eps at the RF, the 10 MHz output current over
+(2/pi) times the 403 MHz current entering the quad, from the quad's own run
+with the pair's drain on its sources. The block row's eps comes from its own
+unloaded deck and is printed only. The low range now reads 0.48 to 0.60 dB
+above the transistors.
+
+Model's pair current against the mixer's
+----------------------------------------
+
+*Failed.* The model bench's 2% check of the pair's current against half the
+whole mixer's mean VSSRF current failed at the hot corners (-2.84% at
+slow_hot, -2.14% at fast_hot).
+
+*Cause.* It compared the pair's drain current with a VSSRF current that
+also carries the gates' body-source junction currents.
+
+*Fix.* It compares the VSSRF return of the pair's own run. The rest, 0.7 to
+1.95%, is the pair rectifying the LO ripple on its drains and gates.
+
+Model's pins' impedance with the drains held
+--------------------------------------------
+
+*Failed.* With the pair's drains held, the pins' impedance read
+13 - 684j ohm at tt, against about 104 - 528j ohm in the mixer, so the IIP3
+and the 1 dB point were referred through the wrong division.
+
+*Cause.* Holding the drains removes the drain-to-gate feedback.
+
+*Fix.* The pins' division is built from the pair's drain-drive run,
+a / (1 + b y21 / (Y_s + y22)), for the IIP3, the 1 dB point and the output
+side of the noise estimate.
+
+Model's 1 dB point from the bias shift alone
+--------------------------------------------
+
+*Failed.* The rectified mean current alone did not compress the blocks: at
+tt, loads lowered by up to 167 mV moved their gain by no more than 0.05 dB.
+
+*Cause.* The compression comes from the IF swing at the quad drains and
+followers on top of the shift.
+
+*Fix.* The model runs the quad, loads and followers at six RF current levels
+with the shifted mean current. The low range still reads expansion where the
+transistors compress, which ``recorded_runs.rst`` records.
+
+Noise bench output names and window
+-----------------------------------
+
+*Failed.* The split noise deck wrote no per-state files, and its LO run did
+not cover the averaging window.
+
+*Cause.* ngspice read ``op_$state.txt`` as a variable named ``state.txt``,
+and with the transient stored from 300 ns the first point fell at
+300.0056 ns.
+
+*Fix.* The names are written ``op_{$state}.txt``, and the transient is
+stored from 290 ns.
+
+Noise weight of the pins' division
+----------------------------------
+
+*Failed.* The plan expected the split noise estimate to rise by about 1 dB
+(9.6 dB at tt, 11.5 dB at slow_hot), because at 403 MHz the pins pass only
+0.87 to 0.90 of the source with the quad on the drains. The split bench gave
+8.16 and 10.24 dB.
+
+*Cause.* The quad's loading divides the signal current and the pair's noise
+current alike, so the division that weighs the pair against the source is
+the one with the drains held, 0.95 at tt. A .noise of the held quad's own
+source current at 403 MHz gave the pair's noise over the source's as 2.815,
+against 2.866 at the input side's sense, not 13% more. Leaving out the
+pair's flicker noise at the IF (18% of the old output noise at tt) then
+outweighs the rest.
+
+*Fix.* None needed. The row nf_dsb_high holds with 2.8 dB of margin at
+slow_hot, and the figure is recorded beside the old one.
+
+Planted bias-net fault voided the model's runs
+----------------------------------------------
+
+*Failed.* With LOBIAS and the sink bias exchanged in mixer_core, the model
+bench stopped on its 2% check of the pair's current (-51.8% at tt), so
+model_gain_high had no figure at any corner and signoff did not count the
+fault as caught.
+
+*Cause.* The bench exited non-zero on the check, which voids the run and
+every figure that it prints.
+
+*Fix.* The bench prints the check as a figure, pair_current_error_pct, which
+the row model_pair_current holds within 2% in both ranges. Under the fault
+the model now reads 32.7 dB from the transistors at tt, and both rows miss.

@@ -613,12 +613,31 @@ and the node overshoots by about 33 mV.
 Noise contributors
 ------------------
 
-The noise bench (``make bench BENCH=noise CORNER=tt``) prints each
-contributor's share of the output noise at 10 MHz with the quad held. Both
-states give the same shares without mismatch. The figures are from the CI run
-of 2026-12-25, with rf_pair, quad and load extracted.
+The noise bench (``make bench BENCH=noise CORNER=tt``) estimates the DSB
+noise figure from .noise runs, because ngspice has no periodic noise
+analysis. One deck holds three circuits that share only the supply and the
+RANGE pin:
 
-.. list-table:: Share of output noise, high range, quad held (%)
+- the whole mixer with the LO running, whose pair drains give their mean
+  level over 40 LO periods after 0.3 us;
+- the input side (the 200 ohm source network, rf_gate_loads, rf_pair, bias
+  and replica) with the pair's drains held at that level, for a .noise and an
+  .ac at 403 MHz of the pair's differential drain current;
+- the core with its blocks joined as in mixer_core and the quad held in each
+  switching state, for a .noise of the IF at 10 MHz, and .ac runs of the
+  loads, the followers and the share of the pair's 403 MHz current that the
+  held quad takes (bench ammeters at its sources).
+
+The source's and the pair's noise are counted at 403 MHz, so the pair's
+flicker noise at the IF is not. The loads', followers' and quad's noise at
+the IF are referred to the pins through |y21(403 MHz)|, the drain division
+|Y_s/(Y_s + Y_d)| at 403 MHz, and |Z_L || 1/Y_q| A_f at 10 MHz, with the held
+quad standing in for the switching one in Y_s and Y_q. The estimate is the
+mean static noise factor of the two states times pi^2/8. The figures below
+are from the CI run of 2026-12-25, with rf_pair, quad and load extracted.
+Both states give the same shares without mismatch.
+
+.. list-table:: Share of the noise referred to the pins, high range, quad held (%)
    :header-rows: 1
 
    * - Contributor
@@ -626,55 +645,76 @@ of 2026-12-25, with rf_pair, quad and load extracted.
      - fast_hot
      - slow_hot
      - slow_cold
-   * - Pair thermal
+   * - Pair
+     - 55.9
+     - 52.5
      - 47.7
-     - 46.2
-     - 45.3
-     - 48.4
-   * - Pair flicker
-     - 18.2
-     - 15.7
-     - 13.5
-     - 19.3
+     - 56.7
    * - Source (200 ohm)
-     - 17.4
-     - 15.1
-     - 13.0
-     - 18.2
+     - 18.8
+     - 14.1
+     - 11.7
+     - 21.7
+   * - Followers and their sinks
+     - 18.1
+     - 25.4
+     - 31.2
+     - 14.6
    * - Loads
-     - 4.6
-     - 5.3
-     - 6.3
-     - 4.3
-   * - Followers
-     - 5.2
-     - 7.3
-     - 9.4
-     - 4.4
+     - 7.0
+     - 7.8
+     - 9.1
+     - 6.7
    * - Quad
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.1
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
    * - Bias and replica
      - 0.1
      - 0.1
      - 0.1
      - 0.1
-   * - Rest (mostly follower sinks)
-     - 6.8
-     - 10.2
-     - 12.2
-     - 5.2
+   * - Pins' division at 403 MHz, drains held / on the held quad
+     - 0.955 / 0.897
+     - 0.957 / 0.905
+     - 0.946 / 0.883
+     - 0.951 / 0.885
+   * - Pins' division at 10 MHz
+     - 0.993
+     - 0.990
+     - 0.987
+     - 0.994
+   * - Referral gain against the 10 MHz static gain (dB)
+     - -0.94
+     - -0.88
+     - -0.95
+     - -1.03
    * - DSB estimate (dB)
+     - 8.16
+     - 9.43
+     - 10.24
+     - 7.55
+   * - DSB estimate of the earlier bench (dB)
      - 8.64
      - 9.76
      - 10.41
      - 8.09
 
-The held quad acts as a cascode, so its noise during the LO transitions is not
-counted. The pair's flicker noise is counted at 10 MHz, although the
-commutation moves it away from the IF, which makes that share pessimistic.
+The earlier bench ran the whole estimate at 10 MHz on mixer_core with the
+quad held, referred the source through the pins' division at 10 MHz, and
+counted the pair's flicker noise (13 to 19% of its output noise) at the IF.
+Its figures in the last line are from the CI run before the split, and a
+run of the committed earlier deck on the same day gave the same four
+figures. The split lowers the estimate by 0.17 to 0.54 dB, where the design
+review's hand estimate expected a rise to about 9.6 dB at tt and 11.5 dB at
+slow_hot. Leaving out the pair's flicker noise outweighs the rest. The
+division that weighs the pair against the source is the one with the drains
+held (0.95), because the quad's loading divides the signal current and the
+pair's noise current alike: a .noise of the held quad's own source current
+at 403 MHz at tt gave the pair's noise over the source's as 2.815, against
+2.866 at the input side's sense. The held quad acts as a cascode, so its
+noise during the LO transitions is not counted.
 
 Two-tone intercept
 ------------------
@@ -798,106 +838,207 @@ or step.
 RF compression
 --------------
 
-``make compression`` runs ``benches/sweep_conversion.sp`` at tt in both
-ranges, with one tone at 403 MHz from -40 to -5 dBm, in steps of 2.5 dB from
--30 dBm up. The deck is the conversion bench with the RF power, the LO drive
-and the RF frequency set by parameters, which it writes into its table, and
-rf_pair, quad and load are extracted. Gain is the differential IF tone at the
-IF pins over the differential RF tone at the RF pins, each read over the 1 us
-window after 0.5 us. The input 1 dB compression point is interpolated in dB
-against dBm where the gain falls 1 dB under its value at -40 dBm. The figures
-are from the run of 2026-12-25, and the CSV is
-``build/sweeps/compression.csv``.
+``make compression`` runs ``benches/sweep_conversion.sp`` at the four
+corners in both ranges, with one tone at 403 MHz from -40 to -5 dBm, in
+steps of 2.5 dB from -30 dBm up. The deck is the conversion bench with the
+RF power, the LO drive and the RF frequency set by parameters, which it
+writes into its table, and rf_pair, quad and load are extracted. Gain is the
+differential IF tone at the IF pins over the differential RF tone at the RF
+pins, each read over the 1 us window after 0.5 us. The input 1 dB
+compression point is interpolated in dB against dBm where the gain falls
+1 dB under its value at -40 dBm. The figures are from the run of 2026-12-25
+with the FEED resistor in place, and the CSV is
+``build/sweeps/compression.csv``, which also holds the supply power.
 
-.. list-table::
+.. list-table:: Gain (dB), high range
    :header-rows: 1
 
    * - RF power (dBm)
-     - Gain, high range (dB)
-     - Supply, high range (uW)
-     - Gain, low range (dB)
-     - Supply, low range (uW)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
    * - -40
      - 13.15
-     - 410.9
-     - 5.07
-     - 179.5
+     - 14.13
+     - 10.02
+     - 11.20
    * - -35
      - 13.14
-     - 414.0
-     - 5.06
-     - 180.9
+     - 14.11
+     - 10.02
+     - 11.20
    * - -30
-     - 13.10
-     - 423.8
-     - 5.05
-     - 185.7
+     - 13.11
+     - 14.02
+     - 10.00
+     - 11.17
    * - -27.5
-     - 13.05
-     - 435.3
-     - 5.02
-     - 191.2
+     - 13.07
+     - 13.85
+     - 9.98
+     - 11.15
    * - -25
-     - 12.91
-     - 455.6
-     - 4.96
-     - 201.2
+     - 12.93
+     - 13.20
+     - 9.93
+     - 11.09
    * - -22.5
-     - 12.38
-     - 491.7
-     - 4.77
-     - 219.6
+     - 12.45
+     - 11.38
+     - 9.82
+     - 10.94
    * - -20
-     - 10.74
-     - 553.9
-     - 4.15
-     - 254.6
+     - 10.91
+     - 8.00
+     - 9.46
+     - 10.42
    * - -17.5
-     - 6.98
-     - 656.3
-     - 2.24
-     - 323.7
+     - 7.24
+     - -0.28
+     - 8.18
+     - 8.80
    * - -15
-     - -1.91
-     - 798.5
-     - -2.05
-     - 460.2
+     - -1.59
+     - -23.48
+     - 5.12
+     - 5.03
    * - -12.5
-     - -12.85
-     - 881.7
-     - -18.40
-     - 689.4
+     - -12.49
+     - -39.66
+     - -0.08
+     - -0.44
    * - -10
-     - -24.52
-     - 922.2
-     - -27.15
-     - 847.7
+     - -23.95
+     - -44.97
+     - -4.98
+     - -5.21
    * - -7.5
-     - -31.39
-     - 939.9
-     - -31.88
-     - 905.1
+     - -31.33
+     - -48.63
+     - -8.94
+     - -8.89
    * - -5
-     - -33.46
-     - 944.4
-     - -35.14
-     - 924.6
-   * - Input 1 dB point (dBm)
-     - -22.14
-     -
-     - -19.89
-     -
+     - -33.57
+     - -50.73
+     - -12.28
+     - -11.78
 
-The gain falls steadily from -40 dBm, with no expansion first, and the 1 dB
-point lies at -22.1 dBm in the high range and -19.9 dBm in the low range.
-Past the knee the gain does not level off but collapses. At -15 dBm it is
-near -2 dB in both ranges, and at -5 dBm it reads -33.5 dB in the high range
-and -35.1 dB in the low range, 46.6 and 40.2 dB under the small-signal gain.
-The supply power rises with the RF level at the same time, to 944 uW in the
-high range and 925 uW in the low range, so the block draws far more current
-under a large tone. The mechanism was not examined. The figures at -40 dBm
-equal the rows of the conversion bench at tt (13.15 and 5.07 dB, 410.9 and
-179.5 uW).
+.. list-table:: Gain (dB), low range
+   :header-rows: 1
+
+   * - RF power (dBm)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - -40
+     - 5.07
+     - 6.16
+     - 2.36
+     - 3.05
+   * - -35
+     - 5.06
+     - 6.16
+     - 2.36
+     - 3.05
+   * - -30
+     - 5.05
+     - 6.14
+     - 2.35
+     - 3.03
+   * - -27.5
+     - 5.02
+     - 6.11
+     - 2.34
+     - 3.02
+   * - -25
+     - 4.96
+     - 6.02
+     - 2.31
+     - 2.97
+   * - -22.5
+     - 4.77
+     - 5.72
+     - 2.25
+     - 2.88
+   * - -20
+     - 4.15
+     - 4.67
+     - 2.04
+     - 2.62
+   * - -17.5
+     - 2.24
+     - 1.95
+     - 1.39
+     - 1.76
+   * - -15
+     - -2.05
+     - -4.68
+     - -0.57
+     - -0.72
+   * - -12.5
+     - -18.40
+     - -24.38
+     - -4.98
+     - -6.02
+   * - -10
+     - -27.15
+     - -30.40
+     - -15.70
+     - -20.14
+   * - -7.5
+     - -31.88
+     - -35.32
+     - -25.85
+     - -26.58
+   * - -5
+     - -35.14
+     - -38.62
+     - -30.14
+     - -29.66
+
+.. list-table:: Input 1 dB point (dBm), transistors against the model
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - High, transistors
+     - -22.01
+     - -24.91
+     - -19.15
+     - -19.66
+   * - High, model (compression)
+     - -20.43
+     - -24.99
+     - -17.34
+     - -16.82
+   * - Low, transistors
+     - -19.89
+     - -21.17
+     - -17.46
+     - -18.35
+   * - Low, model (expansion)
+     - -20.30
+     - -20.63
+     - -20.48
+     - -19.95
+
+The worst corner is slow_cold in the high range, which compresses by 1 dB at
+-24.9 dBm, and by 0.11 dB already at -30 dBm. The datasheet's input range
+rests on it. At tt the points lie at -22.0 dBm (high) and -19.9 dBm (low),
+against -22.1 and -19.9 dBm in the earlier record at tt alone. Every corner's gain falls steadily from
+-40 dBm, with no expansion first, and collapses past the knee, most steeply
+at slow_cold (-23.5 dB at -15 dBm in the high range), while the supply
+power rises with the RF level (1057 uW at fast_hot, high range, at -5 dBm),
+so the block draws far more current under a large tone. The figures at
+-40 dBm equal the rows of the conversion bench. The model's 1 dB point
+(see The Python model) agrees within 0.1 dB at slow_cold in the high range
+and reads 1.6 to 2.8 dB high at the other corners, and in the low range it
+reads expansion where the transistors compress.
 
 LO drive
 --------
@@ -1076,40 +1217,53 @@ The Python model
 ``model/mixer_model.py`` holds the model's equations and ``model/bench.py``
 fits them at one corner and range. The model bench is one command bench of
 ``signoff/mixer.toml`` (bench ``model``, rows model_gain_high and
-model_gain_low), so CI runs it at every corner in both ranges. It simulates
-each block through the run's own header and netlist, with rf_pair, quad and
-load extracted:
+model_gain_low), so CI runs it at every corner in both ranges. Each factor
+comes from a block simulation of its own, run through the run's header and
+netlist with rf_pair, quad and load extracted, so that its agreement with the
+whole mixer tests the physics. The conversion gain from the RF pins to the IF
+pins is
+
+``G = (2/pi) |y21(403 MHz)| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q|(10 MHz) A_f(10 MHz)``
+
+with these block runs:
 
 - an operating point of bias, replica and the pair, with the quad, the LO
   coupling and the loads above it and the LO idle;
-- rf_pair and quad together with the -40 dBm tone at 403 MHz through the
-  200 ohm network and the LO at 0 dBm through lo_coupling, the drains held at
-  the loads' DC level, over a 1 us window after 0.2 us. The IF drain current
-  gives eta times gm. A 5 mV tone at 11 MHz on the drains gives the switching
-  quad's mean output admittance, and an .ac gives the pins' impedance at
-  403 MHz;
-- a DC sweep of one DTMOS device over 0.2 V about its operating point, with
-  its drain at the mean level that the block run above gives with the LO
-  running, whose fifth-order fit over 40 mV gives g1, g2 and g3;
-- an .ac and a .noise of the load, of the followers with their bench load,
-  and of the pair with its drains held.
+- the quad alone (``benches/model/quad.sp``) with the LO at 0 dBm through
+  lo_coupling, its sources fed the pair's current and loaded by the pair's
+  drain (C_d and its output conductance), its drains at the loads' level. It
+  gives the mean quad-source level, Y_s (a 10 uA current at 403 MHz into the
+  sources), eps as the 10 MHz output current over (2/pi) times the 403 MHz
+  current that enters the quad, and Y_q (a 5 mV tone at 11 MHz on the
+  drains);
+- bias, replica, rf_pair and rf_gate_loads on the 200 ohm network with the
+  drains held at that mean level (``benches/model/pair_rf.sp``). It gives
+  y21 and the pins' division at 403 MHz, the pair's output admittance, and a
+  .noise at 403 MHz;
+- rf_pair's drain bench (``benches/rf_pair_drain.sp``) at this operating
+  point's current and drain level for C_d;
+- the quad's own block deck (``benches/quad_commutation.sp``) at this point,
+  for the block row's eps, printed only;
+- a DC sweep of one DTMOS device at the mean drain level, whose fifth-order
+  fit over 40 mV gives g1, g2 and g3;
+- an .ac and a .noise of the load, and of the followers with their bench
+  load;
+- the quad, loads and followers fed the pair's mean current and its RF
+  current at six levels (``benches/model/chain.sp``), for the 1 dB point.
 
-The conversion gain is then ``(2/pi)(eta gm)|Z_L || 1/Y_q| A_f`` from the RF pins
-to the IF pins. The IIP3 is the differential amplitude ``2 sqrt(4/3 |g1/g3|)``
-at the pins, referred to available power from 200 ohm through the pins'
-impedance, and the 1 dB point comes from the same cubic. The DSB noise
-figure is pi^2/8 times the static noise factor with the quad held, built from
-the pair's density at the pins and the loads' and followers' at the IF pins.
-The LO tone is ``(4/pi) gm dV |Z_L(393 MHz)| A_f(393 MHz)``, where dV is one
-sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch
-slope (3.356 mV um with the card's length and width scaling, 0.564 mV at
-W 320 um, L 0.3 um). The same bench then runs the conversion bench's own
-deck on the whole mixer and prints the difference.
+The quad run, the pair run and the drain bench are repeated until the pair's
+current, the drain level and the loading settle (two or three passes). The
+bench then runs the conversion bench's own deck on the whole mixer, prints
+the difference, and stops if the pair's current in its own run differs by
+more than 2% from half the whole mixer's mean VSSRF current. rf_pair and
+quad run together with the RF and the LO as before, and the eta times gm
+that they give is printed beside |y21| |Y_s/(Y_s + j w C_d)| eps as a
+diagnostic that no figure uses.
 
 ``make model-corners`` runs the bench at the four corners in both ranges and
-writes ``build/sweeps/model.csv``. The figures below are from its run of
-2026-12-25 after the sink switch change, and they equal the rows of the CI
-run.
+writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The figures
+below are from that command's run of 2026-12-25 with the FEED resistor in
+place, and the gains equal the CI run's rows.
 
 .. list-table:: Model against the transistors
    :header-rows: 1
@@ -1120,155 +1274,235 @@ run.
      - Gain, transistors (dB)
      - Difference (dB)
      - IIP3 (dBm)
-     - Pair's 1 dB expansion (dBm)
+     - 1 dB point (dBm)
      - DSB NF estimate (dB)
      - LO tone, one sigma (mV rms)
    * - tt
      - high
-     - 13.35
+     - 13.07
      - 13.15
-     - 0.20
-     - -13.7
-     - -22.8
-     - 8.81
-     - 0.099
+     - 0.08
+     - -13.5
+     - -20.4
+     - 8.33
+     - 0.098
    * - slow_cold
      - high
-     - 14.36
+     - 14.08
      - 14.13
-     - 0.22
-     - -14.2
-     - -23.4
-     - 8.22
+     - 0.05
+     - -14.1
+     - -25.0
+     - 7.72
      - 0.092
    * - slow_hot
      - high
-     - 10.25
+     - 10.11
      - 10.02
-     - 0.23
-     - -12.5
-     - -21.6
-     - 10.62
+     - 0.09
+     - -12.4
+     - -17.3
+     - 10.54
      - 0.078
    * - fast_hot
      - high
-     - 11.41
+     - 11.21
      - 11.20
-     - 0.21
-     - -12.8
-     - -21.9
-     - 9.99
-     - 0.095
+     - 0.01
+     - -12.7
+     - -16.8
+     - 9.62
+     - 0.094
    * - tt
      - low
-     - 5.34
+     - 5.58
      - 5.07
-     - 0.27
-     - -14.5
-     - -23.6
-     - 13.86
+     - 0.51
+     - -14.4
+     - -20.3
+     - 14.50
      - 0.024
    * - slow_cold
      - low
-     - 6.43
+     - 6.74
      - 6.16
-     - 0.27
-     - -15.1
-     - -24.2
-     - 12.83
+     - 0.58
+     - -15.0
+     - -20.6
+     - 13.44
      - 0.022
    * - slow_hot
      - low
-     - 2.64
+     - 2.96
      - 2.36
-     - 0.28
-     - -13.3
-     - -22.4
-     - 16.85
+     - 0.60
+     - -13.2
+     - -20.5
+     - 17.76
      - 0.019
    * - fast_hot
      - low
-     - 3.33
+     - 3.54
      - 3.05
-     - 0.28
+     - 0.48
      - -13.5
-     - -22.7
-     - 15.92
+     - -19.9
+     - 16.58
      - 0.023
 
-The model's gain sits 0.20 to 0.28 dB above the transistors at every corner
-in both ranges, inside the 1 dB of rows model_gain_high and model_gain_low.
-About 0.17 dB of it is the followers, which pass less with the LO ripple on
-their gates than in their own small-signal bench. Without the quad's output
-admittance the model read 1.0 dB high (``doc/design_failures.rst``).
-
-The other figures beside the transistor runs:
-
-.. list-table::
+.. list-table:: The model's factors
    :header-rows: 1
 
-   * - Figure
-     - Model
-     - Transistors
-     - Agreement
-   * - IIP3, high range, tt (dBm)
-     - -13.7
-     - -12.2 (``make two-tone``, levels -32.5 and -30 dBm), -13.4 at
-       -40 dBm
-     - 1.5 dB under the quoted figure, 0.3 dB under the -40 dBm level
-   * - IIP3, high range, slow_hot (dBm)
-     - -12.5
-     - -12.0 (levels -40 to -30 dBm)
-     - 0.5 dB under
-   * - Input 1 dB point, tt (dBm)
-     - pair expands by 1 dB at -22.8 (high) and -23.6 (low)
-     - compresses by 1 dB at -22.1 (high) and -19.9 (low)
-     - opposite sense, see below
-   * - DSB noise figure estimate, high range (dB)
-     - 8.81, 8.22, 10.62, 9.99
-     - 8.64, 8.09, 10.41, 9.76 (noise bench, CI run)
-     - 0.14 to 0.23 dB over, at tt, slow_cold, slow_hot and fast_hot
-   * - DSB noise figure estimate, low range (dB)
-     - 13.86, 12.83, 16.85, 15.92
-     - 13.44, 12.48, 16.39, 15.39 (noise bench, below)
-     - 0.35 to 0.53 dB over
-   * - LO tone at tt, high / low range (mV rms)
-     - 0.099 / 0.024 at one sigma
-     - 0.083 / 0.023 rms over the 30 samples of the CI run, worst
-       0.213 / 0.057
-     - 1.5 dB and 0.3 dB over the samples' rms
+   * - Corner, range
+     - abs(y21) (mS)
+     - C_d (fF)
+     - abs(Y_s) (mS)
+     - Drain division
+     - eps at the RF (block row's)
+     - abs(Y_q) (uS)
+     - abs(Z_L || 1/Y_q) (ohm)
+     - A_f
+     - eta gm, joint run / composed (mS)
+   * - tt, high
+     - 3.872
+     - 268
+     - 1.979
+     - 0.927
+     - 0.960 (0.980)
+     - 30.8
+     - 2440
+     - 0.842
+     - 3.612 / 3.445
+   * - slow_cold, high
+     - 3.902
+     - 289
+     - 1.852
+     - 0.908
+     - 0.977 (0.982)
+     - 26.4
+     - 2702
+     - 0.850
+     - 3.623 / 3.462
+   * - slow_hot, high
+     - 3.178
+     - 293
+     - 1.673
+     - 0.891
+     - 0.976 (0.976)
+     - 23.6
+     - 2186
+     - 0.833
+     - 2.828 / 2.763
+   * - fast_hot, high
+     - 3.594
+     - 246
+     - 1.990
+     - 0.938
+     - 0.951 (0.977)
+     - 36.5
+     - 2156
+     - 0.827
+     - 3.328 / 3.204
+   * - tt, low
+     - 1.829
+     - 256
+     - 0.829
+     - 0.764
+     - 1.131 (0.972)
+     - 23.8
+     - 2482
+     - 0.761
+     - 1.541 / 1.580
+   * - slow_cold, low
+     - 1.860
+     - 277
+     - 0.804
+     - 0.734
+     - 1.173 (0.970)
+     - 20.5
+     - 2744
+     - 0.776
+     - 1.549 / 1.602
+   * - slow_hot, low
+     - 1.625
+     - 278
+     - 0.760
+     - 0.711
+     - 1.167 (0.964)
+     - 19.3
+     - 2207
+     - 0.742
+     - 1.301 / 1.349
+   * - fast_hot, low
+     - 1.693
+     - 236
+     - 0.816
+     - 0.781
+     - 1.099 (0.971)
+     - 26.6
+     - 2203
+     - 0.738
+     - 1.422 / 1.452
 
-At tt the two IM3 products differ by up to 2 dB at the lowest levels, which
-a memoryless cubic cannot give, so the transistors carry a second mechanism
-besides the pair's g3. The model's figure sits between the level at -40 dBm
-and the figure quoted where the slope is 3. The disagreement with the quoted
-figure exceeds 1 dB. Its cause was not isolated, and the model's figure is
-the lower, so the stretch row is judged on the more pessimistic value.
+In the high range the composed gain lies within 0.09 dB of the transistors,
+in the low range 0.48 to 0.60 dB above them. Both are inside the 1 dB of rows
+model_gain_high and model_gain_low. The pair's current in its own run lies
+0.7 to 1.95% under half the whole mixer's (closest to the 2% stop at
+slow_cold in the high range). Drain and gate means agree, and the rest is
+the pair rectifying the 2 LO ripple on its drains (about 60 mV) and gates
+(about 7 mV), which an operating point cannot see.
 
-The pair alone expands: its g3 is positive at every corner, as an exponential
-device without a tail gives. The mixer compresses instead, because the pair's
-even-order term raises its mean current while the feeds hold the gates' mean,
-and the loads then drop more until the quad and the pair leave saturation.
-The fit's g2 predicts that rise as g2 a^2 / 2 per device for a tone of peak a
-at each gate: at tt in the high range, 47.4 mS/V and 56 mV at -20 dBm give
-73 uA per device, where the compression run's supply rises by 119 uA for
-both (60 uA per device). The same rectification explains the collapse of the
-gain above -17.5 dBm and the supply power of 944 uW at -5 dBm. The model's
-1 dB point is therefore the pair's own, labelled so, and the datasheet gives
-the transistors' compression point.
+With the block row's eps, the quad's efficiency from a DC imbalance of its
+source currents, the low range read 1.07 dB under the transistors at
+slow_cold and 1.06 dB at slow_hot (the first attempt). The quad's source
+admittance swings strongly over the LO cycle, and the RF current enters
+mostly while one switch is fully on, which a mean admittance times a DC
+efficiency misses. The model therefore takes eps at the RF, from the quad's
+own run with the pair's drain on its sources. It reads 1.10 to 1.17 in the
+low range, where the drain division is 0.71 to 0.78, and their product is
+the share of the pair's current that reaches the IF. A quad run with ideal
+sinks on its sources read Y_q at half the joint run's, and the gain 0.4 to
+0.6 dB high, because the pair's drain capacitance and output conductance
+shunt the quad's sources at the IF.
 
-The noise estimate of the model counts the pair's density at the pins, the
-loads' density shunted by the quad's output admittance, and the followers',
-and it holds the sink bias ideal. It lies 0.14 to 0.23 dB over the noise
-bench in the high range. The low range's figures come from
-``signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot
---at high_range=0`` on the same day, a run of the noise bench that no row
-reads.
+The IIP3 is the differential amplitude ``2 sqrt(4/3 |g1/g3|)`` at the pins,
+referred to available power from 200 ohm through the pins' impedance with
+the drain-to-gate feedback of the loaded pair. The pair alone expands, as an
+exponential device without a tail does, while the mixer compresses. The 1 dB
+point is where the cubic's change, ``20 log10 |1 + (3/16)(g3/g1) v^2|``,
+and the chain's change under the rectified mean current ``g2 v^2 / 8`` per
+device and the RF current add to -1 dB. The chain, not the bias shift alone,
+compresses: loads lowered by up to 167 mV moved the blocks' gain by no more
+than 0.05 dB, so the compression comes from the IF swing at the quad drains
+and followers on top of the shift. Against the transistors (RF compression
+above) the model gives the 1 dB point within 0.1 dB at slow_cold in the high
+range, 1.6 dB high at tt, and 1.8 to 2.8 dB high at the hot corners. In the
+low range it reads expansion, because the pair's cubic (+2 dB at 110 mV)
+outweighs the chain's -0.8 dB, while the transistors compress. A transient
+of the pair alone with its drains held expands by 1.8 dB at -20 dBm at tt, so
+the missing term lies in how pair and quad interact at large signal, not in
+the pair's static curve. The datasheet gives the transistors' compression.
 
-The LO tone's sigma rests on the kit's nfet_01v8 threshold mismatch alone.
-The quad's own mismatch and the drawn asymmetry add to the transistors' tone,
-and the finite LO slope at the quad takes from it, so the agreement within
-1.5 dB is as close as this estimate can be taken.
+The DSB noise estimate splits its sources as the noise bench does. The
+source's and the pair's noise are taken at 403 MHz against the division with
+the drains held, and the loads' and followers' at 10 MHz, referred through
+abs(y21), the drain division, abs(Z_L || 1/Y_q) and A_f against the division
+with the quad on the drains. The held quad's own noise is left out. In the
+high range it gives 8.33, 7.72, 10.54 and 9.62 dB at tt, slow_cold,
+slow_hot and fast_hot, against the noise bench's 8.16, 7.55, 10.24 and
+9.43 dB, and the model's earlier figures of 8.81, 8.22, 10.62 and 9.99 dB.
+The pair's flicker noise, no longer counted, outweighs the division at
+403 MHz. In the low range the model gives 14.50, 13.44, 17.76 and 16.58 dB
+(earlier 13.86, 12.83, 16.85, 15.92). No row bounds the low range, and the
+noise bench was not run there.
+
+The LO tone is ``(4/pi) g1 dV |Z_L(393 MHz)| A_f(393 MHz)``, where dV is one
+sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch
+slope (3.356 mV um with the card's length and width scaling, 0.564 mV at
+W 320 um, L 0.3 um). At tt it gives 0.098 mV (high) and 0.024 mV (low) at
+one sigma, against 0.083 and 0.023 mV rms over the 30 samples of the
+lo_feedthrough row. The quad's own mismatch and the drawn asymmetry add to
+the transistors' tone, and the LO's finite slope at the quad takes from it.
 
 The model's follower bench also explains the IF response above. In the low
 range the followers pass 0.761 at 10 MHz against 0.842 in the high range,

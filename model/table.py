@@ -8,7 +8,7 @@ from pathlib import Path
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 RANGES = [1, 0]
 COLUMNS = ["model_gain_db", "transistor_gain_db", "gain_error_db", "iip3_dbm", "p1db_dbm", "nf_dsb_db",
-           "lo_tone_mv_rms"]
+           "lo_tone_mv_rms", "pair_current_error_pct"]
 
 # Block figures behind the gain, written beside the table
 FACTORS = ["y21_ms", "drain_capacitance_ff", "source_admittance_ms", "drain_division", "efficiency",

@@ -35,8 +35,11 @@ model's block runs use the same gate loads as the whole mixer.
 A Python model of gain, noise, compression and LO feedthrough,
 `model/mixer_model.py`, is fitted at each corner and range from block
 simulations by `model/bench.py`, the `model` bench of
-`signoff/mixer.toml`, which then simulates the whole mixer and compares the
-two conversion gains.
+`signoff/mixer.toml`. Its conversion gain is composed from figures of
+separate block runs (the pair's transadmittance at 403 MHz, its drain
+capacitance, the quad's source admittance and efficiency from its own LO
+run, the loads and the followers), and the bench then simulates the whole
+mixer and compares the two conversion gains.
 
 ![Drawn core: rf_pair, quad and load](doc/layout_core.png)
 
