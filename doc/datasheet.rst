@@ -121,28 +121,28 @@ bounds.
      - at most 700 at tt
      - CI run (tt), ``make temperature`` (corners), extracted core
    * - DSB noise figure estimate, 10 MHz (dB)
-     - 8.09 (slow_cold)
-     - 8.64
-     - 10.41 (slow_hot)
+     - 7.55 (slow_cold)
+     - 8.16
+     - 10.24 (slow_hot)
      - at most 13
      - CI run, extracted core, noise (an estimate, see Noise)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
      - 0.083 (rms of the samples)
-     - 0.213
+     - 0.209
      - at most 2
      - CI run, extracted core, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
-     - -14.2 (slow_cold)
-     - -13.7
-     - -12.5 (slow_hot)
+     - -14.1 (slow_cold)
+     - -13.5
+     - -12.4 (slow_hot)
      - at least -18 (stretch)
      - CI run, model. Transistors: -12.2 at tt, -12.0 at slow_hot
        (``make two-tone``)
    * - Input 1 dB compression (dBm)
-     -
-     - -22.1
-     -
+     - -24.9 (slow_cold)
+     - -22.0
+     - -19.2 (slow_hot)
      -
      - ``make compression``, extracted core
    * - IF response, gain at 30 MHz against 1 MHz (dB)
@@ -180,9 +180,9 @@ bounds.
      - at most 220 at tt
      - CI run (tt), ``make temperature`` (corners), extracted core
    * - DSB noise figure estimate, 10 MHz (dB)
-     - 12.48 (slow_cold)
-     - 13.44
-     - 16.39 (slow_hot)
+     - 12.39 (slow_cold)
+     - 13.46
+     - 16.60 (slow_hot)
      -
      - noise bench at ``--at high_range=0``, extracted core (an estimate)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
@@ -192,16 +192,16 @@ bounds.
      - at most 2
      - CI run, extracted core, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
-     - -15.1 (slow_cold)
-     - -14.5
-     - -13.3 (slow_hot)
+     - -15.0 (slow_cold)
+     - -14.4
+     - -13.2 (slow_hot)
      -
      - ``make model-corners``, model. No transistor two-tone run in this
        range
    * - Input 1 dB compression (dBm)
-     -
+     - -21.2 (slow_cold)
      - -19.9
-     -
+     - -17.5 (slow_hot)
      -
      - ``make compression``, extracted core
    * - IF response, gain at 30 MHz against 1 MHz (dB)
@@ -236,15 +236,19 @@ Linearity
 
 The model gives the IIP3 from the pair's Taylor coefficients,
 ``2 sqrt(4/3 |g1/g3|)`` of differential amplitude at the pins, referred to available power
-from 200 ohm through the pins' impedance. It is -13.7 dBm at tt and at worst
--14.2 dBm (slow_cold) in the high range, over the stretch bar of -18 dBm. The
+from 200 ohm through the pins' impedance. It is -13.5 dBm at tt and at worst
+-14.1 dBm (slow_cold) in the high range, over the stretch bar of -18 dBm. The
 transistors' two-tone run gives -12.2 dBm at tt and -12.0 dBm at slow_hot
-where the IM3 slope is 3, and -13.4 dBm at tt from the lowest level. The
-mixer compresses by 1 dB at -22.1 dBm (high) and -19.9 dBm (low). Past
--17.5 dBm the gain collapses and the supply current rises with the tone, as
-the pair's even-order term predicts, which points at the pair's rectified
-current taking the loads' headroom. The mechanism was not probed further.
-Keep the RF input under about -25 dBm for linear operation.
+where the IM3 slope is 3, and -13.4 dBm at tt from the lowest level.
+
+The transistors compress by 1 dB at -24.9 dBm at slow_cold in the high
+range, the worst corner, and at -22.0 dBm (high) and -19.9 dBm (low) at tt
+(``make compression``, four corners in both ranges). Past the knee the gain
+collapses and the supply current rises with the tone, because the pair's
+rectified current raises its mean current while the feeds hold the gates.
+Keep the RF input at or under -30 dBm for linear operation: at slow_cold the
+gain there is 0.11 dB under its small-signal value, and at -27.5 dBm already
+0.29 dB.
 
 .. image:: plots/two_tone.png
    :alt: Two-tone fundamental and IM3 against input power
@@ -255,15 +259,20 @@ Keep the RF input under about -25 dBm for linear operation.
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate.
-The noise bench holds the quad in each switching state, runs a .noise and an
-.ac at 10 MHz against a 200 ohm source at 290 K, and multiplies the mean
-static noise factor of the two states by pi^2/8, the factor between a static
-amplifier and an ideal commutating mixer with both sidebands counted. It
-misses the quad's noise during the LO transitions and counts the pair's
-flicker noise at 10 MHz. The pair's thermal noise is about half of the
-output noise at every corner, its flicker noise 13 to 19%, the source's 13
-to 18% (``make noise-shares``).
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+from .noise runs with the quad held in each switching state, against a
+200 ohm source at 290 K. The source's and the pair's noise are taken at
+403 MHz, where the signal enters, with the pair's drains held at their mean
+level with the LO running. The loads', followers' and quad's noise is taken
+at 10 MHz and referred to the pins through the path that the signal takes
+from 403 MHz, which passes 0.9 to 1.0 dB less than the 10 MHz static gain.
+The mean static noise factor of the two states is multiplied by pi^2/8, the
+factor between a static amplifier and an ideal commutating mixer with both
+sidebands counted. The estimate misses the quad's noise during the LO
+transitions, and it leaves out the pair's flicker noise at the IF, which the
+commutation moves away. The pair gives 48 to 57% of the noise referred to
+the pins, the followers and their sinks 15 to 31%, the source 12 to 22% and
+the loads 7 to 9% (``make noise-shares``).
 
 .. image:: plots/noise_shares.png
    :alt: Output noise contributors at each corner, high range
@@ -298,18 +307,22 @@ Model
 
 ``model/mixer_model.py`` is a Python model of gain, noise, compression and
 LO feedthrough. ``model/bench.py`` fits it at each corner and range from
-block simulations (an operating point of bias, replica and pair; rf_pair and
-quad at 403 MHz with the LO through lo_coupling; a DC sweep of the pair; an
-.ac and a .noise of the load, the followers and the pair) and then runs the
-whole mixer's conversion on the extracted core. CI runs it at every corner in
-both ranges. The conversion gain is::
+separate block simulations and then runs the whole mixer's conversion on the
+extracted core. CI runs it at every corner in both ranges. The conversion
+gain is::
 
-    G = (2/pi) (eta gm) |Z_L || 1/Y_q| A_f
+    G = (2/pi) |y21| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f
 
-from the RF pins to the IF pins, where eta gm is the pair's transconductance
-with the 403 MHz current that its drain capacitance diverts, Z_L the load at
-the IF, Y_q the switching quad's mean output admittance and A_f the
-followers' gain into their load.
+from the RF pins to the IF pins. y21 is the pair's transadmittance at
+403 MHz with its drains at the mean quad-source level, from an .ac of
+rf_pair biased by bias and replica. C_d is the drain capacitance from
+rf_pair's drain bench. Y_s, eps and Y_q are the quad's mean source
+admittance at 403 MHz, its efficiency from the 403 MHz current entering it
+to the 10 MHz current leaving it, and its mean output admittance at the IF,
+all from a run of the quad alone with the LO through lo_coupling and the
+pair's drain on its sources. Z_L is the load at the IF and A_f the
+followers' gain into their load. A run of rf_pair and quad together is
+printed beside the product as a diagnostic that no figure uses.
 
 .. list-table:: Conversion gain, model against transistors (CI run)
    :header-rows: 1
@@ -318,49 +331,62 @@ followers' gain into their load.
      - High range, model / transistors (dB)
      - Low range, model / transistors (dB)
    * - tt
-     - 13.35 / 13.15
-     - 5.34 / 5.07
+     - 13.07 / 13.15
+     - 5.58 / 5.07
    * - slow_cold
-     - 14.36 / 14.13
-     - 6.43 / 6.16
+     - 14.08 / 14.13
+     - 6.74 / 6.16
    * - slow_hot
-     - 10.25 / 10.02
-     - 2.64 / 2.36
+     - 10.11 / 10.02
+     - 2.96 / 2.36
    * - fast_hot
-     - 11.41 / 11.20
-     - 3.33 / 3.05
+     - 11.21 / 11.20
+     - 3.54 / 3.05
 
-The model sits 0.20 to 0.28 dB above the transistors, inside the
-specification's 1 dB. Its other figures and their agreement with the
-transistor runs are in ``doc/recorded_runs.rst`` (The Python model). The
-model's 1 dB point is that of the pair's cubic alone, which expands, so the
-compression figure above is the transistors'.
+The model lies within 0.09 dB of the transistors in the high range and 0.48
+to 0.60 dB above them in the low range, inside the specification's 1 dB. Its
+factors, its other figures and their agreement with the transistor runs are
+in ``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point
+takes the rectified mean current as well as the pair's cubic. It agrees with
+the transistors within 0.1 dB at slow_cold in the high range and reads 1.6
+to 2.8 dB high elsewhere, and in the low range it reads expansion, so the
+compression figures above are the transistors'.
 
 DTMOS junction
 --------------
 
 Each DTMOS device's body-source junction is the base of a vertical NPN into
 the deep n-well, which the kit's models omit. The design bounds it through
-the body current and the body-source voltage with a -30 dBm tone at fast,
-1.26 V and 70 C:
+the body current and the body-source voltage with a -30 dBm tone. The
+specification bounds both at fast, 1.26 V and 70 C. The body current is
+held to the same 2% at every corner, because slow devices need the most
+gate for the same current and the gate forward-biases the junction:
 
-.. list-table::
+.. list-table:: -30 dBm at 403 MHz, worse device, CI run, extracted core
    :header-rows: 1
 
-   * - Figure, -30 dBm at fast_hot
-     - High range
-     - Low range
-     - Limit
-   * - Body current, share of drain current, worse device (%)
-     - 0.86
-     - 0.79
-     - at most 2
-   * - Body-source peak, worse device (V)
-     - 0.463
-     - 0.422
-     - at most 0.5
+   * - Corner
+     - Body current, high / low range (% of drain current)
+     - Body-source peak, high / low range (V)
+   * - fast_hot
+     - 0.86 / 0.79 (at most 2)
+     - 0.463 / 0.422 (at most 0.5)
+   * - slow_hot
+     - 1.74 / 1.59 (at most 2)
+     - 0.483 / 0.443
+   * - tt
+     - 0.09 / 0.08 (at most 2)
+     - 0.499 / 0.462
+   * - slow_cold
+     - -0.004 / -0.008 (at most 2, at least -0.1)
+     - 0.524 / 0.489
 
-These are from the CI run on the extracted core. At the crossing ss,
+slow_hot draws the most, 1.74% in the high range, over the design's aim of
+1% though under the limit. Three attempts at the pair's geometry (in
+``doc/recorded_runs.rst``) reached 1.25% at best, each at the cost of
+redrawing rf_pair. At slow_cold the junction is cold and its current a
+residue of either sign, while the body-source peak reaches 0.524 V. At the
+crossing ss,
 1.14 V, 0 C with the passives low, the high range reaches 0.524 V of
 body-source peak, but the junction is cold there and its mean current reads
 nil (-0.007%) (``make crossings``). An RF input of -10 dBm at fast_hot draws
@@ -371,12 +397,15 @@ Bias loop
 ---------
 
 A replica of one sixteenth of a pair device, in a loop through the bias
-block's FEED node (13 pF) and a native follower, sets the pair's gate. Its
-phase margin, with the RF pins on the benches' 1 nF from 100 ohm, is 75.5
-to 87.4 degrees over the corners and both ranges (CI run, row
-bias_loop_stable, at least 45). With the RF pins open, or on 2 pF or 10 pF
-from 50 ohm, it is at least 48.6 degrees (``make loop-networks``). Couple the
-RF source in with a large capacitor to keep the margin.
+block's FEED node (13 pF behind about 5.3 kOhm) and a native follower, sets
+the pair's gate. The resistor's zero near 2.3 MHz cancels the loop's second
+pole, which moves with the network on the RF pins. The phase margin is 92.8
+to 100.2 degrees with the RF pins on the benches' 1 nF from 100 ohm (CI run,
+row bias_loop_stable, at least 45), 84.6 to 100.4 degrees with the pins open
+(CI run, row bias_loop_stable_open_pins, at least 45), and at least 74.8
+degrees with 2 pF or 10 pF from 50 ohm (``make loop-networks``), at every
+corner in both ranges. Any RF coupling network of these kinds keeps the
+margin.
 
 Overdrive and power-up
 ----------------------
@@ -454,8 +483,12 @@ What is not checked
 - The gain's fall at +6 dBm of LO drive in the high range, and the gain
   collapse with supply current rise above -17.5 dBm of RF, were not probed
   beyond the model's g2.
-- The 1 dB compression point is the transistors'. The model's cubic gives
-  only the pair's expansion.
+- The 1 dB compression point is the transistors'. The model's point, from
+  the pair's cubic and the blocks' change under the rectified mean current,
+  agrees at slow_cold in the high range only, and reads expansion in the low
+  range.
+- The DTMOS body current at slow_hot (1.74%) is over the design's aim of
+  1%, though under the 2% limit.
 - Mismatch runs cover tt only, with 30 fixed seeds.
 - There is no logic, so there is no logic bench, reset test or OpenROAD
   flow.

@@ -271,7 +271,11 @@ the 60-degree aim.
 
 *Fix.* FEED's 13 pF sits behind a res_high_po of about 5.3 kOhm, whose zero
 near 2.3 MHz cancels the second pole, whichever network sets it. Every
-network now keeps 74.8 degrees or more at every corner in both ranges.
+network now keeps 74.8 degrees or more at every corner in both ranges. Seen
+from FEED through the resistor, the capacitance at 1 MHz now reads about
+10.9 pF at tt and 10.2 pF at fast_hot, under the 11 pF that a block row of
+bias reading it there would expect, so such a row must read it lower in
+frequency or on the capacitor's own node.
 
 Loop margin read at the first crossover only
 --------------------------------------------

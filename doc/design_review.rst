@@ -229,7 +229,9 @@ results are in ``recorded_runs.rst``.
      - serious
      - The gain is composed from block figures alone:
        (2/pi) |y21(f_RF)| |Y_s/(Y_s + j w C_d)| eps |Z_L parallel 1/Y_q| A_f.
-       The joint run stays as a printed diagnostic that no figure uses.
+       The joint run stays as a printed diagnostic that no figure uses. eps
+       is taken at the RF from the quad's own run, because the block row's
+       DC efficiency left the low range 1.07 dB out.
      - Rows model_gain_high and model_gain_low at every corner in both
        ranges. ``tests/test_model.py`` composes the gain from known factors.
        The model bench's log prints every factor and the diagnostic.
@@ -243,18 +245,23 @@ results are in ``recorded_runs.rst``.
        drains held at the mean quad-source level of an LO-running run, the
        output side at 10 MHz, and the pair's flicker noise at the IF is not
        counted. Still an estimate with the quad held, labelled so.
-     - Row nf_dsb_high at every corner. ``tests/test_noise.py`` (an
-       amplifier behind a known divider at both frequencies, a missing
-       frequency). Old and new figures side by side in
-       ``recorded_runs.rst``.
+     - Row nf_dsb_high at every corner (10.24 dB at worst, against 10.41 dB
+       before). ``tests/test_noise.py`` (an amplifier behind a known divider
+       at both frequencies, a missing frequency). Old and new figures side
+       by side in ``recorded_runs.rst``, with the reason the hand estimate's
+       rise did not appear.
    * - 22
      - The DTMOS junction's worst corner is slow and hot, where no locked row
        reads it.
      - slow_hot, high range, -30 dBm: body current 1.745%, Vbs 0.483 V,
        against 0.86% at fast_hot.
      - serious
-     - A project row holds the body current at every corner in both ranges.
-     - Row dtmos_body_current_corners in ``signoff/mixer.toml``.
+     - A project row holds the body current at every corner in both ranges,
+       at most 2%. The design's aim of 1% was not reached: three attempts at
+       the pair's geometry gave 1.25% at best, each needing rf_pair redrawn,
+       and the aim stays in ``signoff/pending``.
+     - Row dtmos_body_current_corners in ``signoff/mixer.toml`` (1.74% at
+       slow_hot). The attempts are recorded in ``recorded_runs.rst``.
    * - 23
      - The bias loop's margin is thin when the RF pins are not held at AC
        ground.
@@ -263,7 +270,8 @@ results are in ``recorded_runs.rst``.
      - moderate
      - A project row holds the margin with the pins open at every corner in
        both ranges. FEED's capacitor now sits behind a resistor whose zero
-       cancels the second pole.
+       cancels the second pole: 84.6 degrees at least with the pins open,
+       74.8 with any network of ``make loop-networks``.
      - Row bias_loop_stable_open_pins in ``signoff/mixer.toml``.
        ``make loop-networks``, recorded.
    * - 24
@@ -301,8 +309,9 @@ results are in ``recorded_runs.rst``.
      - Both hold the drains at the mean quad-source level of an LO-running
        run. The model bench stops when the pair's current there differs by
        more than 2% from half the whole mixer's.
-     - The model log at every corner. The noise bench refuses an input-side
-       current more than 2% from its LO run's.
+     - Row model_pair_current (within 2%, -1.95% at worst) at every corner
+       in both ranges. The noise bench refuses an input-side current more
+       than 2% from its LO run's.
    * - 28
      - A body-current row at every corner would fail a healthy design cold.
      - slow_cold: -0.007%, a residue of either sign, fails a lone maximum.

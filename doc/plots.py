@@ -415,9 +415,8 @@ def draw_compression(axes, data):
     for corner, high_range in groups:
         p1db = model_value(data["model"], corner, high_range, "p1db_dbm")
         if p1db is not None:
-            # The model's 1 dB point is the pair's cubic alone, which expands, so it is labelled as such.
             axes.axvline(p1db, color=colours[corner], linestyle="-." if high_range else ":", linewidth=0.8,
-                         label=f"model, pair's 1 dB point, {corner}, {RANGES[high_range]} ({p1db:.1f} dBm)")
+                         label=f"model's 1 dB point, {corner}, {RANGES[high_range]} ({p1db:.1f} dBm)")
     axes.set_title("Conversion gain against RF input power")
     axes.legend(fontsize=6, ncol=2)
 

@@ -16,6 +16,14 @@ model's figures were run again after it. Every other section's figures come from
 adds one device to the mismatch draws, so the 30 seeds' samples differ from
 those of the earlier runs.
 
+A resistor was later put in series with FEED's capacitor (see Bias loop with
+other RF networks). It carries no DC, and conversion gain and supply power
+moved by under 0.001 dB and 0.01 uW at tt in both ranges and at slow_hot in
+the high range. The LO tone against the tolerance, the DTMOS junction at
+every corner, the loop networks, the noise contributors, RF compression and
+the Python model were run after it, and the RANGE toggle and power-up at tt
+were repeated on it. Every other section's figures come from before it.
+
 DTMOS device size
 -----------------
 
@@ -1493,8 +1501,12 @@ slow_hot and fast_hot, against the noise bench's 8.16, 7.55, 10.24 and
 9.43 dB, and the model's earlier figures of 8.81, 8.22, 10.62 and 9.99 dB.
 The pair's flicker noise, no longer counted, outweighs the division at
 403 MHz. In the low range the model gives 14.50, 13.44, 17.76 and 16.58 dB
-(earlier 13.86, 12.83, 16.85, 15.92). No row bounds the low range, and the
-noise bench was not run there.
+(earlier 13.86, 12.83, 16.85, 15.92), against 13.46, 12.39, 16.60 and
+15.53 dB from the noise bench, run at the four corners with
+``--at high_range=0`` on the same day. No row bounds the low range. The
+model's estimate lies 0.17 to 0.30 dB over the bench in the high range and
+1.04 to 1.16 dB over it in the low range. The cause of the larger gap in
+the low range was not examined.
 
 The LO tone is ``(4/pi) g1 dV |Z_L(393 MHz)| A_f(393 MHz)``, where dV is one
 sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch

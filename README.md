@@ -59,19 +59,35 @@ res and cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot
 | Conversion gain, low range (dB) | at least -2 | 5.07 | 6.16 | 2.36 | 3.05 | core extracted, conversion |
 | Supply power, high range (uW) | at most 700 | 411.0 |  |  |  | core extracted, conversion |
 | Supply power, low range (uW) | at most 220 | 179.5 |  |  |  | core extracted, conversion |
-| DSB noise figure estimate, high range (dB) | at most 13 | 8.64 | 8.09 | 10.41 | 9.76 | core extracted, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.213 |  |  |  | core extracted, lo_leak |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.16 | 7.55 | 10.24 | 9.43 | core extracted, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.209 |  |  |  | core extracted, lo_leak |
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.86 | core extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | core extracted, dtmos |
-| Bias loop phase margin, worse range (degrees) | at least 45 | 78.2 | 75.5 | 87.1 | 85.0 | core extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.20 | 0.22 | 0.23 | 0.21 | model and core extracted, model |
-| Model gain against transistors, low range (dB) | at most 1 | 0.27 | 0.27 | 0.28 | 0.28 | model and core extracted, model |
-| IIP3, high range, stretch (dBm) | at least -18 | -13.7 | -14.2 | -12.5 | -12.8 | model, model |
+| Bias loop phase margin, worse range (degrees) | at least 45 | 94.2 | 94.8 | 92.8 | 94.1 | core extracted, loop |
+| Model gain against transistors, high range (dB) | at most 1 | 0.08 | 0.05 | 0.09 | 0.01 | model and core extracted, model |
+| Model gain against transistors, low range (dB) | at most 1 | 0.51 | 0.58 | 0.60 | 0.48 | model and core extracted, model |
+| IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.1 | -12.4 | -12.7 | model, model |
+
+The project adds rows of its own to `signoff/mixer.toml`, outside the
+specification's, where a specification row leaves a real case unread:
+
+| Project row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
+|---|---|---|---|---|---|---|
+| DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.09 / 0.08 | -0.004 / -0.008 | 1.74 / 1.59 | 0.86 / 0.79 | core extracted, dtmos |
+| Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 88.3 | 84.6 | 92.6 | 93.1 | core extracted, loop |
+| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -1.71 / -1.07 | -1.95 / -1.21 | -1.12 / -0.74 | -1.27 / -0.83 | model and core extracted, model |
 
 The noise figure is an estimate from `.noise` with the quad held in each
-switching state, because ngspice has no periodic noise analysis. The loop
-margin is read by a Tian probe at GATEFEED, between bias and replica, with
-the RF pins on the benches' network (1 nF from 100 ohm per side).
+switching state, because ngspice has no periodic noise analysis. The
+source's and the pair's noise are taken at 403 MHz and the loads',
+followers' and quad's at 10 MHz, referred to the pins through the path that
+the signal takes from 403 MHz. The loop margin is read by a Tian probe at
+GATEFEED, between bias and replica, with the RF pins on the benches' network
+(1 nF from 100 ohm per side) or open. The body current is held at every
+corner because slow devices need the most gate for the same current, and
+slow_hot draws the most. The model's block runs hold the pair's drains at
+their mean level with the LO running, and the last row checks that the pair
+carries there what it carries in the whole mixer.
 
 The drawn blocks have their own configurations and rows, each simulated on
 its extraction, from the same CI run. Each ends in SIGNOFF PASS, with zero
@@ -87,19 +103,23 @@ Every run, the mixer's and the three blocks', ends in SIGNOFF PASS. Every
 row is met with the core extracted, and the planted faults are caught: the
 replica's body on its source by converts_tt, two bias nets exchanged in
 mixer_core by model_gain_high, and an unstrapped p-well tap by rf_pair's
-LVS. `signoff/pending`, which `.ci/run` prints, lists two findings of the
-recorded runs that no row of the specification bounds: the pair runs 4 to 6%
-over 16 replicas at tt and in the low range at fast_hot, against the 3% the
-design review set, and the body-source peak reaches 0.524 V at a slow and
-cold crossing, where the junction draws no current.
+LVS. The clean-clone run of `.ci/run` took 11 min 56 s on this machine's 8 cores.
+`signoff/pending`, which `.ci/run` prints, lists three findings of the
+recorded runs that no row bounds: the pair runs 4 to 6% over 16 replicas at
+tt and in the low range at fast_hot, against the 3% the design review set;
+the body-source peak reaches 0.524 V at a slow and cold crossing, where the
+junction draws no current; and the body current at slow_hot (1.74%) misses
+the design's aim of 1%, which three recorded attempts did not reach.
 
 The datasheet, `doc/datasheet.rst`, gives the IP's pins, operating
 conditions and performance over corners, mismatch, temperature, LO drive, IF
 and RF level, with its plots in `doc/plots/`. The recorded runs
 (`doc/recorded_runs.rst`) add the corners' crossings, a 30-seed mismatch run,
-the loop margin with other networks on the RF pins, bias tracking, the RANGE
-toggle, power-up, RF overdrive, the two-tone and compression runs, and the
-model against every transistor run.
+the LO tone against the transient tolerance, the DTMOS junction at every
+corner with the attempts at its aim, the loop margin with other networks on
+the RF pins, bias tracking, the RANGE toggle, power-up, RF overdrive, the
+two-tone run, compression at every corner, and the model with its factors
+against every transistor run.
 
 ## Ports
 
