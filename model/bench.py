@@ -237,6 +237,15 @@ def replace_once(lines, old, new, deck):
     lines[found[0]:found[0] + 1] = new if isinstance(new, list) else [new]
 
 
+def block_deck(root, deck, include):
+    # Read a block bench's deck onto this run's header, netlist and point, with the run's own supply.
+    with open(os.path.join(root, deck)) as file:
+        lines = file.read().splitlines()
+    replace_once(lines, include, RUN_INCLUDES, deck)
+    replace_once(lines, ".param vdd=1.2", [], deck)
+    return lines
+
+
 def conversion_deck(root):
     # Take the conversion bench's own deck, so the transistors see exactly its stimulus, on this run's netlist.
     with open(os.path.join(root, CONVERSION_DECK)) as file:
@@ -259,10 +268,7 @@ def conversion_deck(root):
 
 def drain_deck(root, current, level):
     # Take rf_pair's drain bench at this operating point instead of its fixed 130 uA and 0.4 V.
-    with open(os.path.join(root, DRAIN_DECK)) as file:
-        lines = file.read().splitlines()
-    replace_once(lines, PAIR_INCLUDE, RUN_INCLUDES, DRAIN_DECK)
-    replace_once(lines, ".param vdd=1.2", [], DRAIN_DECK)
+    lines = block_deck(root, DRAIN_DECK, PAIR_INCLUDE)
     replace_once(lines, "vdp dp 0 dc 0.4 ac 1", f"vdp dp 0 dc {level:.6f} ac 1", DRAIN_DECK)
     replace_once(lines, "vdn dn 0 dc 0.4 ac 0", f"vdn dn 0 dc {level:.6f} ac 0", DRAIN_DECK)
     microamperes = f"{current * 1e6:.4f}"
@@ -277,10 +283,7 @@ def drain_deck(root, current, level):
 
 def efficiency_deck(root, current, lo_bias, load_drop):
     # Take the quad's commutation bench at this operating point, its sources 10 % either side of the pair's current.
-    with open(os.path.join(root, EFFICIENCY_DECK)) as file:
-        lines = file.read().splitlines()
-    replace_once(lines, COUPLING_INCLUDE, RUN_INCLUDES, EFFICIENCY_DECK)
-    replace_once(lines, ".param vdd=1.2", [], EFFICIENCY_DECK)
+    lines = block_deck(root, EFFICIENCY_DECK, COUPLING_INCLUDE)
     replace_once(lines, ".param lobias=1.0", f".param lobias={lo_bias:.6f}", EFFICIENCY_DECK)
     replace_once(lines, ".param load_drop=0.35", f".param load_drop={load_drop:.6f}", EFFICIENCY_DECK)
     replace_once(lines, "isp sp_sink 0 143u", f"isp sp_sink 0 {1.1 * current * 1e6:.4f}u", EFFICIENCY_DECK)
