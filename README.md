@@ -103,7 +103,7 @@ Every run, the mixer's and the three blocks', ends in SIGNOFF PASS. Every
 row is met with the core extracted, and the planted faults are caught: the
 replica's body on its source by converts_tt, two bias nets exchanged in
 mixer_core by model_gain_high, and an unstrapped p-well tap by rf_pair's
-LVS. The clean-clone run of `.ci/run` took 11 min 56 s on this machine's 8 cores.
+LVS. The clean-clone run of `.ci/run` took 12 min 21 s on this machine's 8 cores.
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
 recorded runs that no row bounds: the pair runs 4 to 6% over 16 replicas at
 tt and in the low range at fast_hot, against the 3% the design review set;
