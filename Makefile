@@ -13,8 +13,8 @@ help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
 	@echo "make check                              the tests, then the whole sign-off run"
 	@echo "make test                               pytest of the measurement code"
-	@echo "make layout                             draw rf_pair, quad and load into build/gds"
-	@echo "make layout-plot                        picture of the drawn core in doc/layout_core.png"
+	@echo "make layout                             draw the seven leaves into build/gds"
+	@echo "make layout-plot                        picture of the drawn leaves in doc/layout_leaves.png"
 	@echo "make signoff                            signoff run on every configuration in signoff/"
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
@@ -34,8 +34,8 @@ help:
 	@echo "make power-up                           supply ramp from zero, settling and operating point, three corners"
 	@echo "make overdrive                          -10 dBm RF tone at fast_hot, body current and recovery"
 
-# One bench at one corner
-bench:
+# One bench at one corner, on the drawn blocks that it reads
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration in signoff/, the locked limits files aside
@@ -52,7 +52,7 @@ layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/gds doc/layout_core.png
+	$(PYTHON_EXE) layout/plot.py build/gds doc/layout_leaves.png
 
 # Run every configuration, then fail if any one failed
 signoff: layout
@@ -64,27 +64,27 @@ signoff: layout
 	exit $$status
 
 # Recorded sweeps, each log kept under build/sweeps
-dtmos-sweep:
+dtmos-sweep: layout
 	mkdir -p $(SWEEPS)
 	for corner in fast_hot slow_cold tt; do \
 	  signoff sim $(CONFIG) dtmos_dc --corner $$corner || exit 1; \
 	done 2>&1 | tee $(SWEEPS)/dtmos_dc.log
 
-bias-track:
+bias-track: layout
 	mkdir -p $(SWEEPS)
 	for corner in fast_hot slow_hot tt; do \
 	  signoff sim $(CONFIG) bias_track --corner $$corner --at high_range=1 || exit 1; \
 	  signoff sim $(CONFIG) bias_track --corner $$corner --at high_range=0 || exit 1; \
 	done 2>&1 | tee $(SWEEPS)/bias_track.log
 
-range-toggle:
+range-toggle: layout
 	mkdir -p $(SWEEPS)
 	for corner in fast_hot tt; do \
 	  signoff sim $(CONFIG) range_toggle --corner $$corner || exit 1; \
 	done 2>&1 | tee $(SWEEPS)/range_toggle.log
 
 # Margin of the bias loop with the RF pins open, and with 2 pF and 10 pF from 50 ohm
-loop-networks:
+loop-networks: layout
 	mkdir -p $(SWEEPS)
 	for network in 1 2 3; do \
 	  signoff sim $(CONFIG) loop --corner tt,slow_cold,slow_hot,fast_hot --at rf_network=$$network \
@@ -96,7 +96,7 @@ loop-networks:
 CROSSINGS := cross_slow_cold_low cross_fast_hot_low_supply_low cross_fast_hot_low_supply_high cross_fast_hot_high
 
 # Every corner runs, and the target fails at the end if any row was missed.
-crossings:
+crossings: layout
 	mkdir -p $(SWEEPS)
 	for corner in $(CROSSINGS); do \
 	  signoff sim sweeps/crossings.toml conversion dtmos noise loop --corner $$corner \
@@ -107,13 +107,13 @@ crossings:
 	grep -q "missed\|not measured" $(SWEEPS)/crossings.log && exit 1 || true
 
 # LO tone of the first ten mismatch samples, which hold the worst of 60, at three tolerances
-lo-tolerance:
+lo-tolerance: layout
 	mkdir -p $(SWEEPS)
 	signoff sim $(CONFIG) lo_leak --corner tt --samples 10 --at high_range=1 --at lo_reltol=1e-3,1e-4,1e-5 \
 	  -j $(JOBS) --out $(SWEEPS)/lo_tolerance 2>&1 | tee $(SWEEPS)/lo_tolerance.log
 
 # Gain and power spread over 30 fixed mismatch seeds
-mismatch:
+mismatch: layout
 	mkdir -p $(SWEEPS)
 	signoff sim sweeps/mismatch.toml conversion --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee $(SWEEPS)/mismatch.log
@@ -133,7 +133,7 @@ TEMPERATURE_CORNERS := $(CORNERS),tt_0c,tt_27c,tt_70c
 count = $(words $(subst $(comma), ,$(1)))
 comma := ,
 
-two-tone:
+two-tone: layout
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) two_tone --corner tt,slow_hot --at high_range=1 --at ptone_dbm=$(TONE_DBM) \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/two_tone && \
@@ -141,7 +141,7 @@ two-tone:
 	    $$(( 2 * $(call count,$(TONE_DBM)) )); } 2>&1 | tee $(SWEEPS)/two_tone.log
 	tail -n 1 $(SWEEPS)/two_tone.log | grep -q "^wrote .*rows$$"
 
-compression:
+compression: layout
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner $(CORNERS) --at high_range=1,0 --at prf_dbm=$(COMPRESSION_DBM) \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/compression && \
@@ -149,7 +149,7 @@ compression:
 	    $$(( 2 * $(call count,$(CORNERS)) * $(call count,$(COMPRESSION_DBM)) )); } 2>&1 | tee $(SWEEPS)/compression.log
 	tail -n 1 $(SWEEPS)/compression.log | grep -q "^wrote .*rows$$"
 
-lo-drive:
+lo-drive: layout
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at plo_dbm=$(LO_DBM) \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/lo_drive && \
@@ -157,7 +157,7 @@ lo-drive:
 	    $$(( 2 * $(call count,$(LO_DBM)) )); } 2>&1 | tee $(SWEEPS)/lo_drive.log
 	tail -n 1 $(SWEEPS)/lo_drive.log | grep -q "^wrote .*rows$$"
 
-if-response:
+if-response: layout
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner tt --at high_range=1,0 --at frf=$(IF_RF) \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/if_response && \
@@ -165,7 +165,7 @@ if-response:
 	    $$(( 2 * $(call count,$(IF_RF)) )); } 2>&1 | tee $(SWEEPS)/if_response.log
 	tail -n 1 $(SWEEPS)/if_response.log | grep -q "^wrote .*rows$$"
 
-temperature:
+temperature: layout
 	mkdir -p $(SWEEPS)
 	{ signoff sim $(LINEARITY) sweep_conversion --corner $(TEMPERATURE_CORNERS) --at high_range=1,0 \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/temperature && \
@@ -174,14 +174,14 @@ temperature:
 	tail -n 1 $(SWEEPS)/temperature.log | grep -q "^wrote .*rows$$"
 
 # Model against the transistors at every corner, in both ranges
-model-corners:
+model-corners: layout
 	mkdir -p $(SWEEPS)
 	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(SWEEPS)/model \
 	  2>&1 | tee $(SWEEPS)/model.log
 	python3 -m model.table $(SWEEPS)/model $(SWEEPS)/model.csv
 
 # Noise contributors from the noise bench's post.log at each corner, mean of both held states
-noise-shares:
+noise-shares: layout
 	mkdir -p $(SWEEPS)
 	signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(SWEEPS)/noise_shares
 	python3 doc/plots.py noise-shares $(SWEEPS)/noise_shares $(SWEEPS)/noise_shares.csv
@@ -192,7 +192,7 @@ datasheet:
 
 # Supply ramp from zero in both ranges, LO off until the last 2 us
 # Every run goes ahead, and the target fails at the end if any post failed.
-power-up:
+power-up: layout
 	mkdir -p $(SWEEPS)
 	for corner in tt slow_cold fast_hot; do \
 	  for range in 1 0; do \
@@ -204,7 +204,7 @@ power-up:
 	! grep -q "failed\|exited with" $(SWEEPS)/power_up.log
 
 # -10 dBm RF tone from 30 to 40 us at fast_hot, LO running, in both ranges
-overdrive:
+overdrive: layout
 	mkdir -p $(SWEEPS)
 	for range in 1 0; do \
 	  echo "overdrive: corner fast_hot, high range $$range"; \

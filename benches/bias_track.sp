@@ -1,11 +1,39 @@
 Return-link mixer pair current against the DTMOS replica
-.include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param flo=393meg
 .param alo=0.6325
 
-xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+* Mixer blocks joined as in mixer_core, with bench ammeters
+* bias and replica are drawn, and their devices are renumbered in the
+* extraction, so the currents are read where the blocks meet: each pair
+* gate's feed at bias's GP and GN, and the replica's drain at FEED.
+xpair sp sn rfp rfn vssrf vdd rf_pair
+xquad outp outn sp sn glop glon 0 quad
+xload outp outn vdd 0 load
+xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xbias iref range rfp_feed rfn_feed lobias sinkbias sinkhigh feed gatefeed vdd 0 bias
+xreplica feed_replica gatefeed lobias vdd 0 replica
+xlo lop lon glop glon lobias 0 lo_coupling
+vfeedp rfp_feed rfp 0
+vfeedn rfn_feed rfn 0
+vreplica feed feed_replica 0
+
+* mixer_core's estimated wire loads
+cwsp sp 0 15f
+cwsn sn 0 15f
+cwlop glop 0 15f
+cwlon glon 0 15f
+cwoutp outp 0 20f
+cwoutn outn 0 20f
+cwifp ifp 0 30f
+cwifn ifn 0 30f
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range
 vvdd vdd 0 {vdd}
@@ -41,20 +69,18 @@ rifn if_acn 0 20k
 .control
 set num_threads=1
 * Take the pair's drain current from the VSSRF return less both gates'
-* junction currents, because the pair's devices are renumbered once drawn.
-save i(vssrf) i(vicapp) i(vicapn)
-save @r.xdut.xcore.xbias.xfeedp.rbody[i] @r.xdut.xcore.xbias.xfeedn.rbody[i]
-save @m.xdut.xcore.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
-save v(rfp) v(rfn) v(xdut.xcore.xreplica.rgate)
+* junction currents, which enter through the feeds and the coupling capacitors.
+save i(vssrf) i(vicapp) i(vicapn) i(vfeedp) i(vfeedn) i(vreplica)
+save v(rfp) v(rfn) v(xreplica.rgate)
 * 33,000 steps: 0.4 us to settle, then 100 LO periods
 tran 20p 655n 0 20p
-let body = @r.xdut.xcore.xbias.xfeedp.rbody[i] + @r.xdut.xcore.xbias.xfeedn.rbody[i] + i(vicapp) + i(vicapn)
-let replica = @m.xdut.xcore.xreplica.xreplica.msky130_fd_pr__nfet_01v8[id]
+let body = i(vfeedp) + i(vfeedn) + i(vicapp) + i(vicapn)
+let replica = i(vreplica)
 meas tran mean_source avg i(vssrf) from=400n to=654.453n
 meas tran mean_body avg body from=400n to=654.453n
 meas tran mean_replica avg replica from=400n to=654.453n
 meas tran gate_p avg v(rfp) from=400n to=654.453n
-meas tran gate_replica avg v(xdut.xcore.xreplica.rgate) from=400n to=654.453n
+meas tran gate_replica avg v(xreplica.rgate) from=400n to=654.453n
 
 * compare each pair device with 16 replicas
 let drain_ua = 1e6*(mean_source - mean_body)/2

@@ -1,5 +1,7 @@
 Return-link mixer conversion gain and supply power
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param prf_dbm=-40
@@ -11,6 +13,10 @@ Return-link mixer conversion gain and supply power
 .param alo=0.6325
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range
 vvdd vdd 0 {vdd}

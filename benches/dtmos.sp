@@ -1,5 +1,7 @@
 Return-link mixer DTMOS body current and body-source voltage
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param prf_dbm=-30
@@ -11,6 +13,10 @@ Return-link mixer DTMOS body current and body-source voltage
 .param alo=0.6325
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range
 vvdd vdd 0 {vdd}
@@ -37,6 +43,17 @@ rlon lo_srcn lon 50
 rtlop lop 0 50
 rtlon lon 0 50
 
+* Bench copies of the pair feeds, each across its own feed's terminal voltages
+* The feeds sit inside bias, whose devices are renumbered once drawn, so each
+* feed's current is read from a copy that carries exactly the same current.
+ecopygp copy_gate 0 xdut.xcore.gatefeed 0 1
+ecopyp copy_p 0 rfp 0 1
+ecopyn copy_n 0 rfn 0 1
+xcopyp copy_gate copy_p_m 0 sky130_fd_pr__res_high_po w=0.35 l=21.3
+xcopyn copy_gate copy_n_m 0 sky130_fd_pr__res_high_po w=0.35 l=21.3
+vcopyp copy_p_m copy_p 0
+vcopyn copy_n_m copy_n 0
+
 * IF loads
 cifp ifp 0 1p
 cifn ifn 0 1p
@@ -50,16 +67,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* Read each gate's feed current inside bias, which is never drawn, because
-* .probe reaches no nested instance. A missing vector stops the run.
-save v(rfp) v(rfn) i(vicapp) i(vicapn) i(vssrf)
-save @r.xdut.xcore.xbias.xfeedp.rbody[i] @r.xdut.xcore.xbias.xfeedn.rbody[i]
+save v(rfp) v(rfn) i(vicapp) i(vicapn) i(vssrf) i(vcopyp) i(vcopyn)
 * 75,000 steps: 0.5 us to settle, then a 1 us window
 tran 20p 1.5u 0 20p
 let vgp = v(rfp)
 let vgn = v(rfn)
-let ifeedp = @r.xdut.xcore.xbias.xfeedp.rbody[i]
-let ifeedn = @r.xdut.xcore.xbias.xfeedn.rbody[i]
+let ifeedp = i(vcopyp)
+let ifeedn = i(vcopyn)
 let icapp = i(vicapp)
 let icapn = i(vicapn)
 let issrf = i(vssrf)

@@ -1,5 +1,7 @@
 Return-link mixer replica bias loop gain, Tian probe at GATEFEED
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 * RF network per side: 0 is the benches' 1 nF from 100 ohm, 1 leaves the
@@ -15,6 +17,7 @@ xquad outp outn sp sn glop glon 0 quad
 xload outp outn vdd 0 load
 xlo lop lon glop glon lobias 0 lo_coupling
 xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xifpins ifp ifn vdd 0 if_pin_loads
 xbias iref range rfp rfn lobias sinkbias sinkhigh feed gatefeed_bias vdd 0 bias
 xreplica feed gatefeed_replica lobias vdd 0 replica
 

@@ -1,5 +1,7 @@
 Return-link mixer DSB noise estimate, input side at the RF and output side at the IF
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param flo=393meg
@@ -25,6 +27,8 @@ btemper temper_node 0 v=temper
 * Mixer with the LO running, for the pair's drain level
 
 xrun rfp_run rfn_run lop lon ifp_run ifn_run iref_run range vdd 0 vssrf_run mixer
+xrungates rfp_run rfn_run vdd 0 rf_gate_loads
+xrunifpins ifp_run ifn_run vdd 0 if_pin_loads
 iiref_run vdd iref_run 10u
 vssrf_run vssrf_run 0 0
 
@@ -82,6 +86,7 @@ xgates rfp rfn vdd 0 rf_gate_loads
 xquad outp outn sp_quad sn_quad glop glon 0 quad
 xload outp outn vdd 0 load
 xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xifpins ifp ifn vdd 0 if_pin_loads
 xbias iref range rfp rfn lobias sinkbias sinkhigh feed gatefeed vdd 0 bias
 xreplica feed gatefeed lobias vdd 0 replica
 iiref vdd iref 10u

@@ -1,5 +1,7 @@
 Return-link mixer power-up from an unpowered block
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param flo=393meg
@@ -8,6 +10,10 @@ Return-link mixer power-up from an unpowered block
 .param lo_start=1500u
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range, ramped together from zero
 * The DC values serve the plain operating point, the ramps the transient.

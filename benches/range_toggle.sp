@@ -1,10 +1,16 @@
 Return-link mixer RANGE toggle, gate and IF settling
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param flo=393meg
 .param alo=0.6325
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range
 * RANGE falls at 10 us and rises at 110 us, with 2 ns edges.

@@ -1,5 +1,7 @@
 Return-link mixer two-tone intermodulation
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param ptone_dbm=-30
@@ -21,6 +23,10 @@ Return-link mixer two-tone intermodulation
 .csparam range_high={high_range}
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
+
+* junctions and wires that the drawn blocks leave out
+xgates rfp rfn vdd 0 rf_gate_loads
+xifpins ifp ifn vdd 0 if_pin_loads
 
 * supply, reference and range
 vvdd vdd 0 {vdd}

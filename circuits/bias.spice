@@ -24,7 +24,7 @@ xsinkoff SINKHIGH rangeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS mirror bank, 0.625 uA per 8 um finger
+* PMOS mirror bank, 0.625 uA per 8 um unit
 * Low-threshold devices, because the standard pfet needs over 1 V of gate at
 * long L and this current. W/L of 4 per finger keeps them in weak inversion,
 * saturated from about 0.1 V, for the LO bias output near VDD. L 2 um holds
@@ -32,12 +32,15 @@ xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 * voltage than the diode. The diode holds 4 units, the fixed bank 5 and the
 * switched bank 8, so FEED carries 3.125 uA in the low range and 8.125 uA
 * in the high range to the replica (1/16 of 50 and 130 uA).
-xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
-+ ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbank FEED pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5
-+ ad=6.96 as=6.96 pd=49.74 ps=49.74
-xbankhigh FEED hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
-+ ad=9.28 as=11.6 pd=66.32 ps=82.9
+* Each unit is drawn as two 4 um fingers on its own drain strip, so the units
+* can be interleaved about the diode in one row; the row's end dummies are
+* tied off and carry no current. Shared source strips count half to each side.
+xpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
+xbank FEED pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10
++ ad=5.8 as=5.8 pd=42.9 ps=42.9
+xbankhigh FEED hgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * Range switch on the switched bank's gate
 * Switching the gate rather than the drain keeps the switch out of the
@@ -83,8 +86,8 @@ xcfeed4 feedcap VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * LO bias, 1.875 uA into a quad-density diode plus 140 kOhm
 * The 0.26 V across the resistors holds the quad sources above 0.2 V at the
 * LO zero crossing.
-xlobank LOBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xlobank LOBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6
++ ad=3.48 as=3.48 pd=25.74 ps=25.74
 xlr1 LOBIAS lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xlr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xlr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3

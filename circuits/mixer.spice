@@ -8,7 +8,6 @@ xlo LOP LON lop_g lon_g lobias VSS lo_coupling
 * Mixer without its LO coupling, quad gates as ports
 .subckt mixer_core RFP RFN GLOP GLON LOBIAS IFP IFN IREF RANGE VDD VSS VSSRF
 xpair sp sn RFP RFN VSSRF VDD rf_pair
-xgates RFP RFN VDD VSS rf_gate_loads
 xquad outp outn sp sn GLOP GLON VSS quad
 xload outp outn VDD VSS load
 xbuf outp outn IFP IFN sinkbias sinkhigh VDD VSS if_buffer

@@ -2,13 +2,14 @@
 
 .subckt replica FEED GATEFEED LOBIAS VDD VSS
 * Replica, 1/16 of one pair device
-* Two 10 um fingers like the pair's, source strip shared in the middle.
+* Two 10 um fingers like the pair's, drawn drain-source-drain around one
+* inner source strip of 0.29 um.
 xreplica rdrain rgate VSS rgate sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2
 + ad=5.8 as=2.9 pd=41.16 ps=20.58
 
-* P-well to deep n-well junction, a tenth of one pair device's
-* Given as sidewall on a vanishing area, as in rf_gate_loads.
-xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
+* The replica's p-well sits on deep n-well on VDD. Extraction gives its
+* area capacitance; it leaves out a few fF of junction sidewall on rgate and
+* a reverse leakage that the kit's pw2dn card puts far under a nanoampere.
 
 * Cascode on the LO bias
 * At the quad's current density it would hold the replica's drain where the
@@ -18,13 +19,16 @@ xrdnw rgate VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=38
 xcascode FEED LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* Replica gate feed, 18 units of the pair's feed in series
-* The replica's one shared source strip is 1/18 of a pair device's 18 strips
+* Replica gate feed, 21 units of the pair's feed in series
+* The replica's one inner source strip is 1/18 of a pair device's 18 strips
 * in area. The kit's junction model also counts each strip's edge away from
 * the gate, and only the pair has such edges (10 um on each of its four outer
-* strips), so a pair device draws 20.8 times the replica's junction current
-* and its gate sits 2.8 mV under the replica's at slow_hot. With 16 units the
-* drawn pair ran 2.5% under 16 replicas at fast_hot.
+* strips), so a pair device draws about 20.8 times the replica's junction
+* current. Drawn and extracted, 21 units drop 1.004 times the pair feed's drop
+* at slow_hot and fast_hot (replica_junction), where 18 units drop 0.92 times.
+* In the whole mixer (make bias-track) 21 units hold the two gates within
+* 0.25 mV at every corner, where 18 units leave the pair's gate up to 2.8 mV
+* low at slow_hot.
 xrf1 GATEFEED rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
@@ -42,5 +46,8 @@ xrf14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf16 rf15 rf16 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf17 rf16 rf17 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
-xrf18 rf17 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf18 rf17 rf18 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf19 rf18 rf19 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf20 rf19 rf20 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
+xrf21 rf20 rgate VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 .ends replica

@@ -12,12 +12,15 @@ capacitors, and nfet_01v8_lvt source followers drive the IF off the block.
 RANGE selects a high bias range for the link and a low range for listening.
 
 Every figure below names the run that made it and whether it comes from the
-Python model, from the schematic, or from the whole mixer with rf_pair, quad
-and load extracted (C only, Magic) and the other blocks simulated as
-schematics with junction areas and estimated wire loads. The last is called
-"extracted core" below. "CI run" is ``.ci/run`` of 2026-12-25 on a clean
-clone, which runs ``signoff run`` on every configuration in ``signoff/``. The
-other runs are the make targets named beside each figure, recorded in
+Python model, from the schematic, or from the whole mixer with its leaves
+extracted (C only, Magic). "Extracted leaves" means all seven leaves
+extracted, with the wires between blocks estimated. "Extracted core" means
+rf_pair, quad and load extracted and bias, replica, if_buffer and
+lo_coupling simulated as schematics with junction areas and estimated wire
+loads, as in the make-target runs made before those four were drawn. "CI
+run" is ``.ci/run`` of 2026-12-25 on a clean clone with all seven leaves
+drawn, which runs ``signoff run`` on every configuration in ``signoff/``.
+The other runs are the make targets named beside each figure, recorded in
 ``doc/recorded_runs.rst``.
 
 Pins
@@ -109,33 +112,34 @@ bounds.
      - Limit
      - Source
    * - Conversion gain, 403 MHz to 10 MHz (dB)
-     - 10.02 (slow_hot)
-     - 13.15
-     - 14.13 (slow_cold)
+     - 10.75 (slow_hot)
+     - 13.29
+     - 14.38 (slow_cold)
      - at least 6
-     - CI run, extracted core, conversion
+     - CI run, extracted leaves, conversion
    * - Supply power, LO drive excluded (uW)
      - 363.0 (slow_hot)
-     - 411.0
+     - 417.0
      - 451.2 (fast_hot)
      - at most 700 at tt
-     - CI run (tt), ``make temperature`` (corners), extracted core
+     - CI run (tt, extracted leaves), ``make temperature`` (corners,
+       extracted core)
    * - DSB noise figure estimate, 10 MHz (dB)
-     - 7.55 (slow_cold)
-     - 8.16
-     - 10.24 (slow_hot)
+     - 7.44 (slow_cold)
+     - 8.10
+     - 9.85 (slow_hot)
      - at most 13
-     - CI run, extracted core, noise (an estimate, see Noise)
+     - CI run, extracted leaves, noise (an estimate, see Noise)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
-     - 0.083 (rms of the samples)
-     - 0.209
+     - 0.087 (rms of the samples)
+     - 0.218
      - at most 2
-     - CI run, extracted core, lo_leak
+     - CI run, extracted leaves, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
-     - -14.1 (slow_cold)
+     - -14.0 (slow_cold)
      - -13.5
-     - -12.4 (slow_hot)
+     - -12.3 (slow_hot)
      - at least -18 (stretch)
      - CI run, model. Transistors: -12.2 at tt, -12.0 at slow_hot
        (``make two-tone``)
@@ -168,17 +172,18 @@ bounds.
      - Limit
      - Source
    * - Conversion gain, 403 MHz to 10 MHz (dB)
-     - 2.36 (slow_hot)
-     - 5.07
-     - 6.16 (slow_cold)
+     - 2.76 (slow_hot)
+     - 5.12
+     - 6.36 (slow_cold)
      - at least -2
-     - CI run, extracted core, conversion
+     - CI run, extracted leaves, conversion
    * - Supply power, LO drive excluded (uW)
      - 159.0 (slow_cold)
-     - 179.5
+     - 180.7
      - 195.9 (fast_hot)
      - at most 220 at tt
-     - CI run (tt), ``make temperature`` (corners), extracted core
+     - CI run (tt, extracted leaves), ``make temperature`` (corners,
+       extracted core)
    * - DSB noise figure estimate, 10 MHz (dB)
      - 12.39 (slow_cold)
      - 13.46
@@ -187,10 +192,10 @@ bounds.
      - noise bench at ``--at high_range=0``, extracted core (an estimate)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
-     - 0.023 (rms of the samples)
-     - 0.057
+     - 0.024 (rms of the samples)
+     - 0.058
      - at most 2
-     - CI run, extracted core, lo_leak
+     - CI run, extracted leaves, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
      - -15.0 (slow_cold)
      - -14.4
@@ -294,9 +299,9 @@ Thirty fixed mismatch seeds at tt (``make mismatch``, extracted core) give:
    * - Supply power (uW)
      - 383.9 to 457.5
      - 168.2 to 198.7
-   * - LO tone at the IF, untrimmed (mV rms), CI run
-     - 0.213 worst
-     - 0.057 worst
+   * - LO tone at the IF, untrimmed (mV rms), CI run, extracted leaves
+     - 0.218 worst
+     - 0.058 worst
 
 The spread comes mostly from the pair current, which follows the replica's
 small area. The LO tone comes mostly from the pair's threshold mismatch. There
@@ -308,7 +313,7 @@ Model
 ``model/mixer_model.py`` is a Python model of gain, noise, compression and
 LO feedthrough. ``model/bench.py`` fits it at each corner and range from
 separate block simulations and then runs the whole mixer's conversion on the
-extracted core. CI runs it at every corner in both ranges. The conversion
+extracted leaves. CI runs it at every corner in both ranges. The conversion
 gain is::
 
     G = (2/pi) |y21| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f
@@ -324,27 +329,27 @@ pair's drain on its sources. Z_L is the load at the IF and A_f the
 followers' gain into their load. A run of rf_pair and quad together is
 printed beside the product as a diagnostic that no figure uses.
 
-.. list-table:: Conversion gain, model against transistors (CI run)
+.. list-table:: Conversion gain, model against transistors (CI run, extracted leaves)
    :header-rows: 1
 
    * - Corner
      - High range, model / transistors (dB)
      - Low range, model / transistors (dB)
    * - tt
-     - 13.07 / 13.15
-     - 5.58 / 5.07
+     - 13.20 / 13.29
+     - 5.62 / 5.12
    * - slow_cold
-     - 14.08 / 14.13
-     - 6.74 / 6.16
+     - 14.31 / 14.38
+     - 6.92 / 6.36
    * - slow_hot
-     - 10.11 / 10.02
-     - 2.96 / 2.36
+     - 10.79 / 10.75
+     - 3.33 / 2.76
    * - fast_hot
-     - 11.21 / 11.20
-     - 3.54 / 3.05
+     - 11.52 / 11.52
+     - 3.62 / 3.14
 
 The model lies within 0.09 dB of the transistors in the high range and 0.48
-to 0.60 dB above them in the low range, inside the specification's 1 dB. Its
+to 0.58 dB above them in the low range, inside the specification's 1 dB. Its
 factors, its other figures and their agreement with the transistor runs are
 in ``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point
 takes the rectified mean current as well as the pair's cubic. It agrees with
@@ -362,34 +367,34 @@ specification bounds both at fast, 1.26 V and 70 C. The body current is
 held to the same 2% at every corner, because slow devices need the most
 gate for the same current and the gate forward-biases the junction:
 
-.. list-table:: -30 dBm at 403 MHz, worse device, CI run, extracted core
+.. list-table:: -30 dBm at 403 MHz, worse device, CI run, extracted leaves
    :header-rows: 1
 
    * - Corner
      - Body current, high / low range (% of drain current)
      - Body-source peak, high / low range (V)
    * - fast_hot
-     - 0.86 / 0.79 (at most 2)
-     - 0.463 / 0.422 (at most 0.5)
+     - 0.87 / 0.79 (at most 2)
+     - 0.465 / 0.422 (at most 0.5)
    * - slow_hot
-     - 1.74 / 1.59 (at most 2)
-     - 0.483 / 0.443
+     - 1.77 / 1.60 (at most 2)
+     - 0.487 / 0.446
    * - tt
-     - 0.09 / 0.08 (at most 2)
+     - 0.10 / 0.08 (at most 2)
      - 0.499 / 0.462
    * - slow_cold
-     - -0.004 / -0.008 (at most 2, at least -0.1)
-     - 0.524 / 0.489
+     - -0.0002 / -0.004 (at most 2, at least -0.1)
+     - 0.525 / 0.490
 
-slow_hot draws the most, 1.74% in the high range, over the design's aim of
+slow_hot draws the most, 1.77% in the high range, over the design's aim of
 1% though under the limit. Three attempts at the pair's geometry (in
 ``doc/recorded_runs.rst``) reached 1.25% at best, each at the cost of
 redrawing rf_pair. At slow_cold the junction is cold and its current a
-residue of either sign, while the body-source peak reaches 0.524 V. At the
-crossing ss,
-1.14 V, 0 C with the passives low, the high range reaches 0.524 V of
-body-source peak, but the junction is cold there and its mean current reads
-nil (-0.007%) (``make crossings``). An RF input of -10 dBm at fast_hot draws
+residue of either sign, while the body-source peak reaches 0.525 V. At the
+crossing ss, 1.14 V, 0 C with the passives low, the high range reaches
+0.526 V of body-source peak, but the junction is cold there and its mean
+current reads nil (-0.002%) (``signoff sim sweeps/crossings.toml dtmos``,
+extracted leaves). An RF input of -10 dBm at fast_hot draws
 far more (``make overdrive``, see Overdrive and power-up). These two cases lie
 outside the specification's bound and are written down, not limited.
 
@@ -399,12 +404,12 @@ Bias loop
 A replica of one sixteenth of a pair device, in a loop through the bias
 block's FEED node (13 pF behind about 5.3 kOhm) and a native follower, sets
 the pair's gate. The resistor's zero near 2.3 MHz cancels the loop's second
-pole, which moves with the network on the RF pins. The phase margin is 92.8
-to 100.2 degrees with the RF pins on the benches' 1 nF from 100 ohm (CI run,
-row bias_loop_stable, at least 45), 84.6 to 100.4 degrees with the pins open
-(CI run, row bias_loop_stable_open_pins, at least 45), and at least 74.8
-degrees with 2 pF or 10 pF from 50 ohm (``make loop-networks``), at every
-corner in both ranges. Any RF coupling network of these kinds keeps the
+pole, which moves with the network on the RF pins. The phase margin is 92.3
+to 98.3 degrees with the RF pins on the benches' 1 nF from 100 ohm (CI run,
+extracted leaves, row bias_loop_stable, at least 45), 81.0 to 98.5 degrees
+with the pins open (CI run, row bias_loop_stable_open_pins, at least 45),
+and at least 74.8 degrees with 2 pF or 10 pF from 50 ohm (``make
+loop-networks``, extracted core), at every corner in both ranges. Any RF coupling network of these kinds keeps the
 margin.
 
 Overdrive and power-up
@@ -434,7 +439,7 @@ A change of RANGE settles with a time constant of 16 to 24 us, set by the
 Area
 ----
 
-Area is reported and binds nothing. The drawn core measures:
+Area is reported and binds nothing. The drawn leaves measure:
 
 .. list-table::
    :header-rows: 1
@@ -445,37 +450,48 @@ Area is reported and binds nothing. The drawn core measures:
    * - rf_pair
      - 52.43 x 16.48
      - 864
+   * - replica
+     - 41.86 x 22.36
+     - 936
    * - quad
      - 6.67 x 13.87
      - 93
+   * - lo_coupling
+     - 62.11 x 30.46
+     - 1892
    * - load
      - 54.21 x 39.81
      - 2158
+   * - if_buffer
+     - 24.80 x 23.27
+     - 577
+   * - bias
+     - 132.00 x 88.57
+     - 11691
 
-bias, replica, if_buffer and lo_coupling are not drawn, so the IP's whole
-area is not known. Their MIM capacitors alone take about 8300 um2 of plate
-(four of 40 x 40 um and one of 30 x 30 um in bias, two of 22.2 x 22.2 um in
-lo_coupling).
+The leaves add up to about 18200 um2. They are not yet placed in one macro,
+so the IP's whole area, with its supply ring and the wires between blocks,
+is not known.
 
-.. image:: layout_core.png
-   :alt: Drawn core, rf_pair, quad and load
+.. image:: layout_leaves.png
+   :alt: Drawn leaves, left to right rf_pair, replica, quad, lo_coupling, load, if_buffer and bias
 
 What is not checked
 -------------------
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis,
   and the estimate misses the quad's noise during the LO transitions.
-- Only rf_pair, quad and load are drawn and extracted, with capacitance only
-  (no resistance, no inductance). bias, replica, if_buffer and lo_coupling
-  are schematics with junction areas and estimated wire loads, and the top
-  level is not drawn, so its wiring is estimated.
+- Every leaf is drawn and extracted, with capacitance only (no resistance,
+  no inductance). The leaves are not yet placed in one macro, so the wires
+  between blocks are estimated capacitors.
 - The parasitic vertical NPN of each DTMOS device is not in the kit's models.
   It is bounded through the body current and the body-source voltage only.
-- The pair runs 4 to 6% over 16 replicas at tt and in the low range at
-  fast_hot, against the 3% that the design review set for tracking
-  (``make bias-track``). Every gain row holds with these currents.
+- The pair runs 4.8 to 7.1% over 16 replicas with the LO running, against
+  the 3% that the design review set for tracking (``make bias-track``). With
+  the LO at 1 mV it reads -1.1% at tt. Every gain row holds with these
+  currents.
 - At the crossing ss, 1.14 V, 0 C with the passives low, the body-source peak
-  reaches 0.524 V with a -30 dBm tone. The specification bounds it at fast,
+  reaches 0.526 V with a -30 dBm tone. The specification bounds it at fast,
   1.26 V, 70 C, and the junction draws no current there.
 - The two-tone run covers the high range at tt and slow_hot only. At tt the
   two third-order products differ by up to 2 dB at low levels, a cause that
@@ -487,7 +503,7 @@ What is not checked
   the pair's cubic and the blocks' change under the rectified mean current,
   agrees at slow_cold in the high range only, and reads expansion in the low
   range.
-- The DTMOS body current at slow_hot (1.74%) is over the design's aim of
+- The DTMOS body current at slow_hot (1.77%) is over the design's aim of
   1%, though under the 2% limit.
 - Mismatch runs cover tt only, with 30 fixed seeds.
 - There is no logic, so there is no logic bench, reset test or OpenROAD

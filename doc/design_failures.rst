@@ -445,3 +445,88 @@ every figure that it prints.
 *Fix.* The bench prints the check as a figure, pair_current_error_pct, which
 the row model_pair_current holds within 2% in both ranges. Under the fault
 the model now reads 32.7 dB from the transistors at tt, and both rows miss.
+
+Bias row's loss guard at a tenth of omega C
+-------------------------------------------
+
+*Failed.* The bias bench was first to refuse its FEED capacitance whenever
+Re(Y) at FEED exceeded a tenth of omega C, so that a loop left closed could
+not pass. With the loop opened at GATEFEED for AC, the extracted bias reads
+Re(Y) at 0.098 (low range) and 0.178 (high range) of omega C at tt, so a
+correct drawing would have failed.
+
+*Cause.* With the loop open, FEED still sees the mirror bank's output
+conductance (about 1.1 uS in the high range) and the 5.3 kOhm zero resistor
+in series with the 13 pF, whose loss at 100 kHz is omega squared C squared R
+(about 0.36 uS). Against omega C of 8.2 uS these are 0.09 to 0.20 of it.
+
+*Fix.* The guard sits at half of omega C. With the loop closed (the break
+inductor and capacitor made 1 pH and 1 aF in a scratch copy of the bench,
+schematic at tt, slow_hot and fast_hot in both ranges) the ratio reads 3.6
+to 22.4, so a closed loop still prints no capacitance.
+
+Benches lost their device vectors
+---------------------------------
+
+*Failed.* The dtmos, overdrive and bias_track benches read the gate feeds'
+currents and the replica's drain current as device vectors
+(``@r.xdut.xcore.xbias.xfeedp.rbody[i]``, ``@m...xreplica...[id]``). In the
+extracted bias and replica the devices are renumbered, so the vectors vanish.
+
+*Cause.* Magic names extracted devices by position, not by the schematic's
+instance names.
+
+*Fix.* dtmos and overdrive copy the feed voltage and both gate voltages onto
+bench copies of the feed unit with an ammeter each, and a pytest case checks
+that the copies match bias's feed units. bias_track joins the leaves itself,
+as mixer_core does, with ammeters between bias and each pair gate and
+between bias and the replica, and a pytest case checks that its joins match
+mixer_core's. Before the switch, at fast_hot on the schematic, both readings
+gave the same body currents (1299.69 and 1299.76 nA high, 468.93 and
+468.90 nA low) and the same figures (0.863% high, 0.788% low).
+
+Replica chain of 18 units
+-------------------------
+
+*Failed.* With the replica drawn drain-source-drain around one inner source
+strip, the 18-unit feed chain dropped 0.921 times the pair feed's drop at
+slow_hot and 0.922 at fast_hot (replica_junction, extracted), under the
+row's 0.95.
+
+*Cause.* The kit's junction model counts each source strip's edge away from
+the gate as well as its area. Only the pair's four outer source strips have
+such edges, so a pair device draws about 20.8 times the replica's junction
+current, not the 18 times of the strips' areas alone.
+
+*Fix.* The chain has 21 units, which drop 1.004 times the pair feed's drop at
+slow_hot and fast_hot. The source-drain-source variant, a patch applied to a
+scratch copy (``sweeps/replica_source_drain_source.patch``), reads 1.79 to
+1.80 and fails the row, so the row sees the strip arrangement.
+
+Pair over its replica with the LO running
+-----------------------------------------
+
+*Failed.* With bias and replica drawn and 21 feed units, ``make bias-track``
+reads the pair at +4.8 to +7.1% over 16 replicas, against the 3% aim, though
+the two gates agree within 0.25 mV at every corner.
+
+*Cause.* The LO's ripple at the pair's drains (the quad's common sources)
+raises the pair's mean current, and the replica's drain sits at DC behind
+its cascode. With the LO at 1 mV instead of 0 dBm, at tt in the high range,
+the same deck reads -1.1%.
+
+*Fix.* None yet. The 18-unit chain reads a smaller worst case (5.9%), only
+because its 2.8 mV gate offset at slow_hot cancels part of the LO's excess
+at the hot corners, and it fails the replica row, so the 21-unit chain
+stays. Every gain row holds with these currents, and bias_track stays in
+``signoff/pending``.
+
+Drawing runs of bias, replica and if_buffer
+-------------------------------------------
+
+*Not recorded.* The first drawings of bias, replica and if_buffer were made
+in sessions that were stopped before they reported, so the DRC, LVS or
+extraction failures met in them, if any, are not known. The first runs
+recorded here, ``signoff run`` of each block's configuration on the modules
+as they were left, gave zero DRC errors and an LVS match for all three.
+lo_coupling was clean in Magic DRC and netgen LVS on its first run.

@@ -8,7 +8,9 @@ converted, its netlists, benches and figures were read again together with
 the updated plan (replica loop, layout, block rows, model), and findings 9 to
 19 came from that second round. The third round read the drawn core, the
 model and the datasheet, ran corners outside the lock and new mismatch
-draws, and gave findings 20 to 33. Each finding below was fixed in the plan. The
+draws, and gave findings 20 to 33. Findings 34 to 39 came from reading the
+drawing plan for bias and replica against the as-built circuits and the
+kit's junction cards. Each finding below was fixed in the plan. The
 last column names the row, pytest case or recorded run that covers it. Rows
 run in every ``signoff run``, and recorded runs are make targets whose
 results are in ``recorded_runs.rst``.
@@ -298,8 +300,12 @@ results are in ``recorded_runs.rst``.
      - serious
      - Junction models and estimated wires live in levels that the benches
        add, never in a drawn cell's reference.
-     - Covered when if_buffer, replica and the macro are drawn, which comes
-       next: LVS of every drawn block and of the macro.
+     - LVS of every drawn leaf: the follower junctions moved to
+       ``circuits/if_pin_loads.spice`` and the gate junctions stay in
+       ``circuits/rf_gate_loads.spice``, both added by the decks. The replica
+       body fault is one slip in ``circuits/replica.spice`` and
+       ``layout/replica.py``, built by ``make layout`` and caught by
+       converts_tt. The macro's LVS comes with the macro.
    * - 27
      - y21 and the input-side noise would be read with the pair's drains at
        the loads' level.
@@ -324,22 +330,28 @@ results are in ``recorded_runs.rst``.
      - serious
      - Rows that the drawing moves, each run once on the schematic and once
        extracted.
-     - Covered when bias, replica and if_buffer are drawn, which comes next.
+     - Rows feed_capacitance (bias), replica_junction_match (replica) and
+       input_capacitance (if_buffer), each run once on the schematic and once
+       extracted at tt (recorded runs, Drawn blocks): bias and if_buffer move
+       by 5% and 12%. The replica's row is covered by finding 39.
    * - 30
      - The replica drawn like the pair's units would double its source
        junction, unseen by LVS.
      - The pair's units end in sources, and netgen drops junction areas.
      - serious
      - The replica is drawn drain-source-drain around one inner source strip.
-     - Covered when the replica is drawn, which comes next: its junction-ratio
-       row and ``make bias-track``.
+     - Row replica_junction_match; the source-drain-source variant fails it
+       at 1.79 to 1.80. ``make bias-track`` with 18 and 21 units (recorded
+       runs, Pair current against the replica).
    * - 31
      - The noise, loop and junction benches cannot run on a flat macro.
      - They reach the quad gates, GATEFEED and the gate feeds inside it.
      - moderate
      - signoff/mixer.toml keeps the extracted leaves, and the macro's own row
        judges the wires between blocks.
-     - Covered when the macro is drawn, which comes next.
+     - signoff/mixer.toml lists all seven leaves with their layouts, so
+       the noise, loop and dtmos benches run on extracted leaves. The
+       macro's row comes with the macro.
    * - 32
      - The output-side noise referred through the 10 MHz static gain is
        underweighted.
@@ -355,5 +367,68 @@ results are in ``recorded_runs.rst``.
      - About 100 core-minutes by hand once the macro is drawn.
      - moderate
      - A timed clean-clone run decides.
-     - Covered when the macro is drawn, which comes next. The clean-clone
-       time of each CI run is in the README.
+     - The clean-clone time of each CI run is in the README, now with all
+       seven leaves drawn. The macro's time comes with the macro.
+   * - 34
+     - The bias row would read FEED's capacitance where the loop's zero
+       biases it.
+     - At 1 MHz the 5.3 kOhm zero resistor in series with the 13 pF reads
+       10.2 to 10.9 pF, under the 11 pF floor.
+     - serious
+     - FEED's capacitance is read at 100 kHz.
+     - Row feed_capacitance at every corner in both ranges, 12.16 to
+       15.61 pF extracted; schematic against extraction at tt in the recorded
+       runs (Drawn blocks).
+   * - 35
+     - The replica's junction is about 1/20.8 of a pair device's, not 1/18.
+     - The kit counts source edges away from the gate, which only the pair's
+       outer strips have. The 18-unit chain leaves the pair's gate 2.8 mV
+       low at slow_hot.
+     - serious
+     - The row reads N times the replica's junction current over a pair
+       device's. The chain has 21 units.
+     - Row replica_junction_match (1.004 at the hot corners with 21 units,
+       0.92 with 18). ``make bias-track`` with both chains, recorded.
+   * - 36
+     - The noise bench repeated mixer_core's estimated wire loads.
+     - When those loads leave mixer_core, NF would be judged on another
+       circuit than the gain.
+     - moderate
+     - The noise bench's loads follow mixer_core's.
+     - ``tests/test_decks.py`` compares the blocks, joins and estimated loads
+       of ``benches/noise.sp`` and ``benches/bias_track.sp`` with
+       mixer_core's.
+   * - 37
+     - The model's whole-gain agreement in the high range is two errors of
+       opposite sign.
+     - The pair and quad product reads 0.20 to 0.41 dB under the joint run
+       in the high range, the IF side 0.23 to 0.35 dB over the chain run.
+     - moderate
+     - Each interface becomes a project row within 0.25 dB, with ε from the
+       current measured into the quad.
+     - Not yet covered: the two interface rows and the pytest case come
+       with the model's next revision.
+   * - 38
+     - The bias row would read the replica loop's transconductance, not
+       FEED's capacitance.
+     - With the loop closed, the lag of about 74 uS of loop gm takes some
+       2.7 pF off Im(Y)/omega at 100 kHz.
+     - serious
+     - The bench breaks the loop at GATEFEED for AC only, with a bench
+       inductor and capacitor, and refuses a lossy reading. The plan's guard
+       at a tenth of omega C failed the correct drawing (0.18 at tt, high
+       range), so the guard sits at half of omega C (design failures, Bias
+       row's loss guard).
+     - Row feed_capacitance. A closed loop, made in a scratch copy, reads
+       3.6 to 22.4 of omega C and prints no capacitance (recorded runs,
+       Drawn blocks).
+   * - 39
+     - The replica row's blindness test would call a working row blind.
+     - Its schematic carries the drawn strips' areas and its figure is DC,
+       so extraction and schematic agree to four digits (1.00623 against
+       1.00639 at tt).
+     - moderate
+     - Sensitivity is shown by the source-drain-source variant on a scratch
+       copy.
+     - That run, recorded: 1.785 at fast_hot and 1.802 at slow_hot, which
+       fails the row.

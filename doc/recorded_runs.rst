@@ -3,8 +3,7 @@ Recorded runs
 
 These runs are make targets outside CI, except the tables of the drawn
 blocks and the noise contributors, which come from the CI run. Each section
-names the run that made its figures and whether rf_pair, quad and load were
-extracted. Run the target again after any change to the circuits it names.
+names the run that made its figures and which leaves were extracted. Run the target again after any change to the circuits it names.
 
 A pfet was put beside the nfet that switches the followers' sink halves
 (see Power-up) after most of these runs. It carries no current once the sink
@@ -90,16 +89,22 @@ the drain current, with rf_pair, quad and load extracted (CI run of
 Pair current against the replica
 --------------------------------
 
-``make bias-track`` runs ``benches/bias_track.sp``, the whole mixer with the
-LO running and the RF source idle, rf_pair, quad and load extracted. Over 100
-LO periods after 0.4 us it averages the VSSRF return less both gates'
-junction currents (feed resistors and bench coupling capacitors), which
-gives each pair device's drain current, and the replica's drain current. It
-prints the pair's excess over 16 replicas and the pair gate's offset from the
-replica gate. The figures below are from the run of 2026-12-25 on the commit
-that feeds the replica gate through 18 units.
+``make bias-track`` runs ``benches/bias_track.sp``, which joins the mixer's
+leaves as mixer_core does, with bench ammeters between bias and each pair
+gate and between bias and the replica, all seven leaves extracted. The LO
+runs and the RF source is idle. Over 100 LO periods after 0.4 us it averages
+the VSSRF return less both gates' junction currents (through the feeds and
+the bench coupling capacitors), which gives each pair device's drain
+current, and the replica's drain current at FEED. It prints the pair's
+excess over 16 replicas and the pair gate's offset from the replica gate.
 
-.. list-table::
+The figures below are from two runs of 2026-12-25 on the drawn bias and
+replica, the bench at fast_hot, slow_hot and tt in both ranges, once with
+the replica's feed chain of 21 units, as committed, and once with 18 units in
+a scratch copy whose ``circuits/replica.spice`` and ``layout/replica.py``
+both held 18.
+
+.. list-table:: Feed chain of 21 units
    :header-rows: 1
 
    * - Corner
@@ -111,60 +116,120 @@ that feeds the replica gate through 18 units.
      - Pair over 16 replicas
    * - fast_hot
      - high
-     - 144.95
-     - 1.24
-     - 8.959
-     - -2.1
-     - +1.13%
+     - 150.94
+     - 1.30
+     - 8.910
+     - +0.23
+     - +5.88%
    * - slow_hot
      - high
-     - 125.44
-     - 2.16
-     - 8.081
-     - -2.8
-     - -2.98%
+     - 137.43
+     - 2.40
+     - 8.199
+     - +0.24
+     - +4.77%
    * - tt
      - high
-     - 139.46
-     - 0.12
-     - 8.366
-     - -0.4
-     - +4.19%
+     - 141.84
+     - 0.14
+     - 8.403
+     - +0.11
+     - +5.50%
    * - fast_hot
      - low
-     - 56.87
+     - 57.76
      - 0.45
-     - 3.382
-     - -1.0
-     - +5.11%
+     - 3.369
+     - +0.10
+     - +7.13%
    * - slow_hot
      - low
-     - 50.58
-     - 0.80
-     - 3.143
-     - -1.5
-     - +0.57%
+     - 53.83
+     - 0.86
+     - 3.192
+     - +0.13
+     - +5.41%
    * - tt
      - low
-     - 54.78
+     - 55.29
      - 0.05
-     - 3.234
-     - -0.1
-     - +5.88%
+     - 3.247
+     - +0.06
+     - +6.42%
 
-The high range holds the pair within 3% of 16 replicas at fast_hot and
-slow_hot, the case of the design review's second finding, although slow_hot
-sits at the edge. The replica's feed has 18 units because the drawn pair has
-18 source strips per device, and with 16 units the pair read 2.5% low at
-fast_hot. The gate offsets stay under 3 mV. What remains is put down to
-two effects that the static replica does not see: the pair's drains ride
-above the replica's cascoded drain over the LO cycle (50 mV more drain
-voltage raises the current by 2.3% at L 0.3 um, a DC check outside the
-benches), and the quad's common sources couple a ripple into the pair gates
-that raises their mean junction current when hot. The tt corner in both
-ranges and the low range at fast_hot miss 3%. The gain rows hold at every
-corner with these currents, and the misses are listed in
-``signoff/pending``.
+.. list-table:: Feed chain of 18 units
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Pair device (uA)
+     - Junction current per gate (uA)
+     - Replica (uA)
+     - Gate offset (mV)
+     - Pair over 16 replicas
+   * - fast_hot
+     - high
+     - 143.23
+     - 1.22
+     - 8.914
+     - -2.06
+     - +0.42%
+   * - slow_hot
+     - high
+     - 128.24
+     - 2.22
+     - 8.208
+     - -2.81
+     - -2.35%
+   * - tt
+     - high
+     - 139.98
+     - 0.14
+     - 8.404
+     - -0.40
+     - +4.11%
+   * - fast_hot
+     - low
+     - 56.26
+     - 0.44
+     - 3.370
+     - -0.99
+     - +4.33%
+   * - slow_hot
+     - low
+     - 51.73
+     - 0.82
+     - 3.193
+     - -1.52
+     - +1.26%
+   * - tt
+     - low
+     - 55.00
+     - 0.05
+     - 3.247
+     - -0.13
+     - +5.86%
+
+With 21 units the two gates agree within 0.25 mV at every corner, as the
+replica row predicts (the chain drops 1.004 times the pair feed's drop at
+the hot corners), and the pair runs 4.8 to 7.1% over 16 replicas. With 18
+units the pair's gate sits up to 2.8 mV under the replica's when hot, which
+takes some of that excess away at the hot corners only: the worst case is
+5.9% at tt in the low range, where the junction draws nothing. The 21-unit
+chain is kept, because the 18-unit chain fails the replica row (0.92) and
+its better figures come from one error cancelling another at two corners.
+
+The excess is the LO's. The same deck at tt in the high range with the LO at
+1 mV peak instead of 0 dBm reads the pair at 132.88 uA against 16 replicas of
+8.401 uA, -1.1%. With the LO running, the quad's common sources, which are
+the pair's drains, ride over the LO cycle above the replica's cascoded
+drain, and they couple a ripple into the pair's gate-body nodes that the
+exponential device rectifies. A static replica sees neither. Before bias and
+replica were drawn, the bench of that time (which read device vectors) with
+18 units read +4.19% and +5.88% at
+tt, +1.13% and +5.11% at fast_hot and -2.98% and +0.57% at slow_hot (high and
+low range). The gain rows hold at every corner with these currents, and
+bias_track stays in ``signoff/pending``.
 
 DTMOS junction at every corner
 ------------------------------
@@ -480,8 +545,12 @@ Drawn blocks
 Each drawn block has its own configuration in ``signoff/``, which
 ``signoff run`` checks for DRC (Magic's full rules and the kit's KLayout
 deck), LVS (Magic extraction and netgen) and one row of its own, simulated on
-the C-only extraction. The figures are from the CI run of 2026-12-25
-(``signoff run`` on each configuration, all three SIGNOFF PASS).
+the C-only extraction. The figures of rf_pair, quad and load are from the CI
+run of 2026-12-25 before the other four leaves were drawn. Those of bias,
+replica, if_buffer and lo_coupling are from ``signoff sim`` of each block's
+bench at the four corners on 2026-12-25, extracted, after ``signoff run`` of
+each configuration had ended in SIGNOFF PASS. Where a row runs both ranges
+or both tail currents, both figures are given, low range first.
 
 .. list-table::
    :header-rows: 1
@@ -514,6 +583,89 @@ the C-only extraction. The figures are from the CI run of 2026-12-25
      - 37.7
      - 61.1
      - 60.2
+   * - bias
+     - 132.00 x 88.57
+     - FEED capacitance at 100 kHz, loop open for AC, 11 to 16 pF
+     - 13.65 / 13.76
+     - 15.18 / 15.61
+     - 12.16 / 12.22
+     - 12.20 / 12.25
+   * - replica
+     - 41.86 x 22.36
+     - Chain drop over pair feed drop, 0.95 to 1.05 at slow_hot and fast_hot
+     - 1.0062
+     - 1.0070
+     - 1.0044
+     - 1.0038
+   * - if_buffer
+     - 24.80 x 23.27
+     - Input capacitance at 10 MHz, at most 120 fF
+     - 39.61 / 33.48
+     - 38.15 / 32.34
+     - 40.78 / 33.83
+     - 41.71 / 35.08
+   * - lo_coupling
+     - 62.11 x 30.46
+     - LO at the quad gates over the pins, at least 0.85 (tail 50 / 130 uA)
+     - 0.9617 / 0.9605
+     - 0.9658 / 0.9647
+     - 0.9570 / 0.9556
+     - 0.9567 / 0.9554
+
+Each new block's bench was run once on the schematic and once extracted at
+tt, to show that its row reads the drawing.
+
+.. list-table:: Schematic against extraction at tt
+   :header-rows: 1
+
+   * - Block
+     - Schematic
+     - Extracted
+     - Change
+   * - bias (pF, low / high range)
+     - 12.98 / 13.06
+     - 13.65 / 13.76
+     - +0.67 / +0.71
+   * - if_buffer (fF, low / high range)
+     - 35.57 / 29.93
+     - 39.61 / 33.48
+     - +4.04 / +3.55
+   * - lo_coupling (tail 50 / 130 uA)
+     - 0.9703 / 0.9690
+     - 0.9617 / 0.9605
+     - -0.0086 / -0.0086
+   * - replica
+     - 1.00639
+     - 1.00623
+     - -0.00016
+
+The replica's schematic carries the drawn strips' junction areas and
+perimeters, and its row is a DC figure, so a faithful drawing agrees with it
+to four digits. Its sensitivity was shown by one run of the
+source-drain-source variant, ``sweeps/replica_source_drain_source.patch``
+applied to a scratch copy and drawn by ``make layout``: ``signoff run`` of
+``signoff/replica.toml`` read 1.785 at fast_hot and 1.802 at slow_hot and
+failed the row, against the plan's hand estimate of about 3.4.
+
+The bias bench opens the replica loop at GATEFEED for AC with a 1 H bench
+inductor and a 1 uF bench capacitor and refuses a reading whose Re(Y) at FEED
+exceeds half of omega C. The open loop reads 0.10 (low range) and 0.18 (high
+range) of omega C at tt. With the break made 1 pH and 1 aF in a scratch copy,
+so that the loop stays closed, the schematic read 3.6 to 22.4 at tt,
+slow_hot and fast_hot, and no capacitance was printed. The bench's DC mirror
+ratio, FEED's current over the reference's share, reads 0.973 (slow_cold,
+high range) to 1.096 (fast_hot, high range). It is a diagnostic, since a
+capacitance-only extraction cannot move it.
+
+The follower wells' junctions on IFP and IFN are not in the extraction,
+which holds only their area capacitance. They sit in
+``circuits/if_pin_loads.spice``, sized from the drawn wells (68.0 um2 and
+33.2 um of edge each), and the benches add that level as they add
+``circuits/rf_gate_loads.spice``. The replica's well sits on its gate, an
+inner node. Its area capacitance is extracted, and what is left out, a few
+femtofarads of junction sidewall on the replica gate and a reverse leakage
+that the kit's p-well to deep n-well card puts far under a nanoampere, is
+not modelled.
 
 The rf_pair drain bench holds each gate-body node at AC ground. On the
 schematic the same bench reads 226.9, 247.7, 247.4 and 204.4 fF, so the
@@ -556,6 +708,88 @@ VDD on top of the capacitor itself, which looks like a double count, because
 the top plate lies between met4 and met3. If so, the extracted IF pole reads
 some 4% low, on the safe side of the 25 MHz bound. This was seen in a scratch
 extraction and has not been settled.
+
+Gain with every leaf drawn
+--------------------------
+
+The CI run of 2026-12-25 with all seven leaves extracted is set here against
+the CI run before bias, replica, if_buffer and lo_coupling were drawn.
+
+.. list-table:: Conversion gain (dB)
+   :header-rows: 1
+
+   * - Range
+     - Leaves extracted
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - high
+     - rf_pair, quad, load
+     - 13.15
+     - 14.13
+     - 10.02
+     - 11.20
+   * - high
+     - all seven
+     - 13.29
+     - 14.38
+     - 10.75
+     - 11.52
+   * - low
+     - rf_pair, quad, load
+     - 5.07
+     - 6.16
+     - 2.36
+     - 3.05
+   * - low
+     - all seven
+     - 5.12
+     - 6.36
+     - 2.76
+     - 3.14
+
+To see what moved, the conversion bench was run at slow_hot in both ranges
+with configurations that differ from ``signoff/mixer.toml`` only in which
+leaves are simulated from their schematics (scratch copies of the
+configuration, ``signoff sim ... conversion --corner slow_hot``), and once
+in a scratch copy whose replica chain held 18 units.
+
+.. list-table:: Conversion gain at slow_hot (dB)
+   :header-rows: 1
+
+   * - Netlist
+     - High range
+     - Low range
+   * - All seven leaves extracted, 21 feed units
+     - 10.745
+     - 2.756
+   * - bias from its schematic, the rest extracted
+     - 10.645
+     - 2.654
+   * - replica from its schematic, the rest extracted
+     - 10.687
+     - 2.706
+   * - if_buffer from its schematic, the rest extracted
+     - 10.768
+     - 2.806
+   * - lo_coupling from its schematic, the rest extracted
+     - 10.748
+     - 2.759
+   * - bias, replica, if_buffer and lo_coupling from their schematics
+     - 10.612
+     - 2.658
+   * - All seven leaves extracted, 18 feed units
+     - 10.196
+     - 2.495
+
+The 21-unit chain gives 0.55 dB (high) and 0.26 dB (low) of the rise at
+slow_hot, because the pair's gate no longer sits up to 2.8 mV under the
+replica's (see Pair current against the replica). The rest, 0.18 and
+0.13 dB, is the extraction of the four new leaves (0.13 and 0.10 dB against
+their schematics, with 21 units) and the schematic changes made for the
+drawing (the bias bank's fingers, the LO coupling's resistor units and plate
+orientation), which were not split further.
 
 RANGE toggle
 ------------

@@ -1,15 +1,22 @@
-# Mixer core layout
+# Mixer leaf layouts
 
 import os
 import sys
 
 import klayout.db as db
 
+import bias
+import if_buffer
+import lo_coupling
 import load
 import quad
+import replica
 import rf_pair
 
-BLOCKS = {"rf_pair": rf_pair, "quad": quad, "load": load}
+BLOCKS = {
+    "rf_pair": rf_pair, "quad": quad, "load": load, "bias": bias,
+    "replica": replica, "if_buffer": if_buffer, "lo_coupling": lo_coupling,
+}
 
 
 def main(folder):

@@ -76,15 +76,15 @@ def resistor(cell, layout, x0, y0):
             x0 + RES_WIDTH - 50, top - (-55 if low else 30))
 
 
-def capacitor(cell, layout, x1, y1):
-    x2 = x1 + CAP_SIDE
-    y2 = y1 + CAP_SIDE
+def capacitor(cell, layout, x1, y1, side=CAP_SIDE):
+    x2 = x1 + side
+    y2 = y1 + side
     box(cell, layout, "capm", x1, y1, x2, y2)
     box(cell, layout, "met4", x1 + 195, y1 + 195, x2 - 195, y2 - 195)
 
     # contact the top plate on a 0.4 um grid
-    for i in range((CAP_SIDE - 900 - 200) // 400 + 1):
-        for j in range((CAP_SIDE - 900 - 200) // 400 + 1):
+    for i in range((side - 900 - 200) // 400 + 1):
+        for j in range((side - 900 - 200) // 400 + 1):
             x = x1 + 450 + 400 * i
             y = y1 + 450 + 400 * j
             box(cell, layout, "via3", x, y, x + 200, y + 200)

@@ -90,36 +90,62 @@ def strip_center(j):
     return STRIP / 2 + j * PITCH
 
 
-def draw_unit(layout, layers):
-    unit = layout.create_cell("rf_pair_unit")
-
+def draw_gates(cell, layers, fingers, diff_width):
     # Draw diffusion and implant
-    box(unit, layers["diff"], 0, 0, DIFF_WIDTH, FINGER_WIDTH)
-    box(unit, layers["nsdm"], -0.125, -0.125, DIFF_WIDTH + 0.125, FINGER_WIDTH + 0.125)
+    box(cell, layers["diff"], 0, 0, diff_width, FINGER_WIDTH)
+    box(cell, layers["nsdm"], -0.125, -0.125, diff_width + 0.125, FINGER_WIDTH + 0.125)
 
     # Draw fingers, end dummies and gate bars
     # The end dummies are poly only, tied to the bars, so they add no
-    # junction on VSSRF.
+    # junction on the sources.
     bar_low = FINGER_WIDTH + BAR_GAP
     dummy_left = -DUMMY_GAP - LENGTH
-    dummy_right = DIFF_WIDTH + DUMMY_GAP + LENGTH
-    for i in range(FINGERS):
+    dummy_right = diff_width + DUMMY_GAP + LENGTH
+    for i in range(fingers):
         x = STRIP + i * PITCH
-        box(unit, layers["poly"], x, -BAR_GAP, x + LENGTH, bar_low)
-    for x in (dummy_left, DIFF_WIDTH + DUMMY_GAP):
-        box(unit, layers["poly"], x, -BAR_GAP, x + LENGTH, bar_low)
+        box(cell, layers["poly"], x, -BAR_GAP, x + LENGTH, bar_low)
+    for x in (dummy_left, diff_width + DUMMY_GAP):
+        box(cell, layers["poly"], x, -BAR_GAP, x + LENGTH, bar_low)
     for y in (bar_low, -BAR_GAP - BAR_HEIGHT):
-        box(unit, layers["poly"], dummy_left, y, dummy_right, y + BAR_HEIGHT)
+        box(cell, layers["poly"], dummy_left, y, dummy_right, y + BAR_HEIGHT)
 
     # Contact both gate bars
     first = STRIP + LENGTH / 2
-    last = STRIP + (FINGERS - 1) * PITCH + LENGTH / 2
+    last = STRIP + (fingers - 1) * PITCH + LENGTH / 2
     for y in (BAR_CENTER, FINGER_WIDTH - BAR_CENTER):
-        for i in range(FINGERS):
+        for i in range(fingers):
             x = STRIP + i * PITCH + LENGTH / 2
-            box(unit, layers["licon"], x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        box(unit, layers["npc"], first - 0.185, y - 0.185, last + 0.185, y + 0.185)
-        box(unit, layers["li"], 0.2, y - 0.125, DIFF_WIDTH - 0.2, y + 0.125)
+            box(cell, layers["licon"], x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        box(cell, layers["npc"], first - 0.185, y - 0.185, last + 0.185, y + 0.185)
+        box(cell, layers["li"], 0.2, y - 0.125, diff_width - 0.2, y + 0.125)
+
+
+def draw_tap_ring(cell, layers, dbu, diff_width):
+    # Draw the body tap ring around one diffusion
+    inner = (-RING_SIDE, -RING_END, diff_width + RING_SIDE, FINGER_WIDTH + RING_END)
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    sides = [
+        (outer[0], outer[1], inner[0], outer[3]),
+        (inner[2], outer[1], outer[2], outer[3]),
+        (inner[0], outer[1], inner[2], inner[1]),
+        (inner[0], inner[3], inner[2], outer[3]),
+    ]
+    for side in sides:
+        box(cell, layers["tap"], *side)
+        box(cell, layers["li"], *side)
+    region = db.Region(db.DBox(*outer).to_itype(dbu)) - db.Region(db.DBox(*inner).to_itype(dbu))
+    cell.shapes(layers["psdm"]).insert(region.sized(int(round(0.125 / dbu))))
+    middle_x = (outer[0] + inner[0]) / 2
+    middle_y = (outer[1] + inner[1]) / 2
+    for x in (middle_x, diff_width - middle_x):
+        cuts(cell, layers["licon"], "licon", x, outer[1] + 0.06, outer[3] - 0.06, 0.34)
+    for y in (middle_y, FINGER_WIDTH - middle_y):
+        cut_row(cell, layers["licon"], "licon", y, inner[0] + 0.12, inner[2] - 0.12, 0.34)
+
+
+def draw_unit(layout, layers):
+    unit = layout.create_cell("rf_pair_unit")
+    draw_gates(unit, layers, FINGERS, DIFF_WIDTH)
 
     # Draw source and drain strips
     # Drains reach up to the drain rail and sources down to the mirrored
@@ -149,26 +175,7 @@ def draw_unit(layout, layers):
         box(unit, layers["met1"], x - 0.16, BAR_CENTER - 0.16, x + 0.16, BAR_CENTER + 0.16)
         via1(unit, layers, x, BAR_CENTER)
 
-    # Draw body tap ring
-    inner = (-RING_SIDE, -RING_END, DIFF_WIDTH + RING_SIDE, FINGER_WIDTH + RING_END)
-    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
-    sides = [
-        (outer[0], outer[1], inner[0], outer[3]),
-        (inner[2], outer[1], outer[2], outer[3]),
-        (inner[0], outer[1], inner[2], inner[1]),
-        (inner[0], inner[3], inner[2], outer[3]),
-    ]
-    for side in sides:
-        box(unit, layers["tap"], *side)
-        box(unit, layers["li"], *side)
-    region = db.Region(db.DBox(*outer).to_itype(layout.dbu)) - db.Region(db.DBox(*inner).to_itype(layout.dbu))
-    unit.shapes(layers["psdm"]).insert(region.sized(int(round(0.125 / layout.dbu))))
-    middle_x = (outer[0] + inner[0]) / 2
-    middle_y = (outer[1] + inner[1]) / 2
-    for x in (middle_x, DIFF_WIDTH - middle_x):
-        cuts(unit, layers["licon"], "licon", x, outer[1] + 0.06, outer[3] - 0.06, 0.34)
-    for y in (middle_y, FINGER_WIDTH - middle_y):
-        cut_row(unit, layers["licon"], "licon", y, inner[0] + 0.12, inner[2] - 0.12, 0.34)
+    draw_tap_ring(unit, layers, layout.dbu, DIFF_WIDTH)
     return unit
 
 

@@ -17,6 +17,7 @@ EFFICIENCY_DECK = os.path.join("benches", "quad_commutation.sp")
 COUPLING_INCLUDE = ".include ../circuits/lo_coupling.spice"
 MIXER_INCLUDE = ".include ../circuits/mixer.spice"
 PAIR_INCLUDE = ".include ../circuits/rf_pair.spice"
+LEVEL_INCLUDES = [".include ../circuits/rf_gate_loads.spice", ".include ../circuits/if_pin_loads.spice"]
 RUN_INCLUDES = [".include header.spice", ".include cells.spice", ".include point.spice"]
 
 RF = model.RF
@@ -254,6 +255,10 @@ def conversion_deck(root):
         raise MeasurementError(f"{CONVERSION_DECK} no longer includes the mixer as '{MIXER_INCLUDE}'")
     replace_once(lines, MIXER_INCLUDE, RUN_INCLUDES + [f".include {os.path.join(root, 'circuits', 'mixer.spice')}"],
                  CONVERSION_DECK)
+
+    # drop the deck's own copies of the levels, which the run's netlist already holds
+    for level in LEVEL_INCLUDES:
+        replace_once(lines, level, [], CONVERSION_DECK)
 
     # save the pair's return current beside the bench's own vectors
     saves = [line for line in lines if line.startswith("save ")]

@@ -53,7 +53,7 @@ INPUT_GROUPS = {
 }
 OUTPUT_GROUPS = {
     "loads": [("xload",)],
-    "followers": [("xbuf",)],
+    "followers": [("xbuf",), ("xifpins",)],
     "quad": [("xquad",)],
 }
 

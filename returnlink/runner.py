@@ -7,6 +7,8 @@ import subprocess
 from returnlink.measure import MeasurementError
 from returnlink.noise import read_values
 
+LEVELS = ["rf_gate_loads.spice", "if_pin_loads.spice"]
+
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -47,6 +49,12 @@ class Runner:
                 raise MeasurementError(f"{variable} names {source}, which does not exist")
             if os.path.abspath(source) != os.path.abspath(target):
                 shutil.copyfile(source, target)
+
+        # Add the levels that model what the drawn blocks leave out, which no configuration lists as cells.
+        with open(os.path.join(self.folder, "cells.spice"), "a") as netlist:
+            for name in LEVELS:
+                with open(os.path.join(self.root, "circuits", name)) as level:
+                    netlist.write("\n" + level.read())
         with open(os.path.join(self.folder, ".spiceinit"), "w") as file:
             file.write(SPICE_INIT)
 

@@ -466,6 +466,8 @@ def test_missing_or_garbled_block_result_fails(tmp_path, spoil):
 
 CONVERSION_TEXT = """Title
 .include ../circuits/mixer.spice
+.include ../circuits/rf_gate_loads.spice
+.include ../circuits/if_pin_loads.spice
 .param vdd=1.2
 .param high_range=1
 .param prf_dbm=-40
@@ -485,6 +487,7 @@ def test_conversion_deck_takes_the_bench_stimulus(tmp_path):
     assert ".param vdd=" not in deck and ".param high_range=" not in deck
     assert ".param prf_dbm=-40" in deck
     assert f".include {tmp_path}/circuits/mixer.spice" in deck
+    assert "rf_gate_loads.spice" not in deck and "if_pin_loads.spice" not in deck
     assert deck.index(".include header.spice") < deck.index(".include point.spice")
     assert "save v(rfp) v(rfn) i(vvdd) i(vssrf)\n" in deck
     assert deck.index("let ipair = i(vssrf)") < deck.index("wrdata conversion.txt rfd ifd isupply ipair")

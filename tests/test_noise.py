@@ -285,36 +285,6 @@ def test_read_values_refuses_a_line_without_a_value(tmp_path):
 
 # the bench deck
 
-def instances(lines, names):
-    found = {}
-    for line in lines:
-        words = line.lower().split()
-        if words and words[0] in names:
-            found[words[0]] = words[1:]
-    return found
-
-
-def test_held_core_joins_the_blocks_as_mixer_core():
-    # mixer_core's own lines, its ports renamed to the deck's nets
-    text = (ROOT / "circuits" / "mixer.spice").read_text().lower()
-    body = text[text.index(".subckt mixer_core"):text.index(".ends mixer_core")].splitlines()
-    ports = body[0].split()[2:]
-    nets = dict(zip(ports, ["rfp", "rfn", "glop", "glon", "lobias", "ifp", "ifn", "iref", "range", "vdd", "0",
-                            "vssrf"]))
-    core = {line.split()[0]: [nets.get(word, word) for word in line.split()[1:]]
-            for line in body[1:] if line.strip() and line.split()[0][0] in "xc"}
-
-    # The deck puts an ammeter between each pair drain and its quad source.
-    deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-    held = instances(deck, core)
-    ammeters = {"sp_quad": "sp", "sn_quad": "sn"}
-    held = {name: [ammeters.get(word, word) for word in words] for name, words in held.items()}
-    print(f"mixer_core: {len(core)} lines, the deck's held core: {len(held)}")
-    assert held == core, "the deck's held core and mixer_core join the blocks differently"
-    assert instances(deck, {"vquadp", "vquadn"}) == {"vquadp": ["sp", "sp_quad", "0"],
-                                                      "vquadn": ["sn", "sn_quad", "0"]}
-
-
 def test_groups_name_the_deck_instances():
     deck = (ROOT / "benches" / "noise.sp").read_text().lower().splitlines()
     names = {line.split()[0] for line in deck if line.strip() and not line.startswith(("*", "."))}

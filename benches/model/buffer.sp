@@ -5,6 +5,7 @@ Return-link mixer model, IF followers with their load
 
 * followers driven from the loads' DC level, sinks on the bias voltages
 xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xifpins ifp ifn vdd 0 if_pin_loads
 vvdd vdd 0 {vdd}
 vinp outp 0 dc {out_p} ac 0.5
 vinn outn 0 dc {out_n} ac -0.5

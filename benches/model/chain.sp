@@ -12,6 +12,7 @@ xquad outp outn sp sn glop glon 0 quad
 xlo lop lon glop glon lobias 0 lo_coupling
 xload outp outn vdd 0 load
 xbuf outp outn ifp ifn sinkbias sinkhigh vdd 0 if_buffer
+xifpins ifp ifn vdd 0 if_pin_loads
 vvdd vdd 0 {vdd}
 vlobias lobias 0 {lo_bias}
 vsinkbias sinkbias 0 {sink_bias}

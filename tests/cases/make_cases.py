@@ -260,6 +260,7 @@ def held_contributions(state, values, skip=()):
         mos(devices, f"xbuf.xs{side}", NFET, values["sink"])
         resistor(devices, f"onoise_rrf{side}", values["source"] / 2)
         junction(devices, f"xgates.xdw{side}", values["junction"])
+        junction(devices, f"xifpins.xdw{side}", values["junction"])
     mos(devices, "xinpair.x0", NFET, {})
     on = ("1", "4") if state == "a" else ("2", "3")
     for number in "1234":

@@ -22,15 +22,16 @@ range for listening.
 
 The whole mixer is hand-written SPICE in `circuits/`, one block a file, with
 `circuits/mixer.spice` as the top level (mixer_core holds every block but the
-LO coupling, and mixer adds it). The core that sets the RF performance is
-drawn: `layout/core.py` draws rf_pair, quad and load with klayout.db into
-`build/gds/`, and every row of the mixer simulates their C-only Magic
-extraction. lo_coupling, if_buffer, bias and replica stay schematics,
-simulated with junction areas and estimated wire loads, so `signoff` labels
-the mixer's rows as schematic figures. `circuits/rf_gate_loads.spice` holds
-what loads the DTMOS gates outside rf_pair (the p-well to deep n-well
-junctions that the MOS card leaves out, and the RF wires), so that the
-model's block runs use the same gate loads as the whole mixer.
+LO coupling, and mixer adds it). All seven leaves are drawn: `layout/core.py`
+draws rf_pair, quad, load, bias, replica, if_buffer and lo_coupling with
+klayout.db into `build/gds/`, and every row of the mixer simulates their
+C-only Magic extraction. What no drawn cell holds is added by the benches as
+two schematic levels: `circuits/rf_gate_loads.spice` (the DTMOS gates'
+p-well to deep n-well junctions, which the MOS card leaves out, and the RF
+wires) and `circuits/if_pin_loads.spice` (the IF followers' well junctions,
+which Magic does not extract). The wires between blocks are still estimated
+capacitors in mixer_core. The leaves are not yet placed in one macro, so
+there is no top cell, LEF or symbol.
 
 A Python model of gain, noise, compression and LO feedthrough,
 `model/mixer_model.py`, is fitted at each corner and range from block
@@ -41,41 +42,56 @@ capacitance, the quad's source admittance and efficiency from its own LO
 run, the loads and the followers), and the bench then simulates the whole
 mixer and compares the two conversion gains.
 
-![Drawn core: rf_pair, quad and load](doc/layout_core.png)
+![Drawn leaves, left to right: rf_pair, replica, quad, lo_coupling, load, if_buffer and bias](doc/layout_leaves.png)
 
 The picture is written by `make layout-plot` from the GDS.
 
 ## Results
 
 Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration in `signoff/`), with rf_pair, quad
-and load extracted. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C,
-res and cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot
-(ff, 1.26 V, 70 C, res and cap low).
+runs `signoff run` on every configuration in `signoff/`), with all seven
+leaves extracted (C only, Magic) and the wires between blocks estimated in
+mixer_core. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res and
+cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot (ff,
+1.26 V, 70 C, res and cap low).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | at least 6 | 13.15 | 14.13 | 10.02 | 11.20 | core extracted, conversion |
-| Conversion gain, low range (dB) | at least -2 | 5.07 | 6.16 | 2.36 | 3.05 | core extracted, conversion |
-| Supply power, high range (uW) | at most 700 | 411.0 |  |  |  | core extracted, conversion |
-| Supply power, low range (uW) | at most 220 | 179.5 |  |  |  | core extracted, conversion |
-| DSB noise figure estimate, high range (dB) | at most 13 | 8.16 | 7.55 | 10.24 | 9.43 | core extracted, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.209 |  |  |  | core extracted, lo_leak |
-| DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.86 | core extracted, dtmos |
-| DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.463 | core extracted, dtmos |
-| Bias loop phase margin, worse range (degrees) | at least 45 | 94.2 | 94.8 | 92.8 | 94.1 | core extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.08 | 0.05 | 0.09 | 0.01 | model and core extracted, model |
-| Model gain against transistors, low range (dB) | at most 1 | 0.51 | 0.58 | 0.60 | 0.48 | model and core extracted, model |
-| IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.1 | -12.4 | -12.7 | model, model |
+| Conversion gain, high range (dB) | at least 6 | 13.29 | 14.38 | 10.75 | 11.52 | leaves extracted, conversion |
+| Conversion gain, low range (dB) | at least -2 | 5.12 | 6.36 | 2.76 | 3.14 | leaves extracted, conversion |
+| Supply power, high range (uW) | at most 700 | 417.0 |  |  |  | leaves extracted, conversion |
+| Supply power, low range (uW) | at most 220 | 180.7 |  |  |  | leaves extracted, conversion |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.10 | 7.44 | 9.85 | 9.27 | leaves extracted, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.218 |  |  |  | leaves extracted, lo_leak |
+| DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.87 | leaves extracted, dtmos |
+| DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.465 | leaves extracted, dtmos |
+| Bias loop phase margin, worse range (degrees) | at least 45 | 93.0 | 93.6 | 92.3 | 93.1 | leaves extracted, loop |
+| Model gain against transistors, high range (dB) | at most 1 | 0.08 | 0.07 | 0.04 | 0.003 | model and leaves extracted, model |
+| Model gain against transistors, low range (dB) | at most 1 | 0.51 | 0.56 | 0.58 | 0.48 | model and leaves extracted, model |
+| IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.0 | -12.3 | -12.7 | model, model |
 
 The project adds rows of its own to `signoff/mixer.toml`, outside the
 specification's, where a specification row leaves a real case unread:
 
 | Project row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.09 / 0.08 | -0.004 / -0.008 | 1.74 / 1.59 | 0.86 / 0.79 | core extracted, dtmos |
-| Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 88.3 | 84.6 | 92.6 | 93.1 | core extracted, loop |
-| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -1.71 / -1.07 | -1.95 / -1.21 | -1.12 / -0.74 | -1.27 / -0.83 | model and core extracted, model |
+| DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.10 / 0.08 | -0.0002 / -0.004 | 1.77 / 1.60 | 0.87 / 0.79 | leaves extracted, dtmos |
+| Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 85.3 | 81.0 | 92.2 | 91.9 | leaves extracted, loop |
+| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -1.73 / -1.08 | -1.97 / -1.23 | -1.16 / -0.77 | -1.28 / -0.84 | model and leaves extracted, model |
+
+Drawing bias, replica, if_buffer and lo_coupling raised the gain at every
+corner against the CI run before them, which had rf_pair, quad and load
+extracted: by 0.14, 0.25, 0.73 and 0.32 dB in the high range and by 0.05,
+0.20, 0.40 and 0.09 dB in the low range (tt, slow_cold, slow_hot,
+fast_hot). Supply power rose from 411.0 to 417.0 uW (high) and from 179.5 to
+180.7 uW (low) at tt. Most of the rise is the replica's feed chain, now 21
+units instead of 18: it no longer holds the pair's gate up to 2.8 mV under
+the replica's when hot. At slow_hot, with all seven leaves drawn, the 18-unit
+chain in a scratch copy gives 10.20 and 2.49 dB against 10.75 and 2.76 dB
+with 21 units. The extraction of the four new leaves against their
+schematics adds 0.13 dB (high) and 0.10 dB (low) there (10.61 and 2.66 dB
+with all four simulated as schematics), most of it from bias (0.10 dB in
+each range) and the replica (0.06 and 0.05 dB).
 
 The noise figure is an estimate from `.noise` with the quad held in each
 switching state, because ngspice has no periodic noise analysis. The
@@ -89,27 +105,44 @@ slow_hot draws the most. The model's block runs hold the pair's drains at
 their mean level with the LO running, and the last row checks that the pair
 carries there what it carries in the whole mixer.
 
-The drawn blocks have their own configurations and rows, each simulated on
-its extraction, from the same CI run. Each ends in SIGNOFF PASS, with zero
-DRC errors in Magic and KLayout and an LVS match.
+Each drawn leaf has its own configuration and row, simulated on its
+extraction. In the same CI run each ends in SIGNOFF PASS, with zero DRC
+errors in Magic and KLayout and an LVS match. The per-corner figures below
+come from `signoff sim` of each block's bench at the four corners on the
+same commit, and the worst of each equals the CI run's. Where a row runs
+both ranges or both tail currents, the low range or 50 uA comes first.
 
 | Block | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area (um2) |
 |---|---|---|---|---|---|---|---|
 | rf_pair | Drain capacitance at 403 MHz (fF) | at most 300 | 265.9 | 286.2 | 286.5 | 243.7 | 864 |
 | quad | Commutation efficiency, worst of four bias cases | at least 0.7 | 0.980 | 0.982 | 0.976 | 0.977 | 93 |
 | load | IF pole, both sides (MHz) | 25 to 80 | 47.0 | 37.7 | 61.1 | 60.2 | 2158 |
+| bias | FEED capacitance at 100 kHz, loop open for AC (pF) | 11 to 16 | 13.65 / 13.76 | 15.18 / 15.61 | 12.16 / 12.22 | 12.20 / 12.25 | 11691 |
+| replica | Chain drop over one pair feed's drop (N times the junction ratio) | 0.95 to 1.05, hot corners | 1.006 | 1.007 | 1.004 | 1.004 | 936 |
+| if_buffer | Input capacitance at 10 MHz (fF) | at most 120 | 39.6 / 33.5 | 38.2 / 32.3 | 40.8 / 33.8 | 41.7 / 35.1 | 577 |
+| lo_coupling | LO at the quad gates over the LO pins | at least 0.85 | 0.962 / 0.960 | 0.966 / 0.965 | 0.957 / 0.956 | 0.957 / 0.955 | 1892 |
 
-Every run, the mixer's and the three blocks', ends in SIGNOFF PASS. Every
-row is met with the core extracted, and the planted faults are caught: the
-replica's body on its source by converts_tt, two bias nets exchanged in
-mixer_core by model_gain_high, and an unstrapped p-well tap by rf_pair's
-LVS. The clean-clone run of `.ci/run` took 12 min 21 s on this machine's 8 cores.
+The bias, if_buffer and lo_coupling rows move by 5%, 12% and 0.9% between
+the schematic and the extraction at tt. The replica's row is a DC figure on
+a schematic that carries the drawn strips, so it agrees with its extraction
+to four digits. Its sensitivity was shown instead by a source-drain-source
+variant of the replica, applied to a scratch copy, which reads 1.79 to 1.80
+and fails it (`doc/recorded_runs.rst`, Drawn blocks).
+
+Every run, the mixer's and the seven leaves', ends in SIGNOFF PASS. Every
+row is met on the extracted leaves, and the planted faults are caught: the
+replica's body on its source, one slip in both its schematic and its layout
+module, by converts_tt; two bias nets exchanged in mixer_core by
+model_gain_high; and an unstrapped p-well tap by rf_pair's LVS. The
+clean-clone run of `.ci/run` took CI_TIME on this machine's 8 cores.
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
-recorded runs that no row bounds: the pair runs 4 to 6% over 16 replicas at
-tt and in the low range at fast_hot, against the 3% the design review set;
-the body-source peak reaches 0.524 V at a slow and cold crossing, where the
-junction draws no current; and the body current at slow_hot (1.74%) misses
-the design's aim of 1%, which three recorded attempts did not reach.
+recorded runs that no row bounds: the pair runs 4.8 to 7.1% over 16
+replicas with the LO running, against the 3% the design review set, an
+excess that the LO's ripple at the pair's drains causes and the static
+replica cannot see; the body-source peak reaches 0.526 V at a slow and cold
+crossing, where the junction draws no current; and the body current at
+slow_hot (1.77%) misses the design's aim of 1%, which three recorded
+attempts did not reach.
 
 The datasheet, `doc/datasheet.rst`, gives the IP's pins, operating
 conditions and performance over corners, mismatch, temperature, LO drive, IF
@@ -141,9 +174,9 @@ the klayout module for the layout (`$PYTHON_EXE`, or `pip install klayout`),
 and `signoff`, the sign-off command installed on this machine. `signoff` is
 the project's sign-off: only a run that ends in SIGNOFF PASS is signed off.
 
-Draw the core and run the conversion bench at the typical corner:
+Run the conversion bench at the typical corner, which first draws the seven
+leaves into `build/gds/`:
 
-    make layout
     make bench BENCH=conversion CORNER=tt
 
 Run the tests of the measurement code:
@@ -151,8 +184,8 @@ Run the tests of the measurement code:
     make test
 
 `make check` runs the tests, draws the layout and runs `signoff run` on every
-configuration in `signoff/` (the mixer and the three drawn blocks), which is
-what `.ci/run` calls. `make bench` takes any bench of `signoff/mixer.toml`
+configuration in `signoff/` (the mixer and the seven drawn leaves), which is
+what `.ci/run` calls. Every target that simulates draws the layout first. `make bench` takes any bench of `signoff/mixer.toml`
 and any corner. `make help` lists the recorded runs (sweeps, crossings,
 mismatch, the transistor runs beside the model), whose results are in
 `doc/recorded_runs.rst`. `make datasheet` draws the datasheet's plots from
