@@ -32,10 +32,15 @@ voutn outn 0 {vdd - load_drop}
 isp sp 0 {tail_ua*1u}
 isn sn 0 {tail_ua*1u}
 
+* pair drain and wire on each quad source
+* rf_pair's drain row reads 244 to 286 fF, and mixer_core adds 15 fF of wire.
+cpairp sp 0 280f
+cpairn sn 0 280f
+
 .control
 set num_threads=1
 save v(lop) v(lon) v(gp) v(gn)
-* 15,000 steps of 10 ps: 125 ns for the coupling's 50 ns time constant to
+* 15,000 steps of 10 ps: 125 ns for the coupling's 57 ns time constant to
 * settle, then ten LO periods
 tran 10p 150.45n 0 10p
 linearize v(lop) v(lon) v(gp) v(gn)

@@ -26,10 +26,10 @@ xleg pbias IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 
 * PMOS mirror bank, 0.625 uA per 8 um unit
 * Low-threshold devices, because the standard pfet needs over 1 V of gate at
-* long L and this current. W/L of 4 per finger keeps them in weak inversion,
-* saturated from about 0.1 V, for the LO bias output near VDD. L 2 um holds
-* the copies within a few percent although the bank sees 0.25 V more drain
-* voltage than the diode. The diode holds 4 units, the fixed bank 5 and the
+* long L and this current. W/L of 4 per unit keeps them in weak inversion,
+* saturated from about 0.1 V, for the LO bias output near VDD. The bank sees
+* more drain voltage than the diode, and even at L 2 um FEED carries 0.97 to
+* 1.10 times its share (bias_feed's mirror ratio), the most at fast_hot. The diode holds 4 units, the fixed bank 5 and the
 * switched bank 8, so FEED carries 3.125 uA in the low range and 8.125 uA
 * in the high range to the replica (1/16 of 50 and 130 uA).
 * Each unit is drawn as two 4 um fingers on its own drain strip, so the units

@@ -27,8 +27,8 @@ xcascode FEED LOBIAS rdrain VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 * current. Drawn and extracted, 21 units drop 1.004 times the pair feed's drop
 * at slow_hot and fast_hot (replica_junction), where 18 units drop 0.92 times.
 * In the whole mixer (make bias-track) 21 units hold the two gates within
-* 0.25 mV at every corner, where 18 units leave the pair's gate up to 2.8 mV
-* low at slow_hot.
+* 0.25 mV at tt, slow_hot and fast_hot, where 18 units leave the pair's gate
+* up to 2.8 mV low at slow_hot.
 xrf1 GATEFEED rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.3

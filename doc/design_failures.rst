@@ -508,7 +508,7 @@ Pair over its replica with the LO running
 
 *Failed.* With bias and replica drawn and 21 feed units, ``make bias-track``
 reads the pair at +4.8 to +7.1% over 16 replicas, against the 3% aim, though
-the two gates agree within 0.25 mV at every corner.
+the two gates agree within 0.25 mV at tt, slow_hot and fast_hot.
 
 *Cause.* The LO's ripple at the pair's drains (the quad's common sources)
 raises the pair's mean current, and the replica's drain sits at DC behind
@@ -530,3 +530,35 @@ extraction failures met in them, if any, are not known. The first runs
 recorded here, ``signoff run`` of each block's configuration on the modules
 as they were left, gave zero DRC errors and an LVS match for all three.
 lo_coupling was clean in Magic DRC and netgen LVS on its first run.
+
+Comments that the drawn blocks' benches contradicted
+----------------------------------------------------
+
+*Failed.* Read against the new block benches, two comments in the circuits
+claimed more than the runs show. bias.spice said that L 2 um holds the PMOS
+bank's copies within a few percent, but bias_feed's DC mirror ratio (FEED's
+current over its share of the reference) reads 0.973 at slow_cold and 1.096
+at fast_hot in the high range. lo_coupling.spice gave its bias resistors as
+50 kOhm, where three 18.3 um units are about 57 kOhm.
+
+*Cause.* Both comments were hand estimates from the first cut, never held
+against a run. The bank's drain sits 0.4 to 0.8 V from VDD while the diode's
+sits at its own gate voltage.
+
+*Fix.* The comments now give the measured ratio and the drawn resistance.
+The bank's ratio is not changed. The pair's current follows it, and every
+gain and power row holds with it.
+
+LO coupling bench without the pair on the quad's sources
+--------------------------------------------------------
+
+*Failed.* The first lo_coupling bench fed the quad's sources from ideal
+current sources with nothing else on them, where in the mixer each source
+carries the pair's drain capacitance (244 to 286 fF) and 15 fF of
+estimated wire.
+
+*Cause.* The bench was written from the quad's commutation bench, which
+leaves the pair out on purpose.
+
+*Fix.* The bench puts 280 fF on each quad source. The LO transfer moved by
+0.0002 at every corner (0.9552 to 0.9657 extracted).

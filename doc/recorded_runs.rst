@@ -210,7 +210,7 @@ both held 18.
      - -0.13
      - +5.86%
 
-With 21 units the two gates agree within 0.25 mV at every corner, as the
+With 21 units the two gates agree within 0.25 mV at each corner run, as the
 replica row predicts (the chain drops 1.004 times the pair feed's drop at
 the hot corners), and the pair runs 4.8 to 7.1% over 16 replicas. With 18
 units the pair's gate sits up to 2.8 mV under the replica's when hot, which
@@ -607,10 +607,10 @@ or both tail currents, both figures are given, low range first.
    * - lo_coupling
      - 62.11 x 30.46
      - LO at the quad gates over the pins, at least 0.85 (tail 50 / 130 uA)
-     - 0.9617 / 0.9605
-     - 0.9658 / 0.9647
-     - 0.9570 / 0.9556
-     - 0.9567 / 0.9554
+     - 0.9615 / 0.9603
+     - 0.9657 / 0.9645
+     - 0.9568 / 0.9554
+     - 0.9565 / 0.9552
 
 Each new block's bench was run once on the schematic and once extracted at
 tt, to show that its row reads the drawing.
@@ -631,9 +631,9 @@ tt, to show that its row reads the drawing.
      - 39.61 / 33.48
      - +4.04 / +3.55
    * - lo_coupling (tail 50 / 130 uA)
-     - 0.9703 / 0.9690
-     - 0.9617 / 0.9605
-     - -0.0086 / -0.0086
+     - 0.9701 / 0.9688
+     - 0.9615 / 0.9603
+     - -0.0086 / -0.0085
    * - replica
      - 1.00639
      - 1.00623
@@ -646,6 +646,12 @@ source-drain-source variant, ``sweeps/replica_source_drain_source.patch``
 applied to a scratch copy and drawn by ``make layout``: ``signoff run`` of
 ``signoff/replica.toml`` read 1.785 at fast_hot and 1.802 at slow_hot and
 failed the row, against the plan's hand estimate of about 3.4.
+
+The lo_coupling bench drives the extracted quad's gates through the drawn
+coupling, with the drains held at the loads' level and each source fed its
+tail current and loaded with 280 fF for the pair's drain and its wire. The
+first cut of the bench had no capacitance on the sources, and the 280 fF
+moved the figure by 0.0002 at every corner.
 
 The bias bench opens the replica loop at GATEFEED for AC with a 1 H bench
 inductor and a 1 uF bench capacitor and refuses a reading whose Re(Y) at FEED

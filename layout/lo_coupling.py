@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from load import CUTS, LAYERS, capacitor, tap_ring
+from load import LAYERS, capacitor, cut_grid, tap_ring
 
 # Coupling capacitors, in nm
 CAP_SIDE = 22200
@@ -41,17 +41,8 @@ class Side:
         self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Box(x1, y1, x2, y2))
 
     def cuts(self, name, x1, y1, x2, y2, margin=100):
-        size, space = CUTS[name]
-        pitch = size + space
-        columns = (x2 - x1 - 2 * margin - size) // pitch + 1
-        rows = (y2 - y1 - 2 * margin - size) // pitch + 1
-        x0 = (x1 + x2 - (columns - 1) * pitch - size) // 2
-        y0 = (y1 + y2 - (rows - 1) * pitch - size) // 2
-        for i in range(columns):
-            for j in range(rows):
-                x = x0 + i * pitch
-                y = y0 + j * pitch
-                self.box(name, x, y, x + size, y + size)
+        for x, y, size in cut_grid(name, x1, y1, x2, y2, margin):
+            self.box(name, x, y, x + size, y + size)
 
     def label(self, name, text, x, y):
         self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Text(text, db.Trans(self.sign * x, y)))

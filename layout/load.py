@@ -36,7 +36,8 @@ def box(cell, layout, name, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYERS[name])).insert(db.Box(x1, y1, x2, y2))
 
 
-def cuts(cell, layout, name, x1, y1, x2, y2, margin=100):
+def cut_grid(name, x1, y1, x2, y2, margin=100):
+    # Centre an array of cuts in the box, on the 5 nm grid
     size, space = CUTS[name]
     pitch = size + space
     columns = (x2 - x1 - 2 * margin - size) // pitch + 1
@@ -45,11 +46,12 @@ def cuts(cell, layout, name, x1, y1, x2, y2, margin=100):
     y0 = (y1 + y2 - (rows - 1) * pitch - size) // 2
     x0 -= x0 % 5
     y0 -= y0 % 5
-    for i in range(columns):
-        for j in range(rows):
-            x = x0 + i * pitch
-            y = y0 + j * pitch
-            box(cell, layout, name, x, y, x + size, y + size)
+    return [(x0 + i * pitch, y0 + j * pitch, size) for i in range(columns) for j in range(rows)]
+
+
+def cuts(cell, layout, name, x1, y1, x2, y2, margin=100):
+    for x, y, size in cut_grid(name, x1, y1, x2, y2, margin):
+        box(cell, layout, name, x, y, x + size, y + size)
 
 
 def label(cell, layout, name, text, x, y):

@@ -120,7 +120,7 @@ both ranges or both tail currents, the low range or 50 uA comes first.
 | bias | FEED capacitance at 100 kHz, loop open for AC (pF) | 11 to 16 | 13.65 / 13.76 | 15.18 / 15.61 | 12.16 / 12.22 | 12.20 / 12.25 | 11691 |
 | replica | Chain drop over one pair feed's drop (N times the junction ratio) | 0.95 to 1.05, hot corners | 1.006 | 1.007 | 1.004 | 1.004 | 936 |
 | if_buffer | Input capacitance at 10 MHz (fF) | at most 120 | 39.6 / 33.5 | 38.2 / 32.3 | 40.8 / 33.8 | 41.7 / 35.1 | 577 |
-| lo_coupling | LO at the quad gates over the LO pins | at least 0.85 | 0.962 / 0.960 | 0.966 / 0.965 | 0.957 / 0.956 | 0.957 / 0.955 | 1892 |
+| lo_coupling | LO at the quad gates over the LO pins | at least 0.85 | 0.961 / 0.960 | 0.966 / 0.965 | 0.957 / 0.955 | 0.957 / 0.955 | 1892 |
 
 The bias, if_buffer and lo_coupling rows move by 5%, 12% and 0.9% between
 the schematic and the extraction at tt. The replica's row is a DC figure on
