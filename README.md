@@ -134,7 +134,7 @@ row is met on the extracted leaves, and the planted faults are caught: the
 replica's body on its source, one slip in both its schematic and its layout
 module, by converts_tt; two bias nets exchanged in mixer_core by
 model_gain_high; and an unstrapped p-well tap by rf_pair's LVS. The
-clean-clone run of `.ci/run` took 19 min 28 s on this machine's 8 cores.
+clean-clone run of `.ci/run` took 19 min 7 s on this machine's 8 cores.
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
 recorded runs that no row bounds: the pair runs 4.8 to 7.1% over 16
 replicas with the LO running, against the 3% the design review set, an
