@@ -7,14 +7,17 @@ SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: help check bench test layout layout-plot signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet two-tone compression lo-drive if-response temperature power-up overdrive lo-tolerance clean
+.PHONY: help check bench test layout lef layout-plot symbol-testbench wire-loads signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet two-tone compression lo-drive if-response temperature power-up overdrive lo-tolerance clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
 	@echo "make check                              the tests, then the whole sign-off run"
 	@echo "make test                               pytest of the measurement code"
-	@echo "make layout                             draw the seven leaves into build/gds"
-	@echo "make layout-plot                        picture of the drawn leaves in doc/layout_leaves.png"
+	@echo "make layout                             draw the seven leaves and the macro into build/gds, its LEF into build/lef"
+	@echo "make lef                                copy the macro's LEF from build/lef to layout/mixer.lef"
+	@echo "make layout-plot                        pictures of the macro and the leaves in doc/"
+	@echo "make symbol-testbench                   netlist xschem/mixer_tb.sch to build/xschem/mixer_tb.spice"
+	@echo "make wire-loads                         capacitance of each net between blocks, macro against leaves"
 	@echo "make signoff                            signoff run on every configuration in signoff/"
 	@echo "make dtmos-sweep                        DTMOS gate voltage against size, fast_hot and slow_cold"
 	@echo "make bias-track                         pair current against N x replica, fast_hot and slow_hot"
@@ -35,27 +38,51 @@ help:
 	@echo "make overdrive                          -10 dBm RF tone at fast_hot, body current and recovery"
 
 # One bench at one corner, on the drawn blocks that it reads
-bench: layout
+bench: layout symbol-testbench
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 # Tests first, then the layout and the sign-off, whose exit status fails on FAIL or ERROR
-check: test layout signoff
+check: test layout symbol-testbench signoff
 
 test:
 	python3 -m pytest -q
 
-# Drawn blocks, which every sign-off run reads
+# Drawn blocks and the macro, which every sign-off run reads
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
+# The committed abstract, which signoff/macro.toml compares with the one just built
+lef: layout
+	cp build/lef/mixer.lef layout/mixer.lef
+
 layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py --macro build/gds/mixer.gds doc/layout_macro.png
 	$(PYTHON_EXE) layout/plot.py build/gds doc/layout_leaves.png
 
+# Integrator's testbench, netlisted from the xschem schematic
+# xschem creates and writes $$HOME/.xschem, so HOME is pointed into build/. It
+# also exits 0 with a symbol missing, so the netlist is checked for the macro.
+symbol-testbench:
+	rm -rf build/xschem
+	mkdir -p build/xschem
+	HOME=$(CURDIR)/build/xschem xschem --rcfile xschem/xschemrc -n -s -q -x -r \
+	  -o build/xschem --netlist_filename mixer_tb.spice xschem/mixer_tb.sch
+	! grep -q "IS MISSING" build/xschem/mixer_tb.spice
+	grep -q "^xdut .* mixer$$" build/xschem/mixer_tb.spice
+	@echo "wrote build/xschem/mixer_tb.spice"
+
+# Capacitance of each net between blocks on the macro's extraction and on its leaves
+wire-loads: layout
+	mkdir -p $(SWEEPS)
+	signoff extract signoff/macro.toml mixer
+	signoff extract signoff/mixer.toml rf_pair quad load bias replica if_buffer lo_coupling
+	python3 -m returnlink.wires build/extracted circuits/mixer.spice | tee $(SWEEPS)/wire_loads.log
+
 # Run every configuration, then fail if any one failed
-signoff: layout
+signoff: layout symbol-testbench
 	status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -21,16 +21,6 @@ vfeedp rfp_feed rfp 0
 vfeedn rfn_feed rfn 0
 vreplica feed feed_replica 0
 
-* mixer_core's estimated wire loads
-cwsp sp 0 15f
-cwsn sn 0 15f
-cwlop glop 0 15f
-cwlon glon 0 15f
-cwoutp outp 0 20f
-cwoutn outn 0 20f
-cwifp ifp 0 30f
-cwifn ifn 0 30f
-
 * junctions and wires that the drawn blocks leave out
 xgates rfp rfn vdd 0 rf_gate_loads
 xifpins ifp ifn vdd 0 if_pin_loads

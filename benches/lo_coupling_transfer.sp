@@ -33,9 +33,10 @@ isp sp 0 {tail_ua*1u}
 isn sn 0 {tail_ua*1u}
 
 * pair drain and wire on each quad source
-* rf_pair's drain row reads 244 to 286 fF, and mixer_core adds 15 fF of wire.
-cpairp sp 0 280f
-cpairn sn 0 280f
+* rf_pair's drain row reads 244 to 286 fF, and the macro's jog from the
+* drains to the quad adds 1.8 fF.
+cpairp sp 0 290f
+cpairn sn 0 290f
 
 .control
 set num_threads=1

@@ -92,16 +92,6 @@ xreplica feed gatefeed lobias vdd 0 replica
 iiref vdd iref 10u
 vssrf vssrf 0 0
 
-* mixer_core's estimated wire loads
-cwsp sp 0 15f
-cwsn sn 0 15f
-cwlop glop 0 15f
-cwlon glon 0 15f
-cwoutp outp 0 20f
-cwoutn outn 0 20f
-cwifp ifp 0 30f
-cwifn ifn 0 30f
-
 * ammeters into the quad's sources
 vquadp sp sp_quad 0
 vquadn sn sn_quad 0

@@ -13,15 +13,5 @@ xload outp outn VDD VSS load
 xbuf outp outn IFP IFN sinkbias sinkhigh VDD VSS if_buffer
 xbias IREF RANGE RFP RFN LOBIAS sinkbias sinkhigh feed gatefeed VDD VSS bias
 xreplica feed gatefeed LOBIAS VDD VSS replica
-
-* Estimated wire loads
-cwsp sp VSS 15f
-cwsn sn VSS 15f
-cwlop GLOP VSS 15f
-cwlon GLON VSS 15f
-cwoutp outp VSS 20f
-cwoutn outn VSS 20f
-cwifp IFP VSS 30f
-cwifn IFN VSS 30f
 .ends mixer_core
 

@@ -11,8 +11,4 @@
 * sidewall on a vanishing area.
 xdwp RFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=262
 xdwn RFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=230
-
-* Estimated wire loads
-cwrfp RFP VSS 25f
-cwrfn RFN VSS 25f
 .ends rf_gate_loads

@@ -11,58 +11,97 @@ LO, commutates the pair's current into res_high_po loads shunted by MIM
 capacitors, and nfet_01v8_lvt source followers drive the IF off the block.
 RANGE selects a high bias range for the link and a low range for listening.
 
-Every figure below names the run that made it and whether it comes from the
-Python model, from the schematic, or from the whole mixer with its leaves
-extracted (C only, Magic). "Extracted leaves" means all seven leaves
-extracted, with the wires between blocks estimated. "Extracted core" means
-rf_pair, quad and load extracted and bias, replica, if_buffer and
-lo_coupling simulated as schematics with junction areas and estimated wire
-loads, as in the make-target runs made before those four were drawn. "CI
-run" is ``.ci/run`` of 2026-12-25 on a clean clone with all seven leaves
-drawn, which runs ``signoff run`` on every configuration in ``signoff/``.
-The other runs are the make targets named beside each figure, recorded in
-``doc/recorded_runs.rst``.
+Every figure below names the run that made it and which netlist it was
+simulated on. "Macro" means the flat C-only Magic extraction of the whole
+macro, every wire between blocks included. "Extracted leaves" means the
+seven leaves extracted (C only, Magic) and joined by the schematic top
+level, with no wire between blocks. "Extracted core" means rf_pair, quad and
+load extracted and bias, replica, if_buffer and lo_coupling simulated as
+schematics with junction areas and estimated wire loads, as in the
+make-target runs made before those four were drawn. "CI run" is ``.ci/run``
+of 2026-12-25 on a clean clone with the macro drawn, which runs ``signoff
+run`` on every configuration in ``signoff/``. The other runs are the make
+targets named beside each figure, recorded in ``doc/recorded_runs.rst``.
 
 Pins
 ----
+
+Positions are from the macro's lower left corner, on the edge named. The
+subcircuit ``mixer``, the LEF abstract and the symbol list the pins in the
+order of this table.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
+     - Edge, layer, position (um)
      - Direction
      - Function, level and load
-   * - VDD
-     - supply
-     - 1.14 to 1.26 V. Also ties the deep n-wells of the DTMOS devices and
-       of the followers
-   * - VSS
-     - supply
-     - Ground and substrate
-   * - VSSRF
-     - return
-     - Sources of the DTMOS pair. Tie it to VSS next to the block
    * - RFP, RFN
+     - bottom, met2, x 72.0 and 10.0
      - input
      - RF, differential. Biased inside at 0.40 to 0.50 V through 20 kOhm
        feeds, so couple the source in with a capacitor (the benches use
        1 nF per side from 100 ohm)
    * - LOP, LON
+     - top, met2, x 54.1 and 27.9
      - input
      - LO, differential, AC-coupled inside through 1 pF. 0 dBm available
        from 50 ohm per side, terminated off the block
    * - IFP, IFN
+     - bottom, met2, x 54.6 and 27.4
      - output
      - IF, differential, from source followers. DC 0.214 to 0.746 V at
        tt, slow_cold and fast_hot in both ranges with the LO running
        (``make power-up``). Rated load per side 1 pF, and 20 kOhm through a
        coupling capacitor
    * - IREF
+     - right, met2, y 161.2
      - input
      - Bias reference, 10 uA sunk into a diode-connected nfet_01v8
    * - RANGE
+     - right, met2, y 160.4
      - input
      - CMOS level. 1 selects the high range, 0 the low range
+   * - VDD
+     - left and right, met4, y 87 to 97, on a ring along every edge
+     - supply
+     - 1.14 to 1.26 V. Also ties the deep n-wells of the DTMOS devices, the
+       replica and the followers
+   * - VSS
+     - left and right, met3, y 107 to 111, from a ring inside the VDD ring
+     - supply
+     - Ground and substrate
+   * - VSSRF
+     - bottom, met5, x 41.0
+     - return
+     - Sources of the DTMOS pair. Tie it to VSS next to the block
+
+The RF and IF pins leave at the bottom edge and the LO pins enter at the
+top, so the LO never runs beside the RF gates or the IF outputs inside the
+macro. Keep them apart outside it as well.
+
+Abstract and symbol
+~~~~~~~~~~~~~~~~~~~
+
+``layout/mixer.lef`` is the macro's LEF abstract, written from the GDS by
+``layout/lef.py`` (``make layout`` writes it to ``build/lef/``, ``make lef``
+copies it). It is CLASS BLOCK, 185.000 by 177.000 um with its origin at the
+lower left corner, and gives each pin the shapes of the table above. All
+other metal, li1 to met5, is under obstruction, shape for shape, so a router
+may pass over the macro only where the drawing leaves room. signoff's LEF
+check holds each pin to its own net's metal and every piece of metal to a
+pin or an obstruction, and its rebuilt check holds the committed abstract
+to the one just built (CI run: both pass).
+
+``xschem/mixer.sym`` is the macro's xschem symbol, a primitive whose pins
+netlist in the subcircuit's order. ``xschem/mixer_tb.sch`` is a testbench
+with the sources and loads of the conversion bench, and ``make
+symbol-testbench`` netlists it to ``build/xschem/mixer_tb.spice``. On the
+macro's flat extraction it converts at 13.39 dB at tt in the high range
+(CI run, row symbol_testbench_converts), the same figure as the conversion
+bench there. A pytest case holds the symbol's pins to the subcircuit's and
+to the LEF's, in order and direction.
 
 RANGE is a static level into a transistor-level inverter inside the bias
 block. The IP holds no clocked logic, so it has no logic bench, no reset
@@ -439,7 +478,13 @@ A change of RANGE settles with a time constant of 16 to 24 us, set by the
 Area
 ----
 
-Area is reported and binds nothing. The drawn leaves measure:
+Area is reported and binds nothing. The macro measures 185.00 by 177.00 um,
+32,745 um2 (CI run, figure mixer.area_um2).
+
+.. image:: layout_macro.png
+   :alt: The mixer macro, with the column of lo_coupling, quad, rf_pair, load and if_buffer on the left, the replica beside rf_pair and bias on its side at the right
+
+The drawn leaves measure:
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +514,11 @@ Area is reported and binds nothing. The drawn leaves measure:
      - 132.00 x 88.57
      - 11691
 
-The leaves add up to about 18200 um2. They are not yet placed in one macro,
-so the IP's whole area, with its supply ring and the wires between blocks,
-is not known.
+The leaves add up to about 18,200 um2, 56% of the macro. The rest is the
+supply rings, the channel under rf_pair that carries the RF runs and the
+gate feeds, the bias routes beside the replica, and the room that the
+column's widest blocks (lo_coupling and the load) leave beside the narrow
+ones.
 
 .. image:: layout_leaves.png
    :alt: Drawn leaves, left to right rf_pair, replica, quad, lo_coupling, load, if_buffer and bias
@@ -481,9 +528,13 @@ What is not checked
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis,
   and the estimate misses the quad's noise during the LO transitions.
-- Every leaf is drawn and extracted, with capacitance only (no resistance,
-  no inductance). The leaves are not yet placed in one macro, so the wires
-  between blocks are estimated capacitors.
+- The macro and its leaves are extracted with capacitance only (no
+  resistance, no inductance). The wires between blocks are judged by the
+  macro's own rows, conversion gain at every corner in both ranges. The
+  noise, LO tone, DTMOS junction, loop and model rows run on the extracted
+  leaves without those wires, because their benches reach nets inside the
+  macro (see the recorded runs, The macro, for what the wires cost in gain).
+- Density and antenna rules are not run on the macro.
 - The parasitic vertical NPN of each DTMOS device is not in the kit's models.
   It is bounded through the body current and the body-source voltage only.
 - The pair runs 4.8 to 7.1% over 16 replicas with the LO running, against

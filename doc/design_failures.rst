@@ -562,3 +562,106 @@ leaves the pair out on purpose.
 
 *Fix.* The bench puts 280 fF on each quad source. The LO transfer moved by
 0.0002 at every corner (0.9552 to 0.9657 extracted).
+
+Macro's first floorplan a third empty
+-------------------------------------
+
+*Failed.* The first drawing of the macro placed bias flat (132 by 88.6 um)
+beside the upper half of the column of symmetric blocks. It was clean in
+DRC and LVS, but the lower right of the macro held nothing: 221 by 177 um,
+39,117 um2.
+
+*Cause.* bias is wider than it is tall, and its gate feeds and its other
+pins sit at opposite corners. Laid flat, it can sit beside the column's
+upper or lower half, never both.
+
+*Fix.* bias is turned on its side (mirrored about the diagonal), with its
+gate feeds low on its left edge, next to the channel under rf_pair, and its
+reference, range, supply and bias pins high on its right edge. The macro is
+185 by 177 um, 32,745 um2, and was clean in DRC and LVS on its first run.
+
+Macro's met3 landing under its minimum area
+-------------------------------------------
+
+*Failed.* The first DRC of the macro gave one KLayout error (m3.6) and three
+Magic errors (met3.6, minimum area 0.24 um2) at one place: the via stack
+from bias's VDD pin up to the VDD ring.
+
+*Cause.* The stacks were drawn with 0.4 um square landings, 0.16 um2 on
+met3, where the stack only passes through.
+
+*Fix.* Every stack's landing is 0.5 um square (0.25 um2).
+
+Macro's LVS reference without its leaves
+----------------------------------------
+
+*Failed.* The first LVS of the macro stopped before comparing: the
+schematic of mixer has no ``.subckt rf_pair``, which mixer_core uses.
+
+*Cause.* The macro's configuration named only ``circuits/mixer.spice``,
+which instantiates the leaves but holds none of them.
+
+*Fix.* ``signoff/macro.toml`` gives the macro's schematic as the top
+level and the seven leaves' files. The match was unique, with 58 devices and
+29 nets after parallel devices and series resistors are merged.
+
+Estimated wires counted twice
+-----------------------------
+
+*Failed.* With the macro drawn, the RF pins' estimated wire (25 fF a side in
+``circuits/rf_gate_loads.spice``) would have been added on top of the drawn
+wires that the macro's extraction holds, because the conversion bench adds
+that level on the whole macro as well as on the leaves. mixer_core's eight
+estimated capacitors would also have failed the macro's LVS.
+
+*Cause.* The estimates stood for wires that no drawn cell held. The
+macro now holds all of them.
+
+*Fix.* The estimates left mixer_core, the noise and bias_track benches
+(which join the blocks themselves), and rf_gate_loads, which now holds only
+the DTMOS gates' junctions. A pytest case fails if a capacitor comes back
+into mixer_core or onto its nets in those two benches. The LO coupling
+bench's load on each quad source is now 290 fF, the pair's highest drain
+capacitance and the macro's drawn jog from the drains to the quad. The
+bias-net fault patch, whose context still held the removed lines, applied
+only with fuzz, and was written again as one slip in both views.
+
+Symbol testbench netlisted without the macro
+--------------------------------------------
+
+*Failed.* xschem, netlisting ``xschem/mixer_tb.sch`` in batch, wrote an
+empty ``.subckt mixer`` when the symbol lacked ``spice_primitive``, exited 0
+with a symbol missing, and failed or crashed without a writable HOME.
+
+*Cause.* xschem treats a symbol without a schematic as a hierarchy to
+descend into, reports a missing symbol only inside the netlist, and keeps
+its recent-files list under HOME.
+
+*Fix.* The symbol is a primitive, ``make symbol-testbench`` points HOME
+into ``build/xschem`` and fails when the netlist reports a missing symbol
+or holds no ``xdut`` line for the macro.
+
+Model's pair current off its row once the wires left
+----------------------------------------------------
+
+*Failed.* With the estimated wires gone from mixer_core, model_pair_current
+read -2.11% at slow_cold in the high range, against 2% either way: 131.72 uA
+per device in the model's RF run against 134.56 uA, half the whole mixer's
+mean VSSRF current (``signoff sim signoff/mixer.toml model --corner
+slow_cold``). With the wires it had read -1.97%.
+
+*Cause.* The model's RF run held the pair's drains at the quad run's mean
+source level with no ripple. In the mixer the quad's sources carry about
+77 mV of ripple at twice the LO there, which reaches the DTMOS gates through
+each drain's overlap and junction capacitance and is rectified, so the pair
+carries some 3% more than at DC at the same mean level (135.40 against
+131.46 uA in the first pass at slow_cold). Without the 15 fF on each quad
+source the ripple grew, and the row's margin with it.
+
+*Fix.* The model bench now runs the pair on bias and replica with its
+drains driven by the quad run's mean level and its LO and 2 LO ripple
+(``benches/model/pair_ripple.sp``), and holds the RF run's drains where the
+pair's DC current equals that mean current, 0.414 V instead of the mean
+0.367 V at slow_cold in the high range. The ripple comes from the quad's own
+block run, never from the whole mixer. The row then read -0.48% there, and
+the model's gain error fell from 0.185 to 0.080 dB.

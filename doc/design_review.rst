@@ -10,7 +10,8 @@ the updated plan (replica loop, layout, block rows, model), and findings 9 to
 model and the datasheet, ran corners outside the lock and new mismatch
 draws, and gave findings 20 to 33. Findings 34 to 39 came from reading the
 drawing plan for bias and replica against the as-built circuits and the
-kit's junction cards. Each finding below was fixed in the plan. The
+kit's junction cards. Finding 40 came from reading the macro's row against
+the low range's sensitivity to capacitance at the quad sources. Each finding below was fixed in the plan. The
 last column names the row, pytest case or recorded run that covers it. Rows
 run in every ``signoff run``, and recorded runs are make targets whose
 results are in ``recorded_runs.rst``.
@@ -305,7 +306,12 @@ results are in ``recorded_runs.rst``.
        ``circuits/rf_gate_loads.spice``, both added by the decks. The replica
        body fault is one slip in ``circuits/replica.spice`` and
        ``layout/replica.py``, built by ``make layout`` and caught by
-       converts_tt. The macro's LVS comes with the macro.
+       converts_tt. The macro's LVS reference is ``circuits/mixer.spice``
+       with the leaves' files, with no capacitor in it, and matches (CI run,
+       ``signoff/macro.toml``). The bias-net fault is one slip in
+       ``circuits/mixer.spice`` and ``layout/mixer.py``, built by ``make
+       layout`` and caught by model_gain_high; the layout half alone fails
+       the macro's LVS (a scratch copy).
    * - 27
      - y21 and the input-side noise would be read with the pair's drains at
        the loads' level.
@@ -351,7 +357,11 @@ results are in ``recorded_runs.rst``.
        judges the wires between blocks.
      - signoff/mixer.toml lists all seven leaves with their layouts, so
        the noise, loop and dtmos benches run on extracted leaves. The
-       macro's row comes with the macro.
+       estimated wires left mixer_core, the two benches that join the blocks
+       and rf_gate_loads. Rows macro_gain_high and macro_gain_low in
+       ``signoff/macro.toml`` run the conversion on the whole macro's flat
+       extraction at every corner, and the gain on the macro against the
+       leaves is recorded (recorded runs, The macro).
    * - 32
      - The output-side noise referred through the 10 MHz static gain is
        underweighted.
@@ -367,8 +377,8 @@ results are in ``recorded_runs.rst``.
      - About 100 core-minutes by hand once the macro is drawn.
      - moderate
      - A timed clean-clone run decides.
-     - The clean-clone time of each CI run is in the README, now with all
-       seven leaves drawn. The macro's time comes with the macro.
+     - The clean-clone time of each CI run is in the README, now with the
+       macro drawn and its rows run.
    * - 34
      - The bias row would read FEED's capacitance where the loop's zero
        biases it.
@@ -395,9 +405,10 @@ results are in ``recorded_runs.rst``.
        circuit than the gain.
      - moderate
      - The noise bench's loads follow mixer_core's.
-     - ``tests/test_decks.py`` compares the blocks, joins and estimated loads
-       of ``benches/noise.sp`` and ``benches/bias_track.sp`` with
-       mixer_core's.
+     - ``tests/test_decks.py`` compares the blocks and joins of
+       ``benches/noise.sp`` and ``benches/bias_track.sp`` with mixer_core's,
+       and fails if a capacitor comes back into mixer_core or onto its nets
+       in either bench, now that the estimated loads have left all three.
    * - 37
      - The model's whole-gain agreement in the high range is two errors of
        opposite sign.
@@ -432,3 +443,14 @@ results are in ``recorded_runs.rst``.
        copy.
      - That run, recorded: 1.785 at fast_hot and 1.802 at slow_hot, which
        fails the row.
+   * - 40
+     - The macro's row would read the high range only.
+     - The same capacitance at the quad sources costs the low range about
+       2.7 times the dB, and gain_low runs on leaves without any wire
+       between blocks.
+     - moderate
+     - The macro's rows read both ranges: at least 6 dB high and at least
+       -2 dB low at every corner.
+     - Rows macro_gain_high and macro_gain_low in ``signoff/macro.toml``.
+       The drawn jog from the pair's drains to the quad adds 1.8 fF a side
+       (``make wire-loads``).

@@ -8,7 +8,9 @@ import klayout.db as db
 import bias
 import if_buffer
 import lo_coupling
+import lef
 import load
+import mixer
 import quad
 import replica
 import rf_pair
@@ -31,6 +33,19 @@ def main(folder):
         layout.write(path)
         size = cell.dbbox()
         print(f"layout: wrote {path}, {size.width():.2f} x {size.height():.2f} um")
+
+    # draw the macro, which places its own copy of every block
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = mixer.draw(layout)
+    path = os.path.join(folder, "mixer.gds")
+    layout.write(path)
+    size = cell.dbbox()
+    print(f"layout: wrote {path}, {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+
+    # write its abstract beside the GDS files
+    lef.write(path, "circuits/mixer.spice", os.path.join(os.path.dirname(folder.rstrip("/")) or ".", "lef",
+                                                         "mixer.lef"))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 # Return-link mixer model bench
 
+import cmath
 import math
 import os
 import re
@@ -41,7 +42,7 @@ FIT_ORDER = 5
 
 # The quad and the pair settle on one current and source level within this share, in a few passes.
 SETTLE_TOLERANCE = 0.005
-SETTLE_PASSES = 4
+SETTLE_PASSES = 6
 
 # The pair's current in its own RF run and in the whole mixer may differ by this share.
 CURRENT_TOLERANCE = 0.02
@@ -100,14 +101,17 @@ def read_quad(folder, loading):
     converted = abs(tone(time, data["ioutp"] - data["ioutn"], IF, start, stop)) / entering / (2 / math.pi)
 
     level = (mean(time, data["sources_p"], start, stop) + mean(time, data["sources_n"], start, stop)) / 2
+    ripple = {side: (tone(time, data[f"sources_{side}"], LO, start, stop),
+                     tone(time, data[f"sources_{side}"], 2 * LO, start, stop)) for side in ("p", "n")}
     if source_admittance.real <= 0 or output_admittance.real <= 0:
         raise MeasurementError(f"quad: source admittance {source_admittance * 1e3:.4g} mS and output admittance "
                                f"{output_admittance * 1e6:.4g} uS are no switching quad's")
     print(f"model: quad source admittance {source_admittance.real * 1e3:.4g} {source_admittance.imag * 1e3:+.4g}j mS "
           f"at the RF, output admittance {output_admittance.real * 1e6:.4g} {output_admittance.imag * 1e6:+.4g}j uS "
-          f"at the IF, sources at {level:.4f} V with the LO running, efficiency {converted:.4f} at the RF", flush=True)
+          f"at the IF, sources at {level:.4f} V with the LO running, {abs(ripple['p'][0]) * 1e3:.4g} and "
+          f"{abs(ripple['p'][1]) * 1e3:.4g} mV of LO and 2 LO ripple, efficiency {converted:.4f} at the RF", flush=True)
     return {"source_admittance": source_admittance, "output_admittance": output_admittance, "source_level": level,
-            "efficiency": converted}
+            "ripple": ripple, "efficiency": converted}
 
 
 def read_efficiency(folder):
@@ -159,6 +163,27 @@ def read_pair_rf(folder):
             "y21": y21, "pins": pins,
             "division": division, "density": density, "noise_hz": noise["noise_hz"], "output_if": output_if,
             "output_rf": output_rf, "feedback": complex(drains_rf["feedback_real"], drains_rf["feedback_imag"])}
+
+
+def read_pair_ripple(folder):
+    data = read_table(os.path.join(folder, "pair_ripple.txt"), ["drain_p", "drain_n", "return_current"])
+    start, stop = MIXER_WINDOW
+    whole_periods(start, stop, [LO, 2 * LO])
+    time = data["time"]
+    current = (mean(time, data["drain_p"], start, stop) + mean(time, data["drain_n"], start, stop)) / 2
+    if not 5e-6 < current < 1e-3:
+        raise MeasurementError(f"pair_ripple: {current * 1e6:.4g} uA per device is no operating point of this mixer")
+    return current, mean(time, data["return_current"], start, stop) / 2
+
+
+def ripple_point(ripple, level):
+    # Give each side's LO and 2 LO source ripple as a sine's amplitude and phase in degrees
+    point = {"ripple_level": level}
+    for side, (first, second) in ripple.items():
+        for name, phasor in (("lo", first), ("2lo", second)):
+            point[f"ripple_{name}_{side}"] = abs(phasor)
+            point[f"phase_{name}_{side}"] = math.degrees(cmath.phase(phasor)) + 90
+    return point
 
 
 def read_drain(folder):
@@ -308,9 +333,12 @@ def write_deck(folder, name, text):
 def settle(runner, point):
     # Run the quad, the pair and its drain bench in turn until they agree on the pair's current, the
     # quad-source level and the pair's loading of the quad sources.
+    # The quad's source ripple raises the pair's mean current over its DC current at the mean level, so
+    # the pair's RF run holds its drains where its DC current equals the mean current under that ripple.
     current = point["pair_current"] / 2
     resistance = (point["supply"] - (point["out_p"] + point["out_n"]) / 2) / current
     runner.point.update({"pair_conductance": 0.0, "drain_capacitance": 0.0})
+    offset = 0.0
     for count in range(1, SETTLE_PASSES + 1):
         loading = (runner.point["pair_conductance"], runner.point["drain_capacitance"])
         runner.point["quad_current"] = current
@@ -318,18 +346,25 @@ def settle(runner, point):
         runner.simulate(os.path.join(DECKS, "quad.sp"), "quad", ["quad.txt"])
         quad = read_quad(runner.folder, loading)
         level = quad["source_level"]
-        runner.point["source_level"] = level
+        runner.point.update(ripple_point(quad["ripple"], level))
+        runner.simulate(os.path.join(DECKS, "pair_ripple.sp"), "pair_ripple", ["pair_ripple.txt"])
+        rippled, _ = read_pair_ripple(runner.folder)
+        runner.point["source_level"] = level + offset
         runner.simulate(os.path.join(DECKS, "pair_rf.sp"), "pair_rf", PAIR_RF_OUTPUTS)
         pair = read_pair_rf(runner.folder)
         runner.simulate(write_deck(runner.folder, "rf_pair_drain", drain_deck(runner.root, pair["current"], level)),
                         "rf_pair_drain", [])
         drain_capacitance = read_drain(runner.folder)
         moved = pair["current"] / current - 1
+        short = pair["current"] / rippled - 1
         print(f"model: pass {count}, quad fed {current * 1e6:.2f} uA a side and loaded by {loading[0] * 1e6:.4g} uS "
               f"and {loading[1] * 1e15:.4g} fF, pair carries {pair['current'] * 1e6:.2f} uA ({100 * moved:+.2f} %) "
-              f"with its drains at {level:.4f} V", flush=True)
+              f"with its drains at {level + offset:.4f} V, and {rippled * 1e6:.2f} uA ({100 * short:+.2f} %) under "
+              f"the ripple about {level:.4f} V", flush=True)
         runner.point.update({"pair_conductance": pair["output_if"].real, "drain_capacitance": drain_capacitance})
-        steady = (abs(moved) < SETTLE_TOLERANCE and abs(pair["output_if"].real / max(loading[0], 1e-12) - 1) < 0.05
+        offset += (rippled - pair["current"]) / pair["output_if"].real
+        steady = (abs(moved) < SETTLE_TOLERANCE and abs(short) < SETTLE_TOLERANCE
+                  and abs(pair["output_if"].real / max(loading[0], 1e-12) - 1) < 0.05
                   and abs(drain_capacitance / max(loading[1], 1e-18) - 1) < 0.02)
         if steady:
             quad["row_efficiency"] = run_efficiency(runner, current, point["supply"])

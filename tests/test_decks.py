@@ -18,12 +18,18 @@ def instances(lines, names):
 
 
 def mixer_core():
-    # mixer_core's own lines, its ports renamed to the decks' nets
+    # mixer_core's own elements, its ports renamed to the decks' nets
     text = (ROOT / "circuits" / "mixer.spice").read_text().lower()
     body = text[text.index(".subckt mixer_core"):text.index(".ends mixer_core")].splitlines()
     nets = dict(zip(body[0].split()[2:], CORE_NETS))
     return {line.split()[0]: [nets.get(word, word) for word in line.split()[1:]]
-            for line in body[1:] if line.strip() and line.split()[0][0] in "xc"}
+            for line in body[1:] if line.strip() and line.split()[0][0] not in "*.+"}
+
+
+def core_nets(core):
+    # every signal net that mixer_core's blocks meet on
+    nets = {word for words in core.values() for word in words[:-1]}
+    return nets - {"vdd", "0"}
 
 
 # Each deck puts bench ammeters between some blocks; naming them back gives mixer_core's nets.
@@ -37,6 +43,23 @@ AMMETERS = {
                       "vreplica": ["feed", "feed_replica", "0"]},
 }
 
+# The bench's own IF loads and RF coupling capacitors are the only ones allowed on the core's nets.
+BENCH_CAPACITORS = {
+    "noise.sp": {"ccrfp": ["rf_cp", "rfp", "1n"], "ccrfn": ["rf_cn", "rfn", "1n"],
+                 "cifp": ["ifp", "0", "1p"], "cifn": ["ifn", "0", "1p"],
+                 "ccifp": ["ifp", "if_acp", "1n"], "ccifn": ["ifn", "if_acn", "1n"]},
+    "bias_track.sp": {"cifp": ["ifp", "0", "1p"], "cifn": ["ifn", "0", "1p"],
+                      "ccifp": ["ifp", "if_acp", "1n"], "ccifn": ["ifn", "if_acn", "1n"]},
+}
+
+
+def test_mixer_core_holds_only_blocks():
+    core = mixer_core()
+    print(f"mixer_core elements: {sorted(core)}")
+    capacitors = sorted(name for name in core if name.startswith("c"))
+    assert not capacitors, f"mixer_core holds capacitors {capacitors}, which its macro's LVS cannot match"
+    assert all(name.startswith("x") for name in core), "mixer_core holds more than block instances"
+
 
 @pytest.mark.parametrize("deck", sorted(JOINED))
 def test_deck_joins_the_blocks_as_mixer_core(deck):
@@ -47,6 +70,26 @@ def test_deck_joins_the_blocks_as_mixer_core(deck):
     print(f"{deck}: mixer_core has {len(core)} lines, the deck {len(held)}")
     assert held == core, f"{deck} and mixer_core join the blocks differently"
     assert instances(lines, AMMETERS[deck]) == AMMETERS[deck]
+
+
+@pytest.mark.parametrize("deck", sorted(JOINED))
+def test_deck_adds_no_capacitor_to_the_core(deck):
+    nets = core_nets(mixer_core())
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+
+    # capacitors on any net of the joined blocks, ammeter nets named back
+    loaded = {}
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0].startswith("c"):
+            nodes = [JOINED[deck].get(word, word) for word in words[1:3]]
+            if set(nodes) & nets:
+                loaded[words[0]] = words[1:]
+    print(f"{deck}: capacitors on the core's nets {sorted(loaded)}")
+
+    extra = sorted(set(loaded) - set(BENCH_CAPACITORS[deck]))
+    assert not extra, f"{deck} loads the joined blocks with {extra}, which mixer_core does not hold"
+    assert loaded == BENCH_CAPACITORS[deck], f"{deck} changed its own IF or RF capacitors"
 
 
 def feed_unit():

@@ -545,3 +545,25 @@ def test_bench_without_its_settings_fails(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HIGH_RANGE is not set" in done.stderr
     assert "gain_error_db" not in done.stdout
+
+
+def test_ripple_point_gives_the_sine_that_ngspice_draws():
+    # A source waveform with known LO and 2 LO sines must come back as the SIN amplitudes and phases
+    # that rebuild it, since the pair's ripple run drives its drains with them.
+    from returnlink.measure import tone
+    time = np.linspace(0, 1e-6, 400001)
+    parts = {"p": ((0.03, 20.0), (0.08, -75.0)), "n": ((0.03, 200.0), (0.08, 105.0))}
+    ripple = {}
+    for side, ((first, first_phase), (second, second_phase)) in parts.items():
+        wave = (0.4 + first * np.sin(2 * np.pi * bench.LO * time + math.radians(first_phase))
+                + second * np.sin(4 * np.pi * bench.LO * time + math.radians(second_phase)))
+        ripple[side] = (tone(time, wave, bench.LO, 0, 1e-6), tone(time, wave, 2 * bench.LO, 0, 1e-6))
+    point = bench.ripple_point(ripple, 0.4)
+    print(point)
+    assert point["ripple_level"] == 0.4
+    for side, ((first, first_phase), (second, second_phase)) in parts.items():
+        assert point[f"ripple_lo_{side}"] == pytest.approx(first, rel=1e-3)
+        assert point[f"ripple_2lo_{side}"] == pytest.approx(second, rel=1e-3)
+        for name, phase in (("lo", first_phase), ("2lo", second_phase)):
+            turn = (point[f"phase_{name}_{side}"] - phase + 180) % 360 - 180
+            assert abs(turn) < 0.1

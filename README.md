@@ -1,14 +1,21 @@
 # Return-link mixer
 
-A down-conversion Gilbert mixer on SKY130, hard IP for the 402 to 405 MHz MICS
-receiver of an implant chip. It converts the 403 MHz carrier to a 10 MHz IF
-with a 393 MHz LO, from a 1.14 to 1.26 V supply between 0 and 70 C. The RF
-transconductor is a dynamic-threshold (DTMOS) nfet_01v8 pair: each device sits
-in a p-well isolated by a deep n-well tied to VDD, with its body tied to its
-gate. An nfet quad commutates the pair's current, res_high_po loads shunted by
-MIM capacitors set the IF, and nfet_01v8_lvt source followers drive the IF off
-the block. The RANGE pin selects a high bias range for the link and a low
-range for listening.
+A down-conversion Gilbert mixer, drawn as one hard macro on SKY130, for the
+402 to 405 MHz MICS receiver of an implant chip. It converts the 403 MHz
+carrier to a 10 MHz IF with a 393 MHz LO, from a 1.14 to 1.26 V supply
+between 0 and 70 C. The RF transconductor is a dynamic-threshold (DTMOS)
+nfet_01v8 pair: each device sits in a p-well isolated by a deep n-well tied
+to VDD, with its body tied to its gate. An nfet quad commutates the pair's
+current, res_high_po loads shunted by MIM capacitors set the IF, and
+nfet_01v8_lvt source followers drive the IF off the block. The RANGE pin
+selects a high bias range for the link and a low range for listening.
+
+The macro is the cell `mixer`, 185 by 177 um (32,745 um2). `make layout`
+draws it into `build/gds/mixer.gds` and writes its LEF abstract to
+`build/lef/mixer.lef`. The committed abstract, `layout/mixer.lef`, must equal
+the one just built (`make lef` copies it), and `xschem/mixer.sym` is its
+symbol. The subcircuit `mixer` in `circuits/mixer.spice`, the LEF and the
+symbol list the pins in the same order.
 
 ```
         VDD ──┬──────────────┬─────────────────────┐
@@ -20,18 +27,54 @@ range for listening.
   IREF, RANGE ──► bias, replica ──► RF gate feeds, LO bias, follower sinks
 ```
 
+![The mixer macro, 185 by 177 um: the column of lo_coupling, quad, rf_pair, load and if_buffer on the axis at the left, the replica beside rf_pair, and bias on its side at the right](doc/layout_macro.png)
+
+The picture is written from the GDS by `make layout-plot`. The blocks that
+carry both sides of a differential path (lo_coupling, quad, rf_pair, load
+and if_buffer) stand in one column on the macro's vertical axis, each side
+mirrored about it, with the LO entering at the top edge and the RF and IF
+leaving at the bottom edge. The quad's outputs leave it sideways and run
+down past rf_pair, so the LO nets never run beside the RF gate or IF nets.
+The replica sits beside rf_pair, turned the same way, and bias stands on its
+side to the right. A VDD ring on met4 runs along every edge, with a VSS ring
+on met3 inside it.
+
+## Pins
+
+Positions are from the lower left corner of the macro, on the edge named.
+
+| Pin | Edge, layer | Position (um) | Direction | Level and load |
+|---|---|---|---|---|
+| RFP, RFN | bottom, met2 | x 72.0, 10.0 | input | Biased inside near 0.40 to 0.50 V. Couple the source in with a capacitor |
+| IFP, IFN | bottom, met2 | x 54.6, 27.4 | output | Source followers, DC 0.214 to 0.746 V at tt, slow_cold and fast_hot in both ranges, with the LO running (`make power-up`). Load per side 1 pF, and 20 kohm through a coupling capacitor |
+| VSSRF | bottom, met5 | x 41.0 | return | Sources of the RF pair. Tie it to VSS next to the block |
+| LOP, LON | top, met2 | x 54.1, 27.9 | input | AC-coupled inside. 0 dBm available from 50 ohm per side, terminated off the block |
+| IREF | right, met2 | y 161.2 | input | 10 uA sunk into a diode-connected nfet |
+| RANGE | right, met2 | y 160.4 | input | CMOS level, 1 selects the high range |
+| VDD | left and right, met4 ring | y 87 to 97 | supply | 1.14 to 1.26 V |
+| VSS | left and right, met3 | y 107 to 111 | supply | The substrate |
+
+## Design
+
 The whole mixer is hand-written SPICE in `circuits/`, one block a file, with
 `circuits/mixer.spice` as the top level (mixer_core holds every block but the
-LO coupling, and mixer adds it). All seven leaves are drawn: `layout/core.py`
-draws rf_pair, quad, load, bias, replica, if_buffer and lo_coupling with
-klayout.db into `build/gds/`, and every row of the mixer simulates their
-C-only Magic extraction. What no drawn cell holds is added by the benches as
-two schematic levels: `circuits/rf_gate_loads.spice` (the DTMOS gates'
-p-well to deep n-well junctions, which the MOS card leaves out, and the RF
-wires) and `circuits/if_pin_loads.spice` (the IF followers' well junctions,
-which Magic does not extract). The wires between blocks are still estimated
-capacitors in mixer_core. The leaves are not yet placed in one macro, so
-there is no top cell, LEF or symbol.
+LO coupling, and mixer adds it). `layout/core.py` draws the seven leaves
+(rf_pair, quad, load, bias, replica, if_buffer and lo_coupling) with
+klayout.db into `build/gds/`, each from its own module, and then
+`layout/mixer.py` places and straps them into the macro. The macro's LVS
+reference is `circuits/mixer.spice` with the leaves' files, so it holds kit
+devices only, and no wire between blocks is estimated anywhere.
+
+Two configurations judge the circuit. `signoff/mixer.toml` simulates every
+row of the specification on the seven leaves' C-only Magic extractions,
+joined by `circuits/mixer.spice`, because the noise, loop and junction
+benches reach nets inside the macro. `signoff/macro.toml` runs DRC, LVS and
+the LEF check on the whole macro and holds the conversion gain on its flat
+extraction, the one run in which every wire between blocks is extracted. What
+no drawn cell holds is added by the benches as two schematic levels:
+`circuits/rf_gate_loads.spice` (the DTMOS gates' p-well to deep n-well
+junctions, which the MOS card leaves out) and `circuits/if_pin_loads.spice`
+(the IF followers' well junctions, which Magic does not extract).
 
 A Python model of gain, noise, compression and LO feedthrough,
 `model/mixer_model.py`, is fitted at each corner and range from block
@@ -43,8 +86,6 @@ run, the loads and the followers), and the bench then simulates the whole
 mixer and compares the two conversion gains.
 
 ![Drawn leaves, left to right: rf_pair, replica, quad, lo_coupling, load, if_buffer and bias](doc/layout_leaves.png)
-
-The picture is written by `make layout-plot` from the GDS.
 
 ## Results
 
@@ -153,18 +194,6 @@ corner with the attempts at its aim, the loop margin with other networks on
 the RF pins, bias tracking, the RANGE toggle, power-up, RF overdrive, the
 two-tone run, compression at every corner, and the model with its factors
 against every transistor run.
-
-## Ports
-
-| Port | Direction | Level and load |
-|---|---|---|
-| VDD, VSS | supply | 1.14 to 1.26 V. VSS is the substrate |
-| VSSRF | return | Sources of the RF pair. Tie it to VSS next to the block |
-| RFP, RFN | input | Biased inside near 0.40 to 0.50 V. Couple the source in with a capacitor |
-| LOP, LON | input | AC-coupled inside. 0 dBm available from 50 ohm per side, terminated off the block |
-| IFP, IFN | output | Source followers, DC 0.214 to 0.746 V at tt, slow_cold and fast_hot in both ranges, with the LO running (`make power-up`). Load per side 1 pF, and 20 kohm through a coupling capacitor |
-| IREF | input | 10 uA sunk into a diode-connected nfet |
-| RANGE | input | CMOS level, 1 selects the high range |
 
 ## Getting started
 
