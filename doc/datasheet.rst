@@ -151,28 +151,34 @@ bounds.
      - Limit
      - Source
    * - Conversion gain, 403 MHz to 10 MHz (dB)
-     - 10.75 (slow_hot)
-     - 13.29
-     - 14.38 (slow_cold)
+     - 10.86 (slow_hot)
+     - 13.41
+     - 14.50 (slow_cold)
      - at least 6
      - CI run, extracted leaves, conversion
+   * - Conversion gain on the whole macro (dB)
+     - 10.84 (slow_hot)
+     - 13.39
+     - 14.48 (slow_cold)
+     - at least 6
+     - CI run, macro, conversion
    * - Supply power, LO drive excluded (uW)
      - 363.0 (slow_hot)
-     - 417.0
+     - 417.4
      - 451.2 (fast_hot)
      - at most 700 at tt
      - CI run (tt, extracted leaves), ``make temperature`` (corners,
        extracted core)
    * - DSB noise figure estimate, 10 MHz (dB)
-     - 7.44 (slow_cold)
-     - 8.10
-     - 9.85 (slow_hot)
+     - 7.42 (slow_cold)
+     - 8.08
+     - 9.81 (slow_hot)
      - at most 13
      - CI run, extracted leaves, noise (an estimate, see Noise)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
-     - 0.087 (rms of the samples)
-     - 0.218
+     - 0.090 (rms of the samples)
+     - 0.226
      - at most 2
      - CI run, extracted leaves, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
@@ -211,14 +217,20 @@ bounds.
      - Limit
      - Source
    * - Conversion gain, 403 MHz to 10 MHz (dB)
-     - 2.76 (slow_hot)
-     - 5.12
-     - 6.36 (slow_cold)
+     - 2.90 (slow_hot)
+     - 5.25
+     - 6.49 (slow_cold)
      - at least -2
      - CI run, extracted leaves, conversion
+   * - Conversion gain on the whole macro (dB)
+     - 2.88 (slow_hot)
+     - 5.23
+     - 6.47 (slow_cold)
+     - at least -2
+     - CI run, macro, conversion
    * - Supply power, LO drive excluded (uW)
      - 159.0 (slow_cold)
-     - 180.7
+     - 180.8
      - 195.9 (fast_hot)
      - at most 220 at tt
      - CI run (tt, extracted leaves), ``make temperature`` (corners,
@@ -231,8 +243,8 @@ bounds.
      - noise bench at ``--at high_range=0``, extracted core (an estimate)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
-     - 0.024 (rms of the samples)
-     - 0.058
+     - 0.025 (rms of the samples)
+     - 0.060
      - at most 2
      - CI run, extracted leaves, lo_leak
    * - IIP3, tones at 403.0 and 403.2 MHz (dBm per tone)
@@ -339,8 +351,8 @@ Thirty fixed mismatch seeds at tt (``make mismatch``, extracted core) give:
      - 383.9 to 457.5
      - 168.2 to 198.7
    * - LO tone at the IF, untrimmed (mV rms), CI run, extracted leaves
-     - 0.218 worst
-     - 0.058 worst
+     - 0.226 worst
+     - 0.060 worst
 
 The spread comes mostly from the pair current, which follows the replica's
 small area. The LO tone comes mostly from the pair's threshold mismatch. There
@@ -358,8 +370,9 @@ gain is::
     G = (2/pi) |y21| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f
 
 from the RF pins to the IF pins. y21 is the pair's transadmittance at
-403 MHz with its drains at the mean quad-source level, from an .ac of
-rf_pair biased by bias and replica. C_d is the drain capacitance from
+403 MHz, from an .ac of rf_pair biased by bias and replica with its drains
+held where it carries, at DC, the mean current that the quad's source
+ripple draws from it in a transient of the same blocks. C_d is the drain capacitance from
 rf_pair's drain bench. Y_s, eps and Y_q are the quad's mean source
 admittance at 403 MHz, its efficiency from the 403 MHz current entering it
 to the 10 MHz current leaving it, and its mean output admittance at the IF,
@@ -375,20 +388,20 @@ printed beside the product as a diagnostic that no figure uses.
      - High range, model / transistors (dB)
      - Low range, model / transistors (dB)
    * - tt
-     - 13.20 / 13.29
-     - 5.62 / 5.12
+     - 13.30 / 13.41
+     - 5.65 / 5.25
    * - slow_cold
-     - 14.31 / 14.38
-     - 6.92 / 6.36
+     - 14.42 / 14.50
+     - 6.95 / 6.49
    * - slow_hot
-     - 10.79 / 10.75
-     - 3.33 / 2.76
+     - 10.85 / 10.86
+     - 3.35 / 2.90
    * - fast_hot
-     - 11.52 / 11.52
-     - 3.62 / 3.14
+     - 11.59 / 11.65
+     - 3.64 / 3.28
 
-The model lies within 0.09 dB of the transistors in the high range and 0.48
-to 0.58 dB above them in the low range, inside the specification's 1 dB. Its
+The model lies within 0.11 dB of the transistors in the high range and 0.36
+to 0.46 dB above them in the low range, inside the specification's 1 dB. Its
 factors, its other figures and their agreement with the transistor runs are
 in ``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point
 takes the rectified mean current as well as the pair's cubic. It agrees with
@@ -422,7 +435,7 @@ gate for the same current and the gate forward-biases the junction:
      - 0.10 / 0.08 (at most 2)
      - 0.499 / 0.462
    * - slow_cold
-     - -0.0002 / -0.004 (at most 2, at least -0.1)
+     - 0.0001 / -0.005 (at most 2, at least -0.1)
      - 0.525 / 0.490
 
 slow_hot draws the most, 1.77% in the high range, over the design's aim of
@@ -432,7 +445,7 @@ redrawing rf_pair. At slow_cold the junction is cold and its current a
 residue of either sign, while the body-source peak reaches 0.525 V. At the
 crossing ss, 1.14 V, 0 C with the passives low, the high range reaches
 0.526 V of body-source peak, but the junction is cold there and its mean
-current reads nil (-0.002%) (``signoff sim sweeps/crossings.toml dtmos``,
+current reads nil (-0.001%) (``signoff sim sweeps/crossings.toml dtmos``,
 extracted leaves). An RF input of -10 dBm at fast_hot draws
 far more (``make overdrive``, see Overdrive and power-up). These two cases lie
 outside the specification's bound and are written down, not limited.
@@ -445,7 +458,7 @@ block's FEED node (13 pF behind about 5.3 kOhm) and a native follower, sets
 the pair's gate. The resistor's zero near 2.3 MHz cancels the loop's second
 pole, which moves with the network on the RF pins. The phase margin is 92.3
 to 98.3 degrees with the RF pins on the benches' 1 nF from 100 ohm (CI run,
-extracted leaves, row bias_loop_stable, at least 45), 81.0 to 98.5 degrees
+extracted leaves, row bias_loop_stable, at least 45), 81.1 to 98.5 degrees
 with the pins open (CI run, row bias_loop_stable_open_pins, at least 45),
 and at least 74.8 degrees with 2 pF or 10 pF from 50 ohm (``make
 loop-networks``, extracted core), at every corner in both ranges. Any RF coupling network of these kinds keeps the
@@ -537,7 +550,7 @@ What is not checked
 - Density and antenna rules are not run on the macro.
 - The parasitic vertical NPN of each DTMOS device is not in the kit's models.
   It is bounded through the body current and the body-source voltage only.
-- The pair runs 4.8 to 7.1% over 16 replicas with the LO running, against
+- The pair runs 4.9 to 7.3% over 16 replicas with the LO running, against
   the 3% that the design review set for tracking (``make bias-track``). With
   the LO at 1 mV it reads -1.1% at tt. Every gain row holds with these
   currents.

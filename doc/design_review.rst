@@ -321,9 +321,12 @@ results are in ``recorded_runs.rst``.
      - Both hold the drains at the mean quad-source level of an LO-running
        run. The model bench stops when the pair's current there differs by
        more than 2% from half the whole mixer's.
-     - Row model_pair_current (within 2%, -1.95% at worst) at every corner
-       in both ranges. The noise bench refuses an input-side current more
-       than 2% from its LO run's.
+     - Row model_pair_current (within 2%) at every corner in both ranges,
+       -0.69% at worst now that the RF run holds the drains where the pair
+       carries its mean current under the quad's source ripple (-2.11% at
+       slow_cold at the mean level, once the estimated wires left). The
+       noise bench refuses an input-side current more than 2% from its LO
+       run's.
    * - 28
      - A body-current row at every corner would fail a healthy design cold.
      - slow_cold: -0.007%, a residue of either sign, fails a lone maximum.

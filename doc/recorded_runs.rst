@@ -2,7 +2,8 @@ Recorded runs
 =============
 
 These runs are make targets outside CI, except the tables of the drawn
-blocks and the noise contributors, which come from the CI run. Each section
+blocks, the macro's gain and the noise contributors, which come from the CI
+run. Each section
 names the run that made its figures and which leaves were extracted. Run the target again after any change to the circuits it names.
 
 A pfet was put beside the nfet that switches the followers' sink halves
@@ -230,6 +231,13 @@ replica were drawn, the bench of that time (which read device vectors) with
 tt, +1.13% and +5.11% at fast_hot and -2.98% and +0.57% at slow_hot (high and
 low range). The gain rows hold at every corner with these currents, and
 bias_track stays in ``signoff/pending``.
+
+Once the macro was drawn and the estimated wires left the mixer, ``make
+bias-track`` was run again with 21 units. The pair reads +6.01% and +7.25%
+at fast_hot, +4.91% and +5.53% at slow_hot and +5.64% and +6.54% at tt (high
+and low range), with the gates within 0.24 mV. Against the run above, the
+quad sources lost 15 fF each and the ripple grew, so the excess rose by 0.1
+to 0.2 points at every corner.
 
 DTMOS junction at every corner
 ------------------------------
@@ -796,6 +804,192 @@ replica's (see Pair current against the replica). The rest, 0.18 and
 their schematics, with 21 units) and the schematic changes made for the
 drawing (the bias bank's fingers, the LO coupling's resistor units and plate
 orientation), which were not split further.
+
+The macro
+---------
+
+``layout/mixer.py`` places the seven leaves in the cell ``mixer``, 185 by
+177 um (32,745 um2). lo_coupling, quad, rf_pair, load and if_buffer stand
+in one column on the vertical axis, quad and rf_pair turned a quarter so
+that their two sides mirror about it, and if_buffer mirrored so that its P
+side faces the load's. The LO enters at the top edge onto lo_coupling's
+bottom plates, and each top plate drops onto the quad's gate track beside
+the axis. The pair's drains rise 1.8 fF of met2 jog to the quad's source
+tracks. The quad's outputs leave it sideways on met3 and run down past
+rf_pair on met4, so that they land on the load's top plates from above and
+drop through them to the followers' gates. Under rf_pair a channel carries
+the bias's two gate feeds and the RF runs, which turn down beside the load
+and the followers to the RF pins at the bottom edge. VSSRF leaves the pair's
+bottom source bar on met5 down the axis to its pin between the IF pins. The
+replica stands beside rf_pair, turned the same way, with its deep n-well
+6.8 um from the pair's. bias stands on its side at the right: its gate
+feeds rise from its left edge into the channel, and its other pins leave its
+right edge, where IREF and RANGE go straight to the right edge and the bias
+nets run over the bias and down beside the replica. A VDD ring on met4 runs
+along every edge with a VSS ring on met3 inside it.
+
+In the CI run ``signoff/macro.toml`` ended in SIGNOFF PASS: zero DRC errors
+in Magic and KLayout, a unique LVS match (58 devices and 29 nets after
+merging), the LEF check (each pin on its own net's metal, all other metal
+under obstruction) and the committed abstract equal to the one built. No
+extraction failure was met. The first floorplan, its DRC error and its LVS
+stop are in the design failures.
+
+Wires between blocks
+~~~~~~~~~~~~~~~~~~~~
+
+``make wire-loads`` extracts the macro and the seven leaves with ``signoff
+extract`` and sums, for each net between blocks, the capacitance on it in
+the macro's flat extraction and in each leaf's own. The difference is what
+the drawn wires add, coupling to neighbouring blocks included. It is set
+beside the capacitors that mixer_core and rf_gate_loads held as estimates
+until the macro was drawn.
+
+.. list-table:: Capacitance on the nets between blocks (fF), extraction C only
+   :header-rows: 1
+
+   * - Net
+     - Macro
+     - Leaves
+     - Drawn wires
+     - Estimate that left
+   * - quad sources (sp, sn)
+     - 51.62, 51.41
+     - 49.85, 49.69
+     - 1.77, 1.73
+     - 15
+   * - quad gates (lop_g, lon_g)
+     - 52.57, 52.58
+     - 51.45, 51.45
+     - 1.12, 1.13
+     - 15
+   * - load outputs (outp, outn)
+     - 89.41, 89.86
+     - 78.21, 78.94
+     - 11.20, 10.92
+     - 20
+   * - IF pins (IFP, IFN)
+     - 45.88, 45.02
+     - 42.66, 42.13
+     - 3.22, 2.89
+     - 30
+   * - RF pins (RFP, RFN)
+     - 99.14, 97.13
+     - 80.24, 76.93
+     - 18.90, 20.20
+     - 25
+   * - LO pins (LOP, LON)
+     - 54.77, 54.77
+     - 53.13, 53.13
+     - 1.64, 1.64
+     - none
+   * - VSSRF
+     - 114.80
+     - 100.95
+     - 13.85
+     - none
+   * - LO bias
+     - 169.27
+     - 146.12
+     - 23.15
+     - none
+   * - FEED, GATEFEED
+     - 94.53, 67.07
+     - 72.35, 41.73
+     - 22.18, 25.34
+     - none
+   * - sink bias, sink high
+     - 73.89, 70.25
+     - 38.33, 31.31
+     - 35.56, 38.94
+     - none
+
+Every drawn wire on a signal path is under its estimate, and the two sides
+of each differential net agree within 0.3 fF, except the RF pins. RFN's
+gate feed runs 11 um further than RFP's, from bias on the right across the
+axis, and rf_pair's own outer p-wells are on RFP, so the drawn wires differ
+by 1.3 fF and the nets' totals by 2.0 fF of about 98. The quad's outputs
+leave from stripes 1 um apart inside the quad, which its cross-coupling
+sets, and still agree within 0.3 fF.
+
+Gain on the macro against the leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 2026-12-25 runs the conversion bench at every corner in both
+ranges on the whole macro (``signoff/macro.toml``) and on the seven leaves
+joined by the schematic top level (``signoff/mixer.toml``). Beside them
+stand the CI run before the macro, whose leaves carried mixer_core's eight
+estimated capacitors and rf_gate_loads' 25 fF on each RF pin, and runs of
+``signoff sim signoff/mixer.toml conversion`` with only mixer_core's
+estimates removed, made in a scratch clone of the commit before the macro.
+
+.. list-table:: Conversion gain (dB)
+   :header-rows: 1
+
+   * - Range
+     - Netlist
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - high
+     - leaves, every estimate
+     - 13.287
+     - 14.38
+     - 10.75
+     - 11.52
+   * - high
+     - leaves, rf_gate_loads' estimate only
+     - 13.405
+     - 14.491
+     - 10.853
+     - 11.645
+   * - high
+     - leaves, no estimate
+     - 13.410
+     - 14.496
+     - 10.858
+     - 11.649
+   * - high
+     - macro
+     - 13.391
+     - 14.477
+     - 10.842
+     - 11.631
+   * - low
+     - leaves, every estimate
+     - 5.117
+     - 6.36
+     - 2.76
+     - 3.14
+   * - low
+     - leaves, rf_gate_loads' estimate only
+     - 5.244
+     - 6.487
+     - 2.893
+     - 3.273
+   * - low
+     - leaves, no estimate
+     - 5.247
+     - 6.490
+     - 2.896
+     - 3.277
+   * - low
+     - macro
+     - 5.229
+     - 6.470
+     - 2.878
+     - 3.259
+
+The CI run before the macro is quoted to two decimals where only its
+tables were kept (tt to three, from a rerun of that commit). The drawn wires
+cost 0.016 to 0.020 dB in both ranges, against 0.11 to 0.14 dB for the
+estimates they replace, of which rf_gate_loads' 25 fF on each RF pin is
+0.003 to 0.005 dB. The low range loses no more than the high range to the
+drawn wires, because the quad sources, where the low range is most
+sensitive, gained only 1.8 fF each. Supply power at tt is 417.39 uW (high)
+and 180.83 uW (low) on the leaves with no estimate, against 417.0 and
+180.7 uW with every estimate.
 
 RANGE toggle
 ------------
@@ -1485,9 +1679,13 @@ with these block runs:
   current that enters the quad, and Y_q (a 5 mV tone at 11 MHz on the
   drains);
 - bias, replica, rf_pair and rf_gate_loads on the 200 ohm network with the
-  drains held at that mean level (``benches/model/pair_rf.sp``). It gives
-  y21 and the pins' division at 403 MHz, the pair's output admittance, and a
-  .noise at 403 MHz;
+  drains driven by that mean level and the quad run's LO and 2 LO ripple
+  (``benches/model/pair_ripple.sp``), for the pair's mean current under the
+  ripple;
+- the same with the drains held where the pair's DC current equals that
+  mean current (``benches/model/pair_rf.sp``). It gives y21 and the pins'
+  division at 403 MHz, the pair's output admittance, and a .noise at
+  403 MHz;
 - rf_pair's drain bench (``benches/rf_pair_drain.sp``) at this operating
   point's current and drain level for C_d;
 - the quad's own block deck (``benches/quad_commutation.sp``) at this point,
@@ -1499,8 +1697,9 @@ with these block runs:
 - the quad, loads and followers fed the pair's mean current and its RF
   current at six levels (``benches/model/chain.sp``), for the 1 dB point.
 
-The quad run, the pair run and the drain bench are repeated until the pair's
-current, the drain level and the loading settle (two or three passes). The
+The quad run, the ripple run, the pair run and the drain bench are repeated
+until the pair's current, its current under the ripple, the drain level and
+the loading settle (three or four passes). The
 bench then runs the conversion bench's own deck on the whole mixer, prints
 the difference, and stops if the pair's current in its own run differs by
 more than 2% from half the whole mixer's mean VSSRF current. rf_pair and
@@ -1511,7 +1710,10 @@ diagnostic that no figure uses.
 ``make model-corners`` runs the bench at the four corners in both ranges and
 writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The figures
 below are from that command's run of 2026-12-25 with the FEED resistor in
-place, and the gains equal the CI run's rows.
+place, and the gains equal the CI run's rows of that day. They come from
+before the estimated wires left and before the pair's RF run took the
+ripple's level. The figures after both are in Pair under the quad's source
+ripple, at the end of this section.
 
 .. list-table:: Model against the transistors
    :header-rows: 1
@@ -1761,6 +1963,98 @@ range the followers pass 0.761 at 10 MHz against 0.842 in the high range,
 because half of each sink is off and the followers' gm into their 1 pF loads
 is halved, which puts their pole near the load's and rolls the low range off
 sooner.
+
+Pair under the quad's source ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the estimated wires left the mixer, the pair's current in the model's
+RF run fell 2.11% short of the whole mixer's at slow_cold in the high range
+(design failures, Model's pair current off its row once the wires left).
+The quad's sources carry 43 to 82 mV of ripple at twice the LO, which
+reaches the DTMOS gates through the drains' capacitance and is rectified.
+``benches/model/pair_ripple.sp`` therefore drives the pair's drains, on bias
+and replica with the gates on the 200 ohm network, with the quad run's mean
+source level and its LO and 2 LO components, for the whole mixer's 1.5 us
+and window, and the RF run holds its drains where the pair's DC current
+equals the mean current there. The ripple and the mean level come from the
+quad's own block run. The figures below are from ``signoff sim
+signoff/mixer.toml model`` at each corner and range on the CI run's commit,
+whose rows equal the CI run's.
+
+.. list-table:: Pair under the quad's source ripple
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - 2 LO ripple (mV)
+     - Mean source level (V)
+     - RF run's drain level (V)
+     - Pair current (uA)
+     - Pair against the mixer (%)
+   * - tt
+     - high
+     - 80.2
+     - 0.3780
+     - 0.4164
+     - 142.08
+     - -0.55
+   * - slow_cold
+     - high
+     - 77.2
+     - 0.3670
+     - 0.4138
+     - 133.87
+     - -0.48
+   * - slow_hot
+     - high
+     - 73.9
+     - 0.3425
+     - 0.3708
+     - 137.62
+     - -0.36
+   * - fast_hot
+     - high
+     - 81.7
+     - 0.3712
+     - 0.3978
+     - 150.96
+     - -0.53
+   * - tt
+     - low
+     - 49.0
+     - 0.4570
+     - 0.4741
+     - 55.33
+     - -0.61
+   * - slow_cold
+     - low
+     - 44.9
+     - 0.4420
+     - 0.4607
+     - 52.00
+     - -0.69
+   * - slow_hot
+     - low
+     - 43.0
+     - 0.4182
+     - 0.4312
+     - 53.87
+     - -0.47
+   * - fast_hot
+     - low
+     - 51.9
+     - 0.4499
+     - 0.4641
+     - 57.80
+     - -0.49
+
+The row model_pair_current reads -0.36 to -0.69%. With the drains at the
+mean level and no estimated wires it read -2.11% at slow_cold in the high
+range, the only point run that way. The model's gain error there moved from
+0.185 to 0.080 dB, and at the four corners it reads 0.010 to 0.114 dB in
+the high range and 0.36 to 0.46 dB in the low range, where the model still
+reads high (design review, finding 37).
+
 
 Power-up
 --------

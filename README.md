@@ -90,49 +90,56 @@ mixer and compares the two conversion gains.
 ## Results
 
 Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration in `signoff/`), with all seven
-leaves extracted (C only, Magic) and the wires between blocks estimated in
-mixer_core. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res and
-cap high), slow_hot (ss, 1.14 V, 70 C, res and cap low), fast_hot (ff,
-1.26 V, 70 C, res and cap low).
+runs `signoff run` on every configuration in `signoff/`). The rows of the
+specification run in `signoff/mixer.toml` on the seven leaves extracted (C
+only, Magic) and joined by the schematic top level, with no wire between
+blocks. The macro's own rows run in `signoff/macro.toml` on the whole
+macro's flat extraction, every wire between blocks included. Corners: tt
+(1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, res and cap high), slow_hot (ss,
+1.14 V, 70 C, res and cap low), fast_hot (ff, 1.26 V, 70 C, res and cap
+low).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | at least 6 | 13.29 | 14.38 | 10.75 | 11.52 | leaves extracted, conversion |
-| Conversion gain, low range (dB) | at least -2 | 5.12 | 6.36 | 2.76 | 3.14 | leaves extracted, conversion |
-| Supply power, high range (uW) | at most 700 | 417.0 |  |  |  | leaves extracted, conversion |
-| Supply power, low range (uW) | at most 220 | 180.7 |  |  |  | leaves extracted, conversion |
-| DSB noise figure estimate, high range (dB) | at most 13 | 8.10 | 7.44 | 9.85 | 9.27 | leaves extracted, noise |
-| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.218 |  |  |  | leaves extracted, lo_leak |
+| Conversion gain, high range (dB) | at least 6 | 13.41 | 14.50 | 10.86 | 11.65 | leaves extracted, conversion |
+| Conversion gain, low range (dB) | at least -2 | 5.25 | 6.49 | 2.90 | 3.28 | leaves extracted, conversion |
+| Supply power, high range (uW) | at most 700 | 417.4 |  |  |  | leaves extracted, conversion |
+| Supply power, low range (uW) | at most 220 | 180.8 |  |  |  | leaves extracted, conversion |
+| DSB noise figure estimate, high range (dB) | at most 13 | 8.08 | 7.42 | 9.81 | 9.24 | leaves extracted, noise |
+| LO tone at the IF, worst of 30 samples in each range (mV rms) | at most 2 | 0.226 |  |  |  | leaves extracted, lo_leak |
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.87 | leaves extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.465 | leaves extracted, dtmos |
 | Bias loop phase margin, worse range (degrees) | at least 45 | 93.0 | 93.6 | 92.3 | 93.1 | leaves extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.08 | 0.07 | 0.04 | 0.003 | model and leaves extracted, model |
-| Model gain against transistors, low range (dB) | at most 1 | 0.51 | 0.56 | 0.58 | 0.48 | model and leaves extracted, model |
+| Model gain against transistors, high range (dB) | at most 1 | 0.11 | 0.08 | 0.01 | 0.06 | model and leaves extracted, model |
+| Model gain against transistors, low range (dB) | at most 1 | 0.40 | 0.46 | 0.45 | 0.36 | model and leaves extracted, model |
 | IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.0 | -12.3 | -12.7 | model, model |
+| Conversion gain on the macro, high range (dB) | at least 6 | 13.39 | 14.48 | 10.84 | 11.63 | macro extracted, conversion |
+| Conversion gain on the macro, low range (dB) | at least -2 | 5.23 | 6.47 | 2.88 | 3.26 | macro extracted, conversion |
+| Symbol testbench, high range (dB) | at least 6 | 13.39 |  |  |  | macro extracted, symbol_tb |
 
-The project adds rows of its own to `signoff/mixer.toml`, outside the
-specification's, where a specification row leaves a real case unread:
+The macro's two gain rows are the project's (finding 40 of the design
+review reads both ranges), with the specification's limits. The symbol
+testbench row runs the deck that `make symbol-testbench` netlists from
+`xschem/mixer_tb.sch`. The project adds rows of its own to
+`signoff/mixer.toml` as well, where a specification row leaves a real case
+unread:
 
 | Project row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.10 / 0.08 | -0.0002 / -0.004 | 1.77 / 1.60 | 0.87 / 0.79 | leaves extracted, dtmos |
-| Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 85.3 | 81.0 | 92.2 | 91.9 | leaves extracted, loop |
-| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -1.73 / -1.08 | -1.97 / -1.23 | -1.16 / -0.77 | -1.28 / -0.84 | model and leaves extracted, model |
+| DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.10 / 0.08 | 0.0001 / -0.005 | 1.77 / 1.60 | 0.87 / 0.79 | leaves extracted, dtmos |
+| Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 85.4 | 81.1 | 92.2 | 92.0 | leaves extracted, loop |
+| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -0.55 / -0.61 | -0.48 / -0.69 | -0.36 / -0.47 | -0.53 / -0.49 | model and leaves extracted, model |
 
-Drawing bias, replica, if_buffer and lo_coupling raised the gain at every
-corner against the CI run before them, which had rf_pair, quad and load
-extracted: by 0.14, 0.25, 0.73 and 0.32 dB in the high range and by 0.05,
-0.20, 0.40 and 0.09 dB in the low range (tt, slow_cold, slow_hot,
-fast_hot). Supply power rose from 411.0 to 417.0 uW (high) and from 179.5 to
-180.7 uW (low) at tt. Most of the rise is the replica's feed chain, now 21
-units instead of 18: it no longer holds the pair's gate up to 2.8 mV under
-the replica's when hot. At slow_hot, with all seven leaves drawn, the 18-unit
-chain in a scratch copy gives 10.20 and 2.49 dB against 10.75 and 2.76 dB
-with 21 units. The extraction of the four new leaves against their
-schematics adds 0.13 dB (high) and 0.10 dB (low) there (10.61 and 2.66 dB
-with all four simulated as schematics), most of it from bias (0.10 dB in
-each range) and the replica (0.06 and 0.05 dB).
+The wires between blocks cost 0.016 to 0.020 dB of gain at every corner in
+both ranges: the macro's rows read that much under the leaves' rows of the
+same run. The estimated capacitors that mixer_core and rf_gate_loads held
+until the macro was drawn cost 0.11 to 0.14 dB (the CI run before the macro
+read 13.29, 14.38, 10.75 and 11.52 dB in the high range and 5.12, 6.36, 2.76
+and 3.14 dB in the low range), because every drawn wire on a signal path is
+under its estimate: 1.8 fF on each quad source against 15 fF, 1.1 fF on each
+quad gate against 15 fF, 11 fF on each load output against 20 fF, 3 fF on
+each IF pin against 30 fF and 19 to 20 fF on each RF pin against 25 fF
+(`make wire-loads`, recorded in `doc/recorded_runs.rst`, The macro).
 
 The noise figure is an estimate from `.noise` with the quad held in each
 switching state, because ngspice has no periodic noise analysis. The
@@ -142,13 +149,15 @@ the signal takes from 403 MHz. The loop margin is read by a Tian probe at
 GATEFEED, between bias and replica, with the RF pins on the benches' network
 (1 nF from 100 ohm per side) or open. The body current is held at every
 corner because slow devices need the most gate for the same current, and
-slow_hot draws the most. The model's block runs hold the pair's drains at
-their mean level with the LO running, and the last row checks that the pair
-carries there what it carries in the whole mixer.
+slow_hot draws the most. The model's RF block run holds the pair's drains
+where it carries, at DC, the mean current that the quad's source ripple
+draws from it in a transient of the same blocks, and the last row checks
+that the pair carries there what it carries in the whole mixer.
 
 Each drawn leaf has its own configuration and row, simulated on its
-extraction. In the same CI run each ends in SIGNOFF PASS, with zero DRC
-errors in Magic and KLayout and an LVS match. The per-corner figures below
+extraction, and so has the macro. In the same CI run each ends in SIGNOFF
+PASS, with zero DRC errors in Magic and KLayout and an LVS match, and the
+macro's LEF abstract passes its check. The per-corner figures below
 come from `signoff sim` of each block's bench at the four corners on the
 same commit, and the worst of each equals the CI run's. Where a row runs
 both ranges or both tail currents, the low range or 50 uA comes first.
@@ -162,6 +171,7 @@ both ranges or both tail currents, the low range or 50 uA comes first.
 | replica | Chain drop over one pair feed's drop (N times the junction ratio) | 0.95 to 1.05, hot corners | 1.006 | 1.007 | 1.004 | 1.004 | 936 |
 | if_buffer | Input capacitance at 10 MHz (fF) | at most 120 | 39.6 / 33.5 | 38.2 / 32.3 | 40.8 / 33.8 | 41.7 / 35.1 | 577 |
 | lo_coupling | LO at the quad gates over the LO pins | at least 0.85 | 0.961 / 0.960 | 0.966 / 0.965 | 0.957 / 0.955 | 0.957 / 0.955 | 1892 |
+| mixer (macro) | Conversion gain on its flat extraction, low / high range (dB) | at least -2 / 6 | 5.23 / 13.39 | 6.47 / 14.48 | 2.88 / 10.84 | 3.26 / 11.63 | 32745 |
 
 The bias, if_buffer and lo_coupling rows move by 5%, 12% and 0.9% between
 the schematic and the extraction at tt. The replica's row is a DC figure on
@@ -170,14 +180,17 @@ to four digits. Its sensitivity was shown instead by a source-drain-source
 variant of the replica, applied to a scratch copy, which reads 1.79 to 1.80
 and fails it (`doc/recorded_runs.rst`, Drawn blocks).
 
-Every run, the mixer's and the seven leaves', ends in SIGNOFF PASS. Every
-row is met on the extracted leaves, and the planted faults are caught: the
-replica's body on its source, one slip in both its schematic and its layout
-module, by converts_tt; two bias nets exchanged in mixer_core by
-model_gain_high; and an unstrapped p-well tap by rf_pair's LVS. The
-clean-clone run of `.ci/run` took 19 min 7 s on this machine's 8 cores.
+Every run, the mixer's, the macro's and the seven leaves', ends in SIGNOFF
+PASS. Every row is met, on the extracted leaves or on the macro, and the
+planted faults are caught: the replica's body on its source, one slip in
+both its schematic and its layout module, by converts_tt; two bias nets
+exchanged where the macro joins bias, one slip in both `circuits/mixer.spice`
+and `layout/mixer.py`, by model_gain_high; and an unstrapped p-well tap by
+rf_pair's LVS. The clean-clone run of `.ci/run` took 28 min 47 s on this
+machine's 8 cores, near the 30 minutes that the design review expected: the
+mixer's rows took 992 s, its two faults 481 s and the macro's rows 171 s.
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
-recorded runs that no row bounds: the pair runs 4.8 to 7.1% over 16
+recorded runs that no row bounds: the pair runs 4.9 to 7.3% over 16
 replicas with the LO running, against the 3% the design review set, an
 excess that the LO's ripple at the pair's drains causes and the static
 replica cannot see; the body-source peak reaches 0.526 V at a slow and cold
@@ -197,14 +210,15 @@ against every transistor run.
 
 ## Getting started
 
-You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT`
-(sky130A), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), a Python with
-the klayout module for the layout (`$PYTHON_EXE`, or `pip install klayout`),
-and `signoff`, the sign-off command installed on this machine. `signoff` is
+You need ngspice 45, Magic and netgen, xschem, the SKY130 PDK under
+`$PDK_ROOT` (sky130A), Python 3 with numpy, pytest and matplotlib
+(`requirements.txt`), a Python with the klayout module for the layout
+(`$PYTHON_EXE`, or `pip install klayout`), and `signoff`, the sign-off
+command installed on this machine. `signoff` is
 the project's sign-off: only a run that ends in SIGNOFF PASS is signed off.
 
 Run the conversion bench at the typical corner, which first draws the seven
-leaves into `build/gds/`:
+leaves and the macro into `build/gds/`:
 
     make bench BENCH=conversion CORNER=tt
 
@@ -212,9 +226,13 @@ Run the tests of the measurement code:
 
     make test
 
-`make check` runs the tests, draws the layout and runs `signoff run` on every
-configuration in `signoff/` (the mixer and the seven drawn leaves), which is
-what `.ci/run` calls. Every target that simulates draws the layout first. `make bench` takes any bench of `signoff/mixer.toml`
+`make check` runs the tests, draws the layout, netlists the symbol's
+testbench and runs `signoff run` on every configuration in `signoff/` (the
+mixer, the macro and the seven drawn leaves), which is what `.ci/run` calls.
+Every target that simulates draws the layout first. After a change to the
+drawing, `make lef` copies the new abstract to `layout/mixer.lef`, which the
+macro's configuration holds to the one just built, and `make layout-plot`
+redraws the pictures. `make bench` takes any bench of `signoff/mixer.toml`
 and any corner. `make help` lists the recorded runs (sweeps, crossings,
 mismatch, the transistor runs beside the model), whose results are in
 `doc/recorded_runs.rst`. `make datasheet` draws the datasheet's plots from
