@@ -38,7 +38,7 @@ help:
 	@echo "make overdrive                          -10 dBm RF tone at fast_hot, body current and recovery"
 
 # One bench at one corner, on the drawn blocks that it reads
-bench: layout symbol-testbench
+bench: layout $(if $(filter symbol_tb,$(BENCH)),symbol-testbench)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration in signoff/, the locked limits files aside

@@ -21,7 +21,7 @@ vfeedp rfp_feed rfp 0
 vfeedn rfn_feed rfn 0
 vreplica feed feed_replica 0
 
-* junctions and wires that the drawn blocks leave out
+* junctions that the drawn blocks leave out
 xgates rfp rfn vdd 0 rf_gate_loads
 xifpins ifp ifn vdd 0 if_pin_loads
 

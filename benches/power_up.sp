@@ -11,7 +11,7 @@ Return-link mixer power-up from an unpowered block
 
 xdut rfp rfn lop lon ifp ifn iref range vdd 0 vssrf mixer
 
-* junctions and wires that the drawn blocks leave out
+* junctions that the drawn blocks leave out
 xgates rfp rfn vdd 0 rf_gate_loads
 xifpins ifp ifn vdd 0 if_pin_loads
 

@@ -77,9 +77,9 @@ order of this table.
      - return
      - Sources of the DTMOS pair. Tie it to VSS next to the block
 
-The RF and IF pins leave at the bottom edge and the LO pins enter at the
+The RF enters and the IF leaves at the bottom edge, and the LO enters at the
 top, so the LO never runs beside the RF gates or the IF outputs inside the
-macro. Keep them apart outside it as well.
+macro. You should keep them apart outside it as well.
 
 Abstract and symbol
 ~~~~~~~~~~~~~~~~~~~
@@ -88,8 +88,8 @@ Abstract and symbol
 ``layout/lef.py`` (``make layout`` writes it to ``build/lef/``, ``make lef``
 copies it). It is CLASS BLOCK, 185.000 by 177.000 um with its origin at the
 lower left corner, and gives each pin the shapes of the table above. All
-other metal, li1 to met5, is under obstruction, shape for shape, so a router
-may pass over the macro only where the drawing leaves room. signoff's LEF
+other metal, li1 to met5, is under obstruction, shape for shape, so your router
+can pass over the macro only where the drawing leaves room. signoff's LEF
 check holds each pin to its own net's metal and every piece of metal to a
 pin or an obstruction, and its rebuilt check holds the committed abstract
 to the one just built (CI run: both pass).
@@ -369,17 +369,17 @@ gain is::
 
     G = (2/pi) |y21| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f
 
-from the RF pins to the IF pins. y21 is the pair's transadmittance at
-403 MHz, from an .ac of rf_pair biased by bias and replica with its drains
-held where it carries, at DC, the mean current that the quad's source
-ripple draws from it in a transient of the same blocks. C_d is the drain capacitance from
-rf_pair's drain bench. Y_s, eps and Y_q are the quad's mean source
-admittance at 403 MHz, its efficiency from the 403 MHz current entering it
-to the 10 MHz current leaving it, and its mean output admittance at the IF,
-all from a run of the quad alone with the LO through lo_coupling and the
-pair's drain on its sources. Z_L is the load at the IF and A_f the
-followers' gain into their load. A run of rf_pair and quad together is
-printed beside the product as a diagnostic that no figure uses.
+from the RF pins to the IF pins. y21 is the pair's transadmittance at 403 MHz,
+from an .ac of rf_pair biased by bias and replica with its drains held where
+it carries, at DC, the mean current that the quad's source ripple draws from
+it in a transient of the same blocks. C_d is the drain capacitance from
+rf_pair's drain bench. Y_s, eps and Y_q are the quad's mean source admittance
+at 403 MHz, its efficiency from the 403 MHz current entering it to the 10 MHz
+current leaving it, and its mean output admittance at the IF, all from a run
+of the quad alone with the LO through lo_coupling and the pair's drain on its
+sources. Z_L is the load at the IF and A_f the followers' gain into their
+load. A run of rf_pair and quad together is printed beside the product as a
+diagnostic that no figure uses.
 
 .. list-table:: Conversion gain, model against transistors (CI run, extracted leaves)
    :header-rows: 1
@@ -552,8 +552,8 @@ What is not checked
   It is bounded through the body current and the body-source voltage only.
 - The pair runs 4.9 to 7.3% over 16 replicas with the LO running, against
   the 3% that the design review set for tracking (``make bias-track``). With
-  the LO at 1 mV it reads -1.1% at tt. Every gain row holds with these
-  currents.
+  the LO at 1 mV it read -1.1% at tt, in a run made before the estimated
+  wires left. Every gain row holds with these currents.
 - At the crossing ss, 1.14 V, 0 C with the passives low, the body-source peak
   reaches 0.526 V with a -30 dBm tone. The specification bounds it at fast,
   1.26 V, 70 C, and the junction draws no current there.

@@ -590,7 +590,7 @@ from bias's VDD pin up to the VDD ring.
 *Cause.* The stacks were drawn with 0.4 um square landings, 0.16 um2 on
 met3, where the stack only passes through.
 
-*Fix.* Every stack's landing is 0.5 um square (0.25 um2).
+*Fix.* Every stack's landing is 0.6 um square (0.36 um2).
 
 Macro's LVS reference without its leaves
 ----------------------------------------
@@ -652,11 +652,12 @@ slow_cold``). With the wires it had read -1.97%.
 
 *Cause.* The model's RF run held the pair's drains at the quad run's mean
 source level with no ripple. In the mixer the quad's sources carry about
-77 mV of ripple at twice the LO there, which reaches the DTMOS gates through
-each drain's overlap and junction capacitance and is rectified, so the pair
-carries some 3% more than at DC at the same mean level (135.40 against
-131.46 uA in the first pass at slow_cold). Without the 15 fF on each quad
-source the ripple grew, and the row's margin with it.
+77 mV of ripple at twice the LO there, and under that ripple the pair
+carries about 1.7% more than at DC at the same mean level (133.85 against
+about 131.6 uA at slow_cold), most likely because the ripple reaches the
+DTMOS gates through each drain's capacitance and is rectified there. Without
+the 15 fF on each quad source the ripple grew, and the row lost what margin
+it had.
 
 *Fix.* The model bench now runs the pair on bias and replica with its
 drains driven by the quad run's mean level and its LO and 2 LO ripple

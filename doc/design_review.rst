@@ -4,17 +4,17 @@ Design review
 The plan was reviewed before any design work by reading it against the
 specification and the kit's model cards, with hand calculation and no
 simulation. Findings 1 to 8 come from that first round. After the first cut
-converted, its netlists, benches and figures were read again together with
-the updated plan (replica loop, layout, block rows, model), and findings 9 to
-19 came from that second round. The third round read the drawn core, the
-model and the datasheet, ran corners outside the lock and new mismatch
-draws, and gave findings 20 to 33. Findings 34 to 39 came from reading the
-drawing plan for bias and replica against the as-built circuits and the
-kit's junction cards. Finding 40 came from reading the macro's row against
-the low range's sensitivity to capacitance at the quad sources. Each finding below was fixed in the plan. The
-last column names the row, pytest case or recorded run that covers it. Rows
-run in every ``signoff run``, and recorded runs are make targets whose
-results are in ``recorded_runs.rst``.
+converted, its netlists, benches and figures were read again together with the
+updated plan (replica loop, layout, block rows, model), and findings 9 to 19
+came from that second round. The third round read the drawn core, the model
+and the datasheet, ran corners outside the lock and new mismatch draws, and
+gave findings 20 to 33. Findings 34 to 39 came from reading the drawing plan
+for bias and replica against the as-built circuits and the kit's junction
+cards. Finding 40 came from reading the macro's row against the low range's
+sensitivity to capacitance at the quad sources. Each finding below was fixed
+in the plan. The last column names the row, pytest case or recorded run that
+covers it. Rows run in every ``signoff run``, and recorded runs are make
+targets whose results are in ``recorded_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -310,23 +310,26 @@ results are in ``recorded_runs.rst``.
        with the leaves' files, with no capacitor in it, and matches (CI run,
        ``signoff/macro.toml``). The bias-net fault is one slip in
        ``circuits/mixer.spice`` and ``layout/mixer.py``, built by ``make
-       layout`` and caught by model_gain_high; the layout half alone fails
-       the macro's LVS (a scratch copy).
+       layout`` and caught by model_gain_high. On a scratch copy the whole
+       patch leaves the macro clean in DRC and LVS, and its layout half
+       alone fails the macro's LVS (recorded runs, The macro).
    * - 27
      - y21 and the input-side noise would be read with the pair's drains at
        the loads' level.
      - At 0.84 to 1.1 V the pair carries 16 to 27% more current than in the
        mixer, so y21 reads 1.3 to 2.1 dB high.
      - serious
-     - Both hold the drains at the mean quad-source level of an LO-running
-       run. The model bench stops when the pair's current there differs by
-       more than 2% from half the whole mixer's.
+     - The noise bench holds the drains at the mean quad-source level of an
+       LO-running run, and the model's RF run where the pair's DC current
+       equals its mean current under that run's source ripple. The model
+       bench flags a pair current more than 2% from half the whole mixer's.
      - Row model_pair_current (within 2%) at every corner in both ranges,
        -0.69% at worst now that the RF run holds the drains where the pair
        carries its mean current under the quad's source ripple (-2.11% at
        slow_cold at the mean level, once the estimated wires left). The
        noise bench refuses an input-side current more than 2% from its LO
-       run's.
+       run's, and still holds the mean level (-1.27% at slow_cold in the
+       high range, CI run).
    * - 28
      - A body-current row at every corner would fail a healthy design cold.
      - slow_cold: -0.007%, a residue of either sign, fails a lone maximum.

@@ -659,7 +659,10 @@ The lo_coupling bench drives the extracted quad's gates through the drawn
 coupling, with the drains held at the loads' level and each source fed its
 tail current and loaded with 280 fF for the pair's drain and its wire. The
 first cut of the bench had no capacitance on the sources, and the 280 fF
-moved the figure by 0.0002 at every corner.
+moved the figure by 0.0002 at every corner. Once the estimated wires left
+and the macro was drawn, the load became 290 fF, the pair's highest drain
+capacitance and the drawn 1.8 fF jog, and the figures in the CI run agree
+with those above to three decimals.
 
 The bias bench opens the replica loop at GATEFEED for AC with a 1 H bench
 inductor and a 1 uF bench capacitor and refuses a reading whose Re(Y) at FEED
@@ -835,6 +838,16 @@ under obstruction) and the committed abstract equal to the one built. No
 extraction failure was met. The first floorplan, its DRC error and its LVS
 stop are in the design failures.
 
+The bias-net fault (``tests/faults/bias_nets_swapped.patch``) exchanges the
+LO bias and the sink bias in both ``circuits/mixer.spice`` and
+``layout/mixer.py``. CI plants it in ``signoff/mixer.toml``, where
+model_gain_high catches it, and that configuration never reads the macro's
+layout. On a scratch copy of the tree with the whole patch applied and
+``make layout`` run, ``signoff run signoff/macro.toml --only drc,lvs`` gave
+zero DRC errors and an LVS match, so the two halves agree. With the
+schematic half taken back out, the same LVS failed on the two exchanged
+nets, so the layout half changes the drawing.
+
 Wires between blocks
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -905,12 +918,13 @@ until the macro was drawn.
      - none
 
 Every drawn wire on a signal path is under its estimate, and the two sides
-of each differential net agree within 0.3 fF, except the RF pins. RFN's
+of each differential net agree within 0.4 fF, except the RF pins. RFN's
 gate feed runs 11 um further than RFP's, from bias on the right across the
 axis, and rf_pair's own outer p-wells are on RFP, so the drawn wires differ
 by 1.3 fF and the nets' totals by 2.0 fF of about 98. The quad's outputs
 leave from stripes 1 um apart inside the quad, which its cross-coupling
-sets, and still agree within 0.3 fF.
+sets, and still agree within 0.3 fF. You can repeat these figures with
+``make wire-loads`` after any change to the drawing.
 
 Gain on the macro against the leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1687,10 +1701,10 @@ with these block runs:
   division at 403 MHz, the pair's output admittance, and a .noise at
   403 MHz;
 - rf_pair's drain bench (``benches/rf_pair_drain.sp``) at this operating
-  point's current and drain level for C_d;
+  point's current and the mean source level for C_d;
 - the quad's own block deck (``benches/quad_commutation.sp``) at this point,
   for the block row's eps, printed only;
-- a DC sweep of one DTMOS device at the mean drain level, whose fifth-order
+- a DC sweep of one DTMOS device at the RF run's drain level, whose fifth-order
   fit over 40 mV gives g1, g2 and g3;
 - an .ac and a .noise of the load, and of the followers with their bench
   load;
@@ -1970,16 +1984,19 @@ Pair under the quad's source ripple
 Once the estimated wires left the mixer, the pair's current in the model's
 RF run fell 2.11% short of the whole mixer's at slow_cold in the high range
 (design failures, Model's pair current off its row once the wires left).
-The quad's sources carry 43 to 82 mV of ripple at twice the LO, which
-reaches the DTMOS gates through the drains' capacitance and is rectified.
-``benches/model/pair_ripple.sp`` therefore drives the pair's drains, on bias
-and replica with the gates on the 200 ohm network, with the quad run's mean
-source level and its LO and 2 LO components, for the whole mixer's 1.5 us
-and window, and the RF run holds its drains where the pair's DC current
-equals the mean current there. The ripple and the mean level come from the
-quad's own block run. The figures below are from ``signoff sim
-signoff/mixer.toml model`` at each corner and range on the CI run's commit,
-whose rows equal the CI run's.
+The quad's sources carry 43 to 82 mV of ripple at twice the LO, and under
+it the pair carries more than at DC at the same mean level, most likely
+because the ripple reaches the DTMOS gates through the drains' capacitance
+and is rectified there. ``benches/model/pair_ripple.sp`` therefore drives
+the pair's drains, on bias and replica with the gates on the 200 ohm
+network, with the quad run's mean source level and its LO and 2 LO
+components for 0.2 us and then 200 LO periods, and the RF run holds its
+drains where the pair's DC current equals the mean current there. The
+ripple and the mean level come from the quad's own block run. Computed from
+the waveforms of 1.5 us runs at tt and fast_hot in the high range and
+slow_cold in the low range, the mean current over the whole mixer's window
+(0.5 to 1.5 us) differs from that over this window by 0.022 to 0.034%. The
+figures below are from the CI run.
 
 .. list-table:: Pair under the quad's source ripple
    :header-rows: 1
@@ -2048,12 +2065,12 @@ whose rows equal the CI run's.
      - 57.80
      - -0.49
 
-The row model_pair_current reads -0.36 to -0.69%. With the drains at the
-mean level and no estimated wires it read -2.11% at slow_cold in the high
-range, the only point run that way. The model's gain error there moved from
-0.185 to 0.080 dB, and at the four corners it reads 0.010 to 0.114 dB in
-the high range and 0.36 to 0.46 dB in the low range, where the model still
-reads high (design review, finding 37).
+The row model_pair_current reads -0.36 to -0.69%. With the drains at the mean
+level and no estimated wires it read -2.11% at slow_cold in the high range and
+-1.34% in the low range, the only two points run that way. The model's gain
+error there moved from 0.185 to 0.080 dB, and at the four corners it reads
+0.010 to 0.114 dB in the high range and 0.36 to 0.46 dB in the low range,
+where the model still reads high (design review, finding 37).
 
 
 Power-up

@@ -59,6 +59,8 @@ TRACKS = [("SINKBIAS", 133.0, -10.0, SINKBIAS_X), ("SINKHIGH", 134.0, -9.0, SINK
 TRACK_Y = {x: y for _, _, y, x in TRACKS}
 
 # Gate feed columns beside the bias's left edge
+# The GN feed crosses the axis in the channel beside GP's, so RFN carries
+# about 11 um more feed than RFP.
 FEED_COLUMN = {"GP": 42.8, "GN": 41.8}
 
 
@@ -101,7 +103,7 @@ class Macro:
         self.box(lower, x1, y1, x2, y2)
         self.box(upper, x1, y1, x2, y2)
 
-    def stack(self, low, high, x, y, half=0.25):
+    def stack(self, low, high, x, y, half):
         for name in STACK[STACK.index(low):STACK.index(high)]:
             self.via(name, x - half, y - half, x + half, y + half)
 
@@ -157,7 +159,7 @@ def place(macro):
 
 
 def draw_rings(macro):
-    # VDD on met4 along the edges, VSS on met3 inside it
+    # draw VDD on met4 along the edges and VSS on met3 inside it
     for name, inset in (("met4", 0.0), ("met3", RING_WIDTH + RING_GAP)):
         x1, y1, x2, y2 = LEFT + inset, BOTTOM + inset, RIGHT - inset, TOP - inset
         w = RING_WIDTH
@@ -168,7 +170,7 @@ def draw_rings(macro):
     macro.pin("VDD", "met4", LEFT, -90.0, LEFT + RING_WIDTH, -80.0)
     macro.pin("VDD", "met4", RIGHT - RING_WIDTH, -90.0, RIGHT, -80.0)
 
-    # VSS reaches the left and right edges under the VDD ring
+    # bring VSS out to the left and right edges under the VDD ring
     inner = RING_WIDTH + RING_GAP
     macro.pin("VSS", "met3", LEFT, -70.0, LEFT + inner + 0.5, -66.0)
     macro.pin("VSS", "met3", RIGHT - inner - 0.5, -70.0, RIGHT, -66.0)
@@ -185,7 +187,7 @@ def vdd_inner(side):
 def draw_lo(macro, leaves):
     lo, quad_leaf = leaves["lo"], leaves["quad"]
     for sign, pin, plate, gate in ((1, "LOP", "GP", "LOP"), (-1, "LON", "GN", "LON")):
-        # LO pin down to the bottom plate
+        # bring the LO pin down to its bottom plate
         bottom_plate = lo.pin(pin)
         x = sign * LO_PIN_X
         macro.pin(pin, "met2", x - 0.3, TOP - 1.0, x + 0.3, TOP)
@@ -193,7 +195,7 @@ def draw_lo(macro, leaves):
         macro.via("met2", x - 0.3, -7.4, x + 0.3, -6.8)
         macro.box("met3", x - 0.5, bottom_plate.top - 0.6, x + 0.5, -6.8)
 
-        # top plate down to the quad's gate track
+        # drop the top plate onto the quad's gate track
         top_plate = lo.pin(plate)
         track = quad_leaf.pin(gate)
         strap = sign * 2.8
@@ -247,7 +249,7 @@ def draw_quad_outputs(macro, leaves):
 def draw_pair(macro, leaves):
     pair, quad_leaf = leaves["pair"], leaves["quad"]
 
-    # pair drains up to the quad's source tracks
+    # raise the pair's drains to the quad's source tracks
     jog = Y_QUAD - 4.9
     for drain, source in (("DP", "SP"), ("DN", "SN")):
         rail = pair.pin(drain)
@@ -256,7 +258,7 @@ def draw_pair(macro, leaves):
         macro.box("met2", min(track.left, rail.left), jog - 0.4, max(track.right, rail.right), jog + 0.4)
         macro.box("met2", rail.left, rail.top - 0.2, rail.right, jog)
 
-    # gates down from the bottom of their rails into the channel
+    # take the gates down from their rails' bottom ends into the channel
     for gate in ("GP", "GN"):
         rail = pair.pin(gate)
         macro.via("met2", rail.left, rail.bottom + 0.1, rail.right, rail.bottom + 0.9)
@@ -264,7 +266,7 @@ def draw_pair(macro, leaves):
         feed = GP_FEED if gate == "GP" else GN_FEED
         macro.via("met2", rail.left, feed - 0.25, rail.right, feed + 0.25)
 
-    # RF runs out to the RF pins at the bottom edge
+    # run the RF out to its pins at the bottom edge
     for sign, net, gate in ((1, "RFP", "GP"), (-1, "RFN", "GN")):
         rail = pair.pin(gate)
         inner = rail.left if sign > 0 else rail.right
@@ -273,7 +275,7 @@ def draw_pair(macro, leaves):
         macro.box("met2", sign * RF_X - 0.3, BOTTOM, sign * RF_X + 0.3, RF_RUN)
         macro.pin(net, "met2", sign * RF_X - 0.3, BOTTOM, sign * RF_X + 0.3, BOTTOM + 1.0)
 
-    # source return from the bottom bar up to met5 and down the axis
+    # lift the source return from the bottom bar to met5 and run it down the axis
     bar = pair.pin("VSSRF").bottom
     macro.via("met2", -0.7, bar, 0.7, bar + 0.5)
     macro.box("met3", -0.7, bar - 0.9, 0.7, bar + 0.5)
@@ -283,7 +285,7 @@ def draw_pair(macro, leaves):
     macro.box("met5", -0.8, BOTTOM, 0.8, bar - 0.75)
     macro.pin("VSSRF", "met5", -0.8, BOTTOM, 0.8, BOTTOM + 2.0)
 
-    # n-well ring from its bottom pad to the left VDD ring
+    # tie the n-well ring's bottom pad to the left VDD ring
     pad_y = bar + 0.25
     macro.box("met1", -9.8, pad_y - 0.2, 0.0, pad_y + 0.2)
     macro.via("met1", -9.8, pad_y - 0.2, -9.2, pad_y + 0.2)
@@ -304,7 +306,7 @@ def vss_tap(macro, x, y, low):
 def draw_feeds(macro, leaves):
     bias_leaf = leaves["bias"]
 
-    # each gate feed up its own column and along its own track to its gate's run
+    # run each gate feed up its own column and along its own track to its gate's rail
     pair = leaves["pair"]
     for net, track in (("GP", GP_FEED), ("GN", GN_FEED)):
         stub = bias_leaf.pin(net)
@@ -326,7 +328,7 @@ def draw_bias_tracks(macro, leaves):
         macro.via("met1", turn - 0.2, y - 0.2, turn + 0.2, y + 0.2)
         macro.wire("met2", 0.4, [(turn, y), (turn, track), (x, track), (x, track - 0.2)])
 
-    # LOBIAS to the LO coupling's bus and the replica's cascode gate
+    # branch LOBIAS to the LO coupling's bus
     bus = leaves["lo"].pin("LOBIAS")
     bus_y = Y_LO + sum(lo_coupling.BUS) / 2000
     bus_x = bus.right - 0.45
@@ -335,7 +337,7 @@ def draw_bias_tracks(macro, leaves):
     macro.box("met3", bus_x - 0.2, bus_y - 0.2, LOBIAS_X + 0.2, bus_y + 0.2)
     macro.via("met2", LOBIAS_X - 0.2, bus_y - 0.2, LOBIAS_X + 0.2, bus_y + 0.2)
 
-    # replica pins on met3 across the bundle
+    # cross the bundle on met3 to the replica's pins
     for net, x in (("LOBIAS", LOBIAS_X), ("GATEFEED", GATEFEED_X), ("FEED", FEED_X)):
         stub = replica_leaf.pin(net)
         y = stub.center().y
@@ -373,20 +375,20 @@ def draw_if_pins(macro, leaves):
 def draw_supplies(macro, leaves):
     lo, quad_leaf = leaves["lo"], leaves["quad"]
 
-    # LO coupling's ring to the VSS ring at the top
+    # tie the LO coupling's ring to the VSS ring at the top
     ring_top = lo.bbox().top - 0.125
     for x in (-20.0, 20.0, -28.0, 28.0):
         macro.via("met1", x - 0.4, ring_top - 0.4, x + 0.4, ring_top)
         macro.via("met2", x - 0.4, ring_top - 0.4, x + 0.4, ring_top)
         macro.box("met3", x - 0.4, ring_top - 0.4, x + 0.4, TOP - RING_WIDTH - RING_GAP - 0.5)
 
-    # quad's ring up to the LO coupling's ring
+    # tie the quad's ring up to the LO coupling's ring
     quad_top = quad_leaf.bbox().top - 0.125
     lo_bottom = lo.bbox().bottom + 0.125
     for sign in (1, -1):
         macro.box("met1", sign * 5.4, quad_top - 0.3, sign * 6.4, lo_bottom + 0.3)
 
-    # bias supply stubs out to the rings, reference and range to the right edge
+    # take the bias's supply pins to the rings and its reference and range to the right edge
     bias_leaf = leaves["bias"]
     for net in ("IREF", "RANGE"):
         stub = bias_leaf.pin(net)
@@ -404,7 +406,7 @@ def draw_supplies(macro, leaves):
     macro.box("met1", stub.right - 0.3, y - 0.2, vss_inner(1), y + 0.2)
     vss_tap(macro, vss_inner(1), y, "met1")
 
-    # replica's n-well ring to the VDD ring over the top, its substrate ring down to the load's
+    # tie the replica's n-well ring to the VDD ring over the top and its substrate ring to the load's
     replica_leaf = leaves["replica"]
     stub = replica_leaf.pin("VDD")
     x = stub.center().x
@@ -415,7 +417,7 @@ def draw_supplies(macro, leaves):
     load_top = leaves["load"].bbox().top - 0.125
     macro.box("met1", 19.5, load_top - 0.3, 20.5, replica_bottom + 0.3)
 
-    # load's VDD plate and substrate ring out to the left rings, the bias being on the right
+    # tie the load's VDD plate and substrate ring to the left rings, since bias fills the right
     load_leaf = leaves["load"]
     plate = load_leaf.pin("VDD")
     ring = load_leaf.bbox()
@@ -427,7 +429,7 @@ def draw_supplies(macro, leaves):
     macro.box("met1", vss_inner(-1), y - 0.5, ring.left + 0.425, y + 0.5)
     vss_tap(macro, vss_inner(-1), y, "met1")
 
-    # buffer's VDD rail to both VDD rings, its sink ring to both VSS rings
+    # tie the buffer's VDD rail and sink ring to the rings on both sides
     buffer_leaf = leaves["buffer"]
     rail = buffer_leaf.pin("VDD")
     y = rail.center().y

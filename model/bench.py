@@ -32,6 +32,9 @@ BLOCK_WINDOW = (0.2e-6, 1.2e-6)
 # Whole mixer: the conversion bench's own 0.5 us settle and 1 us window
 MIXER_WINDOW = (0.5e-6, 1.5e-6)
 
+# Window of the pair's run under the quad's source ripple, 200 LO periods
+RIPPLE_WINDOW = (0.2e-6, 0.2e-6 + 200 / LO)
+
 # Pair device, as in rf_pair
 PAIR_WIDTH_UM = 320
 PAIR_LENGTH_UM = 0.3
@@ -166,14 +169,14 @@ def read_pair_rf(folder):
 
 
 def read_pair_ripple(folder):
-    data = read_table(os.path.join(folder, "pair_ripple.txt"), ["drain_p", "drain_n", "return_current"])
-    start, stop = MIXER_WINDOW
+    data = read_table(os.path.join(folder, "pair_ripple.txt"), ["drain_p", "drain_n"])
+    start, stop = RIPPLE_WINDOW
     whole_periods(start, stop, [LO, 2 * LO])
     time = data["time"]
     current = (mean(time, data["drain_p"], start, stop) + mean(time, data["drain_n"], start, stop)) / 2
     if not 5e-6 < current < 1e-3:
         raise MeasurementError(f"pair_ripple: {current * 1e6:.4g} uA per device is no operating point of this mixer")
-    return current, mean(time, data["return_current"], start, stop) / 2
+    return current
 
 
 def ripple_point(ripple, level):
@@ -335,6 +338,7 @@ def settle(runner, point):
     # quad-source level and the pair's loading of the quad sources.
     # The quad's source ripple raises the pair's mean current over its DC current at the mean level, so
     # the pair's RF run holds its drains where its DC current equals the mean current under that ripple.
+    # The first pass's quad has no pair loading it and ripples far more, so its ripple is not run.
     current = point["pair_current"] / 2
     resistance = (point["supply"] - (point["out_p"] + point["out_n"]) / 2) / current
     runner.point.update({"pair_conductance": 0.0, "drain_capacitance": 0.0})
@@ -346,24 +350,27 @@ def settle(runner, point):
         runner.simulate(os.path.join(DECKS, "quad.sp"), "quad", ["quad.txt"])
         quad = read_quad(runner.folder, loading)
         level = quad["source_level"]
-        runner.point.update(ripple_point(quad["ripple"], level))
-        runner.simulate(os.path.join(DECKS, "pair_ripple.sp"), "pair_ripple", ["pair_ripple.txt"])
-        rippled, _ = read_pair_ripple(runner.folder)
         runner.point["source_level"] = level + offset
         runner.simulate(os.path.join(DECKS, "pair_rf.sp"), "pair_rf", PAIR_RF_OUTPUTS)
         pair = read_pair_rf(runner.folder)
+        ripple_current = pair["current"]
+        if count > 1:
+            runner.point.update(ripple_point(quad["ripple"], level))
+            runner.simulate(os.path.join(DECKS, "pair_ripple.sp"), "pair_ripple", ["pair_ripple.txt"])
+            ripple_current = read_pair_ripple(runner.folder)
         runner.simulate(write_deck(runner.folder, "rf_pair_drain", drain_deck(runner.root, pair["current"], level)),
                         "rf_pair_drain", [])
         drain_capacitance = read_drain(runner.folder)
-        moved = pair["current"] / current - 1
-        short = pair["current"] / rippled - 1
+        quad_error = pair["current"] / current - 1
+        ripple_error = pair["current"] / ripple_current - 1
+        ripple_note = (f"{ripple_current * 1e6:.2f} uA under the ripple about {level:.4f} V (DC "
+                       f"{100 * ripple_error:+.2f} % of it)" if count > 1 else "no ripple run on the unloaded quad")
         print(f"model: pass {count}, quad fed {current * 1e6:.2f} uA a side and loaded by {loading[0] * 1e6:.4g} uS "
-              f"and {loading[1] * 1e15:.4g} fF, pair carries {pair['current'] * 1e6:.2f} uA ({100 * moved:+.2f} %) "
-              f"with its drains at {level + offset:.4f} V, and {rippled * 1e6:.2f} uA ({100 * short:+.2f} %) under "
-              f"the ripple about {level:.4f} V", flush=True)
+              f"and {loading[1] * 1e15:.4g} fF, pair carries {pair['current'] * 1e6:.2f} uA at DC with its drains at "
+              f"{level + offset:.4f} V ({100 * quad_error:+.2f} % of the quad's feed), {ripple_note}", flush=True)
         runner.point.update({"pair_conductance": pair["output_if"].real, "drain_capacitance": drain_capacitance})
-        offset += (rippled - pair["current"]) / pair["output_if"].real
-        steady = (abs(moved) < SETTLE_TOLERANCE and abs(short) < SETTLE_TOLERANCE
+        offset += (ripple_current - pair["current"]) / pair["output_if"].real
+        steady = (count > 1 and abs(quad_error) < SETTLE_TOLERANCE and abs(ripple_error) < SETTLE_TOLERANCE
                   and abs(pair["output_if"].real / max(loading[0], 1e-12) - 1) < 0.05
                   and abs(drain_capacitance / max(loading[1], 1e-18) - 1) < 0.02)
         if steady:

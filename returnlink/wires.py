@@ -72,8 +72,17 @@ def leaf_ports(top, cell="mixer", prefix="", nets=None):
     return found
 
 
+def leaf_cell(folder, circuits, cell):
+    # Read one leaf's extraction, whose ports must come in its schematic's order
+    ports, total = node_capacitance(Path(folder) / f"{cell}.spice")
+    schematic = subcircuits(Path(circuits) / f"{cell}.spice")[cell][0]
+    if [port.upper() for port in ports] != [port.upper() for port in schematic]:
+        raise ValueError(f"{cell}'s extraction lists ports {ports}, its schematic {schematic}")
+    return ports, total
+
+
 def main(folder, top):
-    macro_ports, macro = node_capacitance(Path(folder) / "mixer.spice")
+    _, macro = node_capacitance(Path(folder) / "mixer.spice")
     leaves = {}
     table = []
     for net, places in sorted(leaf_ports(top).items()):
@@ -82,7 +91,7 @@ def main(folder, top):
         own = 0.0
         for cell, index in places:
             if cell not in leaves:
-                leaves[cell] = node_capacitance(Path(folder) / f"{cell}.spice")
+                leaves[cell] = leaf_cell(folder, Path(top).parent, cell)
             ports, total = leaves[cell]
             own += total[ports[index]]
         if net not in macro:

@@ -56,6 +56,7 @@ BENCH_CAPACITORS = {
 def test_mixer_core_holds_only_blocks():
     core = mixer_core()
     print(f"mixer_core elements: {sorted(core)}")
+    assert core, "mixer_core holds no element"
     capacitors = sorted(name for name in core if name.startswith("c"))
     assert not capacitors, f"mixer_core holds capacitors {capacitors}, which its macro's LVS cannot match"
     assert all(name.startswith("x") for name in core), "mixer_core holds more than block instances"
@@ -109,3 +110,14 @@ def test_feed_copies_match_the_feeds(deck):
     assert set(copies) == {"xcopyp", "xcopyn"}
     for words in copies.values():
         assert words[3:] == feed_unit(), f"{deck} copies a feed unlike bias's"
+
+
+@pytest.mark.parametrize("level", ["rf_gate_loads.spice", "if_pin_loads.spice"])
+def test_levels_hold_junctions_only(level):
+    # the levels that the decks add model only what no layout holds, so a wire estimate there would be
+    # counted again on the macro's extraction
+    lines = [line.split() for line in (ROOT / "circuits" / level).read_text().lower().splitlines()]
+    elements = [words[0] for words in lines if words and words[0][0] not in "*.+"]
+    print(f"{level}: {elements}")
+    assert elements and all(name.startswith("x") for name in elements)
+    assert all("diode" in " ".join(words) for words in lines if words and words[0].startswith("x"))

@@ -548,16 +548,18 @@ def test_bench_without_its_settings_fails(tmp_path):
 
 
 def test_ripple_point_gives_the_sine_that_ngspice_draws():
-    # A source waveform with known LO and 2 LO sines must come back as the SIN amplitudes and phases
-    # that rebuild it, since the pair's ripple run drives its drains with them.
+    # A source waveform with known LO and 2 LO sines, read over the quad run's window as the bench reads
+    # it, must come back as the SIN amplitudes and phases that rebuild it from time zero, since the pair's
+    # ripple run drives its drains with them.
     from returnlink.measure import tone
-    time = np.linspace(0, 1e-6, 400001)
+    start, stop = bench.BLOCK_WINDOW
+    time = np.linspace(0, stop, 480001)
     parts = {"p": ((0.03, 20.0), (0.08, -75.0)), "n": ((0.03, 200.0), (0.08, 105.0))}
     ripple = {}
     for side, ((first, first_phase), (second, second_phase)) in parts.items():
         wave = (0.4 + first * np.sin(2 * np.pi * bench.LO * time + math.radians(first_phase))
                 + second * np.sin(4 * np.pi * bench.LO * time + math.radians(second_phase)))
-        ripple[side] = (tone(time, wave, bench.LO, 0, 1e-6), tone(time, wave, 2 * bench.LO, 0, 1e-6))
+        ripple[side] = (tone(time, wave, bench.LO, start, stop), tone(time, wave, 2 * bench.LO, start, stop))
     point = bench.ripple_point(ripple, 0.4)
     print(point)
     assert point["ripple_level"] == 0.4

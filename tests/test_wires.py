@@ -53,3 +53,14 @@ def test_wire_is_macro_less_leaves(tmp_path, capsys):
     assert rows["A"] == pytest.approx([6.0, 3.0, 3.0])
     assert rows["mid"] == pytest.approx([9.0, 7.0, 2.0])
     assert rows["B"] == pytest.approx([2.0, 2.0, 0.0])
+
+
+def test_leaf_ports_out_of_order_refused(tmp_path):
+    top = write(tmp_path, "top.spice", TOP)
+    write(tmp_path, "mixer.spice", ".subckt mixer A B VSS\nC0 A VSS 5f\n.ends\n")
+    write(tmp_path, "left.spice", ".subckt left N A VSS\nC0 A VSS 3f\n.ends\n")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    write(extracted, "left.spice", ".subckt left A N VSS\nC0 A VSS 3f\n.ends\n")
+    with pytest.raises(ValueError, match="schematic"):
+        wires.leaf_cell(extracted, tmp_path, "left")

@@ -9,7 +9,8 @@ xreplica feed gatefeed lobias vdd 0 replica
 xpair sp sn gp gn vssrf vdd rf_pair
 xgates gp gn vdd 0 rf_gate_loads
 
-* drains held at the mean quad-source level with the LO running
+* drains held where the pair's DC current equals its mean current under the
+* quad's source ripple, a few tens of millivolts over the mean source level
 * At the loads' level instead, the loop's fixed gate would let the pair carry
 * a sixth to a quarter more current than in the mixer.
 vdp sp 0 dc {source_level} ac 0

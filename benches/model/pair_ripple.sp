@@ -15,8 +15,9 @@ ccrfp rf_cp gp 1n
 ccrfn rf_cn gn 1n
 
 * drains driven with the quad run's mean source level and its LO and 2 LO ripple
-* The ripple reaches the gates through each drain's overlap and junction
-* capacitance, and both rectify, so the mean current differs from the DC one.
+* The pair's mean current under this ripple is over its DC current at the
+* mean level, most likely because the ripple reaches the gates through each
+* drain's capacitance and is rectified there.
 vlop sp sp_lo sin(0 {ripple_lo_p} {flo} 0 0 {phase_lo_p})
 vdp sp_lo 0 sin({ripple_level} {ripple_2lo_p} {2*flo} 0 0 {phase_2lo_p})
 vlon sn sn_lo sin(0 {ripple_lo_n} {flo} 0 0 {phase_lo_n})
@@ -35,12 +36,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* 75,000 steps: 0.5 us to settle, then a 1 us window, as the whole mixer's run
-save i(vdp) i(vdn) i(vssrf)
-tran 20p 1.5u 0 20p
+* 35,500 steps: 0.2 us to settle, then 200 LO periods
+* The mean current over this window is within 0.04% of that over the whole
+* mixer's window of 0.5 to 1.5 us, at tt, slow_cold and fast_hot.
+save i(vdp) i(vdn)
+tran 20p 0.71u 0 20p
 let drain_p = -i(vdp)
 let drain_n = -i(vdn)
-let return_current = i(vssrf)
-wrdata pair_ripple.txt drain_p drain_n return_current
+wrdata pair_ripple.txt drain_p drain_n
 .endc
 .end

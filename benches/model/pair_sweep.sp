@@ -3,7 +3,7 @@ Return-link mixer model, DC sweep of one DTMOS device
 .include cells.spice
 .include point.spice
 
-* pair with its gates driven and its drains at the mean quad-source level
+* pair with its gates driven and its drains at the RF run's level
 xpair sp sn gp gn vssrf vdd rf_pair
 vdp sp 0 {source_level}
 vdn sn 0 {source_level}

@@ -30,14 +30,17 @@ symbol list the pins in the same order.
 ![The mixer macro, 185 by 177 um: the column of lo_coupling, quad, rf_pair, load and if_buffer on the axis at the left, the replica beside rf_pair, and bias on its side at the right](doc/layout_macro.png)
 
 The picture is written from the GDS by `make layout-plot`. The blocks that
-carry both sides of a differential path (lo_coupling, quad, rf_pair, load
-and if_buffer) stand in one column on the macro's vertical axis, each side
-mirrored about it, with the LO entering at the top edge and the RF and IF
-leaving at the bottom edge. The quad's outputs leave it sideways and run
-down past rf_pair, so the LO nets never run beside the RF gate or IF nets.
-The replica sits beside rf_pair, turned the same way, and bias stands on its
-side to the right. A VDD ring on met4 runs along every edge, with a VSS ring
-on met3 inside it.
+carry both sides of a differential path (lo_coupling, quad, rf_pair, load and
+if_buffer) stand in one column on the macro's vertical axis, each side
+mirrored about it. Two paths depart from the mirror. The quad's outputs leave
+it from stripes 1 um apart, which its cross-coupling sets, and the gate feeds
+from bias run side by side across the axis, so that RFN carries about 11 um
+more feed than RFP (2.0 fF of about 98 fF in the extraction). The LO enters at
+the top edge, and the RF enters and the IF leaves at the bottom edge. The
+quad's outputs leave it sideways and run down past rf_pair, so the LO nets
+never run beside the RF gate or IF nets. The replica sits beside rf_pair,
+turned the same way, and bias stands on its side to the right. A VDD ring on
+met4 runs along every edge, with a VSS ring on met3 inside it.
 
 ## Pins
 
@@ -182,21 +185,27 @@ and fails it (`doc/recorded_runs.rst`, Drawn blocks).
 
 Every run, the mixer's, the macro's and the seven leaves', ends in SIGNOFF
 PASS. Every row is met, on the extracted leaves or on the macro, and the
-planted faults are caught: the replica's body on its source, one slip in
-both its schematic and its layout module, by converts_tt; two bias nets
-exchanged where the macro joins bias, one slip in both `circuits/mixer.spice`
-and `layout/mixer.py`, by model_gain_high; and an unstrapped p-well tap by
-rf_pair's LVS. The clean-clone run of `.ci/run` took 28 min 47 s on this
-machine's 8 cores, near the 30 minutes that the design review expected: the
-mixer's rows took 992 s, its two faults 481 s and the macro's rows 171 s.
+three planted faults are caught:
+
+- the replica's body on its source, one slip in both its schematic and its
+  layout module, by converts_tt,
+- two bias nets exchanged where the macro joins bias, one slip in both
+  `circuits/mixer.spice` and `layout/mixer.py`, by model_gain_high,
+- an unstrapped p-well tap in rf_pair, by its LVS.
+
+The clean-clone run of `.ci/run` took 28 min 47 s on this machine's 8
+cores, close to the 30 minutes that CI may take, as finding 33 of the
+design review foresaw. The mixer's rows took 992 s, its two faults 481 s
+and the macro's rows 171 s.
+
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
-recorded runs that no row bounds: the pair runs 4.9 to 7.3% over 16
+recorded runs that no row bounds. The pair runs 4.9 to 7.3% over 16
 replicas with the LO running, against the 3% the design review set, an
 excess that the LO's ripple at the pair's drains causes and the static
-replica cannot see; the body-source peak reaches 0.526 V at a slow and cold
-crossing, where the junction draws no current; and the body current at
-slow_hot (1.77%) misses the design's aim of 1%, which three recorded
-attempts did not reach.
+replica cannot see. The body-source peak reaches 0.526 V at a slow and cold
+crossing, where the junction draws no current. The body current at slow_hot
+(1.77%) misses the design's aim of 1%, which three recorded attempts did
+not reach.
 
 The datasheet, `doc/datasheet.rst`, gives the IP's pins, operating
 conditions and performance over corners, mismatch, temperature, LO drive, IF
