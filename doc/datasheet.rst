@@ -388,19 +388,19 @@ diagnostic that no figure uses.
      - High range, model / transistors (dB)
      - Low range, model / transistors (dB)
    * - tt
-     - 13.30 / 13.41
+     - 13.29 / 13.41
      - 5.65 / 5.25
    * - slow_cold
-     - 14.42 / 14.50
+     - 14.41 / 14.50
      - 6.95 / 6.49
    * - slow_hot
      - 10.85 / 10.86
-     - 3.35 / 2.90
+     - 3.34 / 2.90
    * - fast_hot
      - 11.59 / 11.65
      - 3.64 / 3.28
 
-The model lies within 0.11 dB of the transistors in the high range and 0.36
+The model lies within 0.12 dB of the transistors in the high range and 0.36
 to 0.46 dB above them in the low range, inside the specification's 1 dB. Its
 factors, its other figures and their agreement with the transistor runs are
 in ``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point

@@ -662,7 +662,28 @@ it had.
 *Fix.* The model bench now runs the pair on bias and replica with its
 drains driven by the quad run's mean level and its LO and 2 LO ripple
 (``benches/model/pair_ripple.sp``), and holds the RF run's drains where the
-pair's DC current equals that mean current, 0.414 V instead of the mean
+pair's DC current equals that mean current, 0.412 V instead of the mean
 0.367 V at slow_cold in the high range. The ripple comes from the quad's own
-block run, never from the whole mixer. The row then read -0.48% there, and
-the model's gain error fell from 0.185 to 0.080 dB.
+block run, never from the whole mixer. The row then read -0.55% there in the
+CI run, and the model's gain error fell from 0.185 to 0.085 dB.
+
+Claims of the macro change that its runs did not bear out
+---------------------------------------------------------
+
+*Failed.* A review of the change, reading the docs and comments against the
+CI run and the sweep logs, found statements that the runs did not support:
+the supply stacks described as 0.5 um landings where they are 0.6 um, the
+pair's excess under the ripple quoted as 3% from the settle loop's first
+pass (an unloaded quad with 104 mV of ripple) where the settled excess is
+about 1.7%, the fault patch's claim that the macro's LVS still matches with
+no recorded run, the noise bench described as holding the pair where the
+model does, and nine benches still naming wires in the junction levels.
+
+*Cause.* The docs were written from the first runs of each part, before the
+model's operating point changed and before the loop's passes were read
+one by one.
+
+*Fix.* Each statement now gives what the runs show. The settle loop skips
+the ripple run while the quad is still unloaded, the LVS of the fault
+patch's two halves is recorded (recorded runs, The macro), and the noise
+bench is written down as still holding the mean level.

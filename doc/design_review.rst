@@ -324,7 +324,7 @@ targets whose results are in ``recorded_runs.rst``.
        equals its mean current under that run's source ripple. The model
        bench flags a pair current more than 2% from half the whole mixer's.
      - Row model_pair_current (within 2%) at every corner in both ranges,
-       -0.69% at worst now that the RF run holds the drains where the pair
+       -0.74% at worst now that the RF run holds the drains where the pair
        carries its mean current under the quad's source ripple (-2.11% at
        slow_cold at the mean level, once the estimated wires left). The
        noise bench refuses an input-side current more than 2% from its LO

@@ -1711,15 +1711,15 @@ with these block runs:
 - the quad, loads and followers fed the pair's mean current and its RF
   current at six levels (``benches/model/chain.sp``), for the 1 dB point.
 
-The quad run, the ripple run, the pair run and the drain bench are repeated
-until the pair's current, its current under the ripple, the drain level and
-the loading settle (three or four passes). The
-bench then runs the conversion bench's own deck on the whole mixer, prints
-the difference, and stops if the pair's current in its own run differs by
-more than 2% from half the whole mixer's mean VSSRF current. rf_pair and
-quad run together with the RF and the LO as before, and the eta times gm
-that they give is printed beside |y21| |Y_s/(Y_s + j w C_d)| eps as a
-diagnostic that no figure uses.
+The quad run, the pair run and the drain bench are repeated, with the ripple
+run from the second pass on, until the pair's current, its current under the
+ripple, the drain level and the loading settle (three or four passes). The
+bench then runs the conversion bench's own deck on the whole mixer and prints
+the difference, and the row model_pair_current holds the pair's current in its
+own run within 2% of half the whole mixer's mean VSSRF current. rf_pair and
+quad run together with the RF and the LO as before, and the eta times gm that
+they give is printed beside |y21| |Y_s/(Y_s + j w C_d)| eps as a diagnostic
+that no figure uses.
 
 ``make model-corners`` runs the bench at the four corners in both ranges and
 writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The figures
@@ -2011,66 +2011,67 @@ figures below are from the CI run.
    * - tt
      - high
      - 80.2
-     - 0.3780
-     - 0.4164
-     - 142.08
-     - -0.55
+     - 0.3781
+     - 0.4150
+     - 142.01
+     - -0.60
    * - slow_cold
      - high
      - 77.2
      - 0.3670
-     - 0.4138
-     - 133.87
-     - -0.48
+     - 0.4119
+     - 133.78
+     - -0.55
    * - slow_hot
      - high
-     - 73.9
+     - 74.0
      - 0.3425
-     - 0.3708
+     - 0.3706
      - 137.62
-     - -0.36
+     - -0.37
    * - fast_hot
      - high
-     - 81.7
-     - 0.3712
-     - 0.3978
-     - 150.96
-     - -0.53
+     - 81.6
+     - 0.3716
+     - 0.3974
+     - 150.94
+     - -0.54
    * - tt
      - low
      - 49.0
      - 0.4570
-     - 0.4741
-     - 55.33
-     - -0.61
+     - 0.4730
+     - 55.31
+     - -0.65
    * - slow_cold
      - low
-     - 44.9
+     - 45.0
      - 0.4420
-     - 0.4607
-     - 52.00
-     - -0.69
+     - 0.4593
+     - 51.98
+     - -0.74
    * - slow_hot
      - low
-     - 43.0
-     - 0.4182
-     - 0.4312
-     - 53.87
-     - -0.47
+     - 42.9
+     - 0.4184
+     - 0.4301
+     - 53.85
+     - -0.51
    * - fast_hot
      - low
-     - 51.9
-     - 0.4499
-     - 0.4641
-     - 57.80
-     - -0.49
+     - 51.8
+     - 0.4502
+     - 0.4630
+     - 57.78
+     - -0.52
 
-The row model_pair_current reads -0.36 to -0.69%. With the drains at the mean
-level and no estimated wires it read -2.11% at slow_cold in the high range and
--1.34% in the low range, the only two points run that way. The model's gain
-error there moved from 0.185 to 0.080 dB, and at the four corners it reads
-0.010 to 0.114 dB in the high range and 0.36 to 0.46 dB in the low range,
-where the model still reads high (design review, finding 37).
+The row model_pair_current reads -0.37 to -0.74%. With the drains at the
+mean level and no estimated wires it read -2.11% at slow_cold in the high
+range and -1.34% in the low range, the only two points run that way. The
+model's gain error there moved from 0.185 to 0.085 dB, and at the four
+corners it reads 0.011 to 0.118 dB in the high range and 0.36 to 0.46 dB in
+the low range, where the model still reads high (design review, finding
+37).
 
 
 Power-up

@@ -113,7 +113,7 @@ low).
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.87 | leaves extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.465 | leaves extracted, dtmos |
 | Bias loop phase margin, worse range (degrees) | at least 45 | 93.0 | 93.6 | 92.3 | 93.1 | leaves extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.11 | 0.08 | 0.01 | 0.06 | model and leaves extracted, model |
+| Model gain against transistors, high range (dB) | at most 1 | 0.12 | 0.08 | 0.01 | 0.06 | model and leaves extracted, model |
 | Model gain against transistors, low range (dB) | at most 1 | 0.40 | 0.46 | 0.45 | 0.36 | model and leaves extracted, model |
 | IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.0 | -12.3 | -12.7 | model, model |
 | Conversion gain on the macro, high range (dB) | at least 6 | 13.39 | 14.48 | 10.84 | 11.63 | macro extracted, conversion |
@@ -131,7 +131,7 @@ unread:
 |---|---|---|---|---|---|---|
 | DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.10 / 0.08 | 0.0001 / -0.005 | 1.77 / 1.60 | 0.87 / 0.79 | leaves extracted, dtmos |
 | Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 85.4 | 81.1 | 92.2 | 92.0 | leaves extracted, loop |
-| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -0.55 / -0.61 | -0.48 / -0.69 | -0.36 / -0.47 | -0.53 / -0.49 | model and leaves extracted, model |
+| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -0.60 / -0.65 | -0.55 / -0.74 | -0.37 / -0.51 | -0.54 / -0.52 | model and leaves extracted, model |
 
 The wires between blocks cost 0.016 to 0.020 dB of gain at every corner in
 both ranges: the macro's rows read that much under the leaves' rows of the
@@ -193,10 +193,10 @@ three planted faults are caught:
   `circuits/mixer.spice` and `layout/mixer.py`, by model_gain_high,
 - an unstrapped p-well tap in rf_pair, by its LVS.
 
-The clean-clone run of `.ci/run` took 28 min 47 s on this machine's 8
-cores, close to the 30 minutes that CI may take, as finding 33 of the
-design review foresaw. The mixer's rows took 992 s, its two faults 481 s
-and the macro's rows 171 s.
+The clean-clone run of `.ci/run` took 24 min 43 s on this machine's 8
+cores, under the 30 minutes that CI may take and nearer to them than before
+the macro, as finding 33 of the design review foresaw. The mixer's rows took
+867 s, its two faults 357 s and the macro's rows 168 s.
 
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
 recorded runs that no row bounds. The pair runs 4.9 to 7.3% over 16
