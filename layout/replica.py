@@ -5,7 +5,7 @@ import klayout.db as db
 import rf_pair
 from rf_pair import (
     BAR_CENTER, BAR_GAP, BAR_HEIGHT, DNWELL_INSET, FINGER_WIDTH, NWELL_OUTSIDE,
-    PITCH, RING, RING_END, RING_SIDE, STRIP, TAP_INSET, WELL_MARGIN, box, cut_row, cuts, via1,
+    PITCH, RING, RING_END, RING_SIDE, STRIP, WELL_MARGIN, box, cut_row, cuts, via1,
 )
 
 LAYERS = dict(rf_pair.LAYERS, polyres=(66, 13), rpm=(86, 20))
@@ -175,25 +175,7 @@ def draw_isolation(top, layers, dbu):
     top.shapes(layers["nwell"]).insert(nwell)
 
     # Tap the n-well ring to VDD
-    ring_inner = hole.enlarged(TAP_INSET, TAP_INSET)
-    ring_outer = ring_inner.enlarged(RING, RING)
-    sides = [
-        (ring_outer.left, ring_outer.bottom, ring_inner.left, ring_outer.top),
-        (ring_inner.right, ring_outer.bottom, ring_outer.right, ring_outer.top),
-        (ring_inner.left, ring_outer.bottom, ring_inner.right, ring_inner.bottom),
-        (ring_inner.left, ring_inner.top, ring_inner.right, ring_outer.top),
-    ]
-    taps = db.Region()
-    for side in sides:
-        box(top, layers["tap"], *side)
-        box(top, layers["li"], *side)
-        taps.insert(db.DBox(*side).to_itype(dbu))
-    top.shapes(layers["nsdm"]).insert(taps.sized(int(round(0.125 / dbu))))
-    middle = (ring_inner.left + ring_outer.left) / 2, (ring_inner.right + ring_outer.right) / 2
-    for x in middle:
-        cuts(top, layers["licon"], "licon", x, ring_outer.bottom + 0.06, ring_outer.top - 0.06, 0.34)
-    for y in ((ring_inner.bottom + ring_outer.bottom) / 2, (ring_inner.top + ring_outer.top) / 2):
-        cut_row(top, layers["licon"], "licon", y, ring_inner.left + 0.12, ring_inner.right - 0.12, 0.34)
+    middle = rf_pair.tap_nwell_ring(top, layers, dbu, hole)
 
     # Add the VDD pad on the left side
     center = FINGER_WIDTH / 2

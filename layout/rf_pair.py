@@ -190,6 +190,34 @@ def mirror(y1, y2):
     return FINGER_WIDTH - y2, FINGER_WIDTH - y1
 
 
+def tap_nwell_ring(cell, layers, dbu, extent, separators=()):
+    # Draw the n-tap ring around the p-wells and the n-tap strips between them, and return the ring's
+    # left and right middles, where the VDD pads go
+    ring_inner = extent.enlarged(TAP_INSET, TAP_INSET)
+    ring_outer = ring_inner.enlarged(RING, RING)
+    middle = (ring_inner.left + ring_outer.left) / 2, (ring_inner.right + ring_outer.right) / 2
+    taps = [
+        (ring_outer.left, ring_outer.bottom, ring_inner.left, ring_outer.top),
+        (ring_inner.right, ring_outer.bottom, ring_outer.right, ring_outer.top),
+        (ring_inner.left, ring_outer.bottom, ring_inner.right, ring_inner.bottom),
+        (ring_inner.left, ring_inner.top, ring_inner.right, ring_outer.top),
+    ]
+    taps += [(x - RING / 2, ring_inner.bottom, x + RING / 2, ring_inner.top) for x in separators]
+    tap_region = db.Region()
+    for tap in taps:
+        box(cell, layers["tap"], *tap)
+        box(cell, layers["li"], *tap)
+        tap_region.insert(db.DBox(*tap).to_itype(dbu))
+    cell.shapes(layers["nsdm"]).insert(tap_region.sized(int(round(0.125 / dbu))))
+    for x in middle:
+        cuts(cell, layers["licon"], "licon", x, ring_outer.bottom + 0.06, ring_outer.top - 0.06, 0.34)
+    for x in separators:
+        cuts(cell, layers["licon"], "licon", x, ring_inner.bottom + 0.12, ring_inner.top - 0.12, 0.34)
+    for y in ((ring_inner.bottom + ring_outer.bottom) / 2, (ring_inner.top + ring_outer.top) / 2):
+        cut_row(cell, layers["licon"], "licon", y, ring_inner.left + 0.12, ring_inner.right - 0.12, 0.34)
+    return middle
+
+
 def draw(layout):
     layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
     top = layout.create_cell("rf_pair")
@@ -229,32 +257,9 @@ def draw(layout):
     top.shapes(layers["nwell"]).insert(nwell)
 
     # Tap n-well ring and strips to VDD
-    ring_inner = extent.enlarged(TAP_INSET, TAP_INSET)
-    ring_outer = ring_inner.enlarged(RING, RING)
-    middle = (ring_inner.left + ring_outer.left) / 2, (ring_inner.right + ring_outer.right) / 2
-    taps = [
-        (ring_outer.left, ring_outer.bottom, ring_inner.left, ring_outer.top),
-        (ring_inner.right, ring_outer.bottom, ring_outer.right, ring_outer.top),
-        (ring_inner.left, ring_outer.bottom, ring_inner.right, ring_inner.bottom),
-        (ring_inner.left, ring_inner.top, ring_inner.right, ring_outer.top),
-    ]
-    separators = []
-    for right_well, left_well in ((a_first, b_first), (b_second, a_second)):
-        x = (right_well + DIFF_WIDTH + left_well) / 2
-        separators.append(x)
-        taps.append((x - RING / 2, ring_inner.bottom, x + RING / 2, ring_inner.top))
-    tap_region = db.Region()
-    for tap in taps:
-        box(top, layers["tap"], *tap)
-        box(top, layers["li"], *tap)
-        tap_region.insert(db.DBox(*tap).to_itype(dbu))
-    top.shapes(layers["nsdm"]).insert(tap_region.sized(int(round(0.125 / dbu))))
-    for x in middle:
-        cuts(top, layers["licon"], "licon", x, ring_outer.bottom + 0.06, ring_outer.top - 0.06, 0.34)
-    for x in separators:
-        cuts(top, layers["licon"], "licon", x, ring_inner.bottom + 0.12, ring_inner.top - 0.12, 0.34)
-    for y in ((ring_inner.bottom + ring_outer.bottom) / 2, (ring_inner.top + ring_outer.top) / 2):
-        cut_row(top, layers["licon"], "licon", y, ring_inner.left + 0.12, ring_inner.right - 0.12, 0.34)
+    separators = [(right_well + DIFF_WIDTH + left_well) / 2
+                  for right_well, left_well in ((a_first, b_first), (b_second, a_second))]
+    middle = tap_nwell_ring(top, layers, dbu, extent, separators)
 
     # Add VDD pads
     center = FINGER_WIDTH / 2
