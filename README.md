@@ -193,10 +193,10 @@ three planted faults are caught:
   `circuits/mixer.spice` and `layout/mixer.py`, by model_gain_high,
 - an unstrapped p-well tap in rf_pair, by its LVS.
 
-The clean-clone run of `.ci/run` took 24 min 43 s on this machine's 8
+The clean-clone run of `.ci/run` took 24 min 45 s on this machine's 8
 cores, under the 30 minutes that CI may take and nearer to them than before
 the macro, as finding 33 of the design review foresaw. The mixer's rows took
-867 s, its two faults 357 s and the macro's rows 168 s.
+871 s, its two faults 354 s and the macro's rows 174 s.
 
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
 recorded runs that no row bounds. The pair runs 4.9 to 7.3% over 16
