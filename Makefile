@@ -7,7 +7,7 @@ SWEEPS := build/sweeps
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: help check bench test layout lef layout-plot symbol-testbench wire-loads signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares datasheet two-tone compression lo-drive if-response temperature power-up overdrive lo-tolerance clean
+.PHONY: help check bench test layout lef layout-plot symbol-testbench wire-loads signoff dtmos-sweep bias-track range-toggle loop-networks crossings mismatch model-corners noise-shares noise-low datasheet two-tone compression lo-drive if-response temperature power-up overdrive lo-tolerance clean
 
 help:
 	@echo "make bench BENCH=conversion CORNER=tt   one bench at one corner (signoff sim)"
@@ -33,6 +33,7 @@ help:
 	@echo "make temperature                        gain and power at every corner and at 0, 27 and 70 C, both ranges"
 	@echo "make model-corners                      the Python model against the transistors, every corner, both ranges"
 	@echo "make noise-shares                       output noise contributors at every corner, high range"
+	@echo "make noise-low                          DSB noise estimate and its contributors at every corner, low range"
 	@echo "make datasheet                          datasheet plots in doc/plots from the CSV files in build/sweeps"
 	@echo "make power-up                           supply ramp from zero, settling and operating point, three corners"
 	@echo "make overdrive                          -10 dBm RF tone at fast_hot, body current and recovery"
@@ -212,6 +213,17 @@ noise-shares: layout
 	mkdir -p $(SWEEPS)
 	signoff sim signoff/mixer.toml noise --corner tt,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(SWEEPS)/noise_shares
 	python3 doc/plots.py noise-shares $(SWEEPS)/noise_shares $(SWEEPS)/noise_shares.csv
+
+# DSB noise estimate and contributors at each corner in the low range, which has no limit
+# sweeps/noise.toml gives the noise bench a second name that no row judges.
+noise-low: layout
+	mkdir -p $(SWEEPS)
+	{ signoff sim sweeps/noise.toml noise_range --corner $(CORNERS) --at high_range=0 \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/noise_low && \
+	  python3 doc/plots.py noise-shares --high-range 0 $(SWEEPS)/noise_low $(SWEEPS)/noise_shares_low.csv && \
+	  python3 doc/plots.py noise-figure --high-range 0 $(SWEEPS)/noise_low $(SWEEPS)/noise_low.csv; } \
+	  2>&1 | tee $(SWEEPS)/noise_low.log
+	tail -n 1 $(SWEEPS)/noise_low.log | grep -q "^wrote .*noise_low.csv: $(call count,$(CORNERS)) corners$$"
 
 # Plots only: the sweeps are their own targets, and a missing CSV file fails here
 datasheet:

@@ -34,6 +34,9 @@ IIP3_STRETCH_DBM = -18.0
 SHARE_LINE = re.compile(r"^state (\w+) share, ([^:]+): (-?\d+(?:\.\d+)?) %$")
 SHARE_START = re.compile(r"^state \S+ share\b")
 RUN_LINE = re.compile(r"^run: corner (\w+), high range (\S+)$")
+DIVISION_LINE = re.compile(r"^state (\w+): pins' division (\S+) at 403 MHz with the drains held, "
+                           r"(\S+) at 403 MHz with the drains on the held quad, \S+ at 10 MHz$")
+FIGURE_LINE = re.compile(r"^nf_dsb_db = (\S+)$")
 STATES = ("a", "b")
 SHARE_CLOSURE_PCT = 0.5
 
@@ -50,6 +53,9 @@ INPUTS = {
     "if_response": ["corner", "high_range", "if_mhz", "gain_db"],
     "noise_shares": ["corner", "contributor", "share_pct"],
 }
+
+NOISE_FIGURE_COLUMNS = ["corner", "high_range", "nf_dsb_db", "largest_contributor", "largest_share_pct",
+                        "pins_division_drains_held", "pins_division_drains_on_quad"]
 
 # model columns that the low range may leave empty
 LOW_RANGE_BLANKS = {"iip3_dbm", "p1db_dbm"}
@@ -252,19 +258,32 @@ def check_two_tone(rows, model, path, model_path):
 
 # Noise shares
 
-def state_shares(path):
+def log_lines(path):
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise PlotError(f"cannot read {path}: {error}") from None
 
-    # find the corner
+
+def run_corner(lines, path, high_range):
     runs = [RUN_LINE.match(line.strip()) for line in lines if line.startswith("run:")]
     if len(runs) != 1 or runs[0] is None:
         raise PlotError(f"{path} has no single 'run: corner NAME, high range N' line")
-    corner, high_range = runs[0].groups()
-    if high_range != "1":
-        raise PlotError(f"{path} is a run at {corner} in high range {high_range}, not in the high range")
+    corner, found = runs[0].groups()
+
+    # signoff sim passes --at high_range=0 on as 0.0
+    try:
+        matches = float(found) == high_range
+    except ValueError:
+        matches = False
+    if not matches:
+        raise PlotError(f"{path} is a run at {corner} in high range {found}, not in the {RANGES[high_range]}")
+    return corner
+
+
+def state_shares(path, high_range=1):
+    lines = log_lines(path)
+    corner = run_corner(lines, path, high_range)
 
     # collect the share lines of each state
     states = {}
@@ -296,28 +315,71 @@ def state_shares(path):
     return corner, means
 
 
-def noise_shares(folder, corners=CORNERS):
+def noise_summary(path, high_range=1):
+    corner, means = state_shares(path, high_range)
+    lines = [line.strip() for line in log_lines(path)]
+
+    # the estimate itself
+    figures = [FIGURE_LINE.match(line) for line in lines if line.startswith("nf_dsb_db")]
+    if len(figures) != 1 or figures[0] is None:
+        raise PlotError(f"{path} has no single 'nf_dsb_db = N' line")
+    nf_dsb_db = number(figures[0].group(1), f"{path}: nf_dsb_db")
+
+    # pins' division at 403 MHz, drains held and on the held quad
+    divisions = {}
+    for line in lines:
+        if not line.startswith("state ") or "pins' division" not in line:
+            continue
+        found = DIVISION_LINE.match(line)
+        if not found:
+            raise PlotError(f"{path}: cannot read the division line '{line}'")
+        state = found.group(1)
+        if state in divisions:
+            raise PlotError(f"{path}: state {state} gives the pins' division twice")
+        divisions[state] = [number(text, f"{path}: state {state} division") for text in found.group(2, 3)]
+    if sorted(divisions) != sorted(STATES):
+        raise PlotError(f"{path} gives the pins' division for states {', '.join(sorted(divisions)) or 'none'}, "
+                        f"not {' and '.join(STATES)}")
+    held, on_quad = (sum(divisions[state][index] for state in STATES) / len(STATES) for index in (0, 1))
+
+    largest = max(means, key=means.get)
+    return corner, {"corner": corner, "high_range": high_range, "nf_dsb_db": nf_dsb_db,
+                    "largest_contributor": largest, "largest_share_pct": means[largest],
+                    "pins_division_drains_held": held, "pins_division_drains_on_quad": on_quad}
+
+
+def corner_logs(folder, corners, read):
     logs = sorted(Path(folder).rglob("post.log"))
     if not logs:
         raise PlotError(f"{folder} holds no post.log")
     found = {}
     for log in logs:
-        corner, means = state_shares(log)
+        corner, value = read(log)
         if corner in found:
             raise PlotError(f"{log} repeats corner {corner}")
-        found[corner] = means
+        found[corner] = value
     missing = [corner for corner in corners if corner not in found]
     if missing:
         raise PlotError(f"{folder} has no post.log for {', '.join(missing)}")
     unknown = sorted(set(found) - set(corners))
     if unknown:
         raise PlotError(f"{folder} holds runs at {', '.join(unknown)}, which are not {', '.join(corners)}")
+    return found
+
+
+def noise_shares(folder, corners=CORNERS, high_range=1):
+    found = corner_logs(folder, corners, lambda log: state_shares(log, high_range))
     return [{"corner": corner, "contributor": name, "share_pct": share}
             for corner in corners for name, share in found[corner].items()]
 
 
-def write_noise_shares(folder, path):
-    rows = noise_shares(folder)
+def noise_figures(folder, corners=CORNERS, high_range=1):
+    found = corner_logs(folder, corners, lambda log: noise_summary(log, high_range))
+    return [found[corner] for corner in corners]
+
+
+def write_noise_shares(folder, path, high_range=1):
+    rows = noise_shares(folder, high_range=high_range)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
@@ -327,6 +389,23 @@ def write_noise_shares(folder, path):
             writer.writerow([row["corner"], row["contributor"], f"{row['share_pct']:.3f}"])
     corners = len({row["corner"] for row in rows})
     print(f"wrote {shown(path)}: {len(rows)} shares at {corners} corners")
+
+
+def write_noise_figures(folder, path, high_range=1):
+    rows = noise_figures(folder, high_range=high_range)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file, lineterminator="\n")
+        writer.writerow(NOISE_FIGURE_COLUMNS)
+        for row in rows:
+            writer.writerow([row["corner"], row["high_range"], f"{row['nf_dsb_db']:.3f}", row["largest_contributor"],
+                             f"{row['largest_share_pct']:.2f}", f"{row['pins_division_drains_held']:.4f}",
+                             f"{row['pins_division_drains_on_quad']:.4f}"])
+    for row in rows:
+        print(f"{row['corner']}, {RANGES[high_range]}: nf_dsb_db {row['nf_dsb_db']:.2f} dB (estimate), "
+              f"largest {row['largest_contributor']} at {row['largest_share_pct']:.1f} %")
+    print(f"wrote {shown(path)}: {len(rows)} corners")
 
 
 # Drawing
@@ -537,13 +616,22 @@ def main(arguments):
     shares = commands.add_parser("noise-shares", help="noise shares from the post.log of each corner")
     shares.add_argument("folder", help="output folder of the noise run")
     shares.add_argument("csv", help="CSV file to write")
+    figures = commands.add_parser("noise-figure", help="DSB noise estimate, largest contributor and pins' division "
+                                                       "from the post.log of each corner")
+    figures.add_argument("folder", help="output folder of the noise run")
+    figures.add_argument("csv", help="CSV file to write")
+    for command in (shares, figures):
+        command.add_argument("--high-range", type=int, choices=sorted(RANGES), default=1,
+                             help="range that the runs must have been made in (default 1)")
     options = parser.parse_args(arguments)
 
     try:
         if options.command == "draw":
             draw(options.plots or list(PLOTS), options.sweeps, options.out)
+        elif options.command == "noise-shares":
+            write_noise_shares(options.folder, options.csv, options.high_range)
         else:
-            write_noise_shares(options.folder, options.csv)
+            write_noise_figures(options.folder, options.csv, options.high_range)
     except PlotError as error:
         print(f"doc/plots.py: {error}", file=sys.stderr)
         return 1

@@ -26,14 +26,18 @@ LO = model.LO
 IF = model.IF
 DRAIN_TONE = 11e6
 
+# The quad's second tone at its sources, 2 LO - RF
+IMAGE = 2 * LO - RF
+
+# Drain currents that the IF side is fed: the IF, the 2 LO ripple and the IF's images about it
+DRAIN_TONE_NAMES = ["if", "2lo", "upper", "lower"]
+DRAIN_TONES = [IF, 2 * LO, 2 * LO + IF, 2 * LO - IF]
+
 # Block runs: 0.2 us to settle, then 1 us holding whole periods of every tone
 BLOCK_WINDOW = (0.2e-6, 1.2e-6)
 
 # Whole mixer: the conversion bench's own 0.5 us settle and 1 us window
 MIXER_WINDOW = (0.5e-6, 1.5e-6)
-
-# Window of the pair's run under the quad's source ripple, 200 LO periods
-RIPPLE_WINDOW = (0.2e-6, 0.2e-6 + 200 / LO)
 
 # Pair device, as in rf_pair
 PAIR_WIDTH_UM = 320
@@ -43,9 +47,13 @@ PAIR_LENGTH_UM = 0.3
 FIT_SPAN = 0.04
 FIT_ORDER = 5
 
-# The quad and the pair settle on one current and source level within this share, in a few passes.
+# The pair's RF run settles on the quad run's current within this share, in a few passes.
 SETTLE_TOLERANCE = 0.005
 SETTLE_PASSES = 6
+
+# The quad's drains are held within this of where the loads put them at the pair's current.
+DRAIN_TOLERANCE = 1e-3
+QUAD_PASSES = 3
 
 # The pair's current in its own RF run and in the whole mixer may differ by this share.
 CURRENT_TOLERANCE = 0.02
@@ -76,45 +84,73 @@ def read_operating_point(folder):
     return point
 
 
-def read_quad(folder, loading):
-    data = read_table(os.path.join(folder, "quad.txt"),
-                      ["ioutp", "ioutn", "isp", "isn", "sources_p", "sources_n", "drains"])
-    start, stop = BLOCK_WINDOW
-    whole_periods(start, stop, [RF, LO, IF, DRAIN_TONE])
-    time = data["time"]
+def entering_readings(time, injected, entering, output, start, stop):
+    # Read the current that enters the quad's sources against the RF current drawn beside the pair.
+    # The quad's time-varying source admittance puts a 383 MHz tone into the entering current, which
+    # folds to the IF as the 403 MHz tone does. A switching function bounded by +-1 passes at most 2/pi
+    # of each, so the IF current over 2/pi times the two tones' sum can't exceed 1.
+    drawn = tone(time, injected, RF, start, stop)
+    signal = tone(time, entering, RF, start, stop)
+    image = tone(time, entering, IMAGE, start, stop)
+    converted = tone(time, output, IF, start, stop)
+    if abs(drawn) == 0 or abs(signal) == 0:
+        raise MeasurementError(f"quad: no RF tone, {abs(drawn):.3g} A drawn, {abs(signal):.3g} A entering")
+    return {"injected": drawn, "entering": signal, "image": image, "output": converted,
+            "division": abs(signal / drawn),
+            "efficiency": abs(converted) / (model.COMMUTATION_IF * abs(signal)),
+            "bound": abs(converted) / (model.COMMUTATION_IF * (abs(signal) + abs(image)))}
 
-    # mean source admittance at the RF, less the pair's loading; the sinks draw the RF current out of the sources
-    drawn = tone(time, data["isp"] - data["isn"], RF, start, stop)
+
+def read_quad(folder):
+    data = read_table(os.path.join(folder, "quad.txt"),
+                      ["ioutp", "ioutn", "injected", "pair_p", "pair_n", "entering", "sources_p", "sources_n",
+                       "gates", "drains"])
+    start, stop = BLOCK_WINDOW
+    whole_periods(start, stop, [RF, LO, IF, IMAGE, DRAIN_TONE, 2 * LO] + DRAIN_TONES)
+    time = data["time"]
+    output = data["ioutp"] - data["ioutn"]
+    found = entering_readings(time, data["injected"], data["entering"], output, start, stop)
+
+    # mean source admittance at the RF; the entering current leaves the quad's sources
     sources = tone(time, data["sources_p"] - data["sources_n"], RF, start, stop)
-    if abs(drawn) == 0 or abs(sources) == 0:
-        raise MeasurementError(f"quad: no RF tone, {abs(drawn):.3g} A drawn, {abs(sources):.3g} V at the sources")
-    conductance, capacitance = loading
-    node = -drawn / sources
-    source_admittance = node - conductance - 2j * math.pi * RF * capacitance
+    if abs(sources) == 0:
+        raise MeasurementError("quad: no RF tone at the sources")
+    source_admittance = -found["entering"] / sources
 
     # mean output admittance at the IF from the drain tone
     drains = tone(time, data["drains"], DRAIN_TONE, start, stop)
     if abs(drains) == 0:
         raise MeasurementError("quad: no drain tone")
-    output_admittance = tone(time, data["ioutp"] - data["ioutn"], DRAIN_TONE, start, stop) / drains
+    output_admittance = tone(time, output, DRAIN_TONE, start, stop) / drains
 
-    # commutation efficiency at the RF: the IF current over 2/pi times the RF current that enters the quad
-    # The quad passes more of it while one switch is fully on, so this differs from a DC imbalance's reading.
-    entering = abs(drawn * source_admittance / node)
-    converted = abs(tone(time, data["ioutp"] - data["ioutn"], IF, start, stop)) / entering / (2 / math.pi)
-
+    # the pair's mean current under the quad's source ripple, and each drain's currents for the IF side
+    current = (mean(time, data["pair_p"], start, stop) + mean(time, data["pair_n"], start, stop)) / 2
+    if not 5e-6 < current < 1e-3:
+        raise MeasurementError(f"quad: the pair carries {current * 1e6:.4g} uA a side, no operating point of this mixer")
     level = (mean(time, data["sources_p"], start, stop) + mean(time, data["sources_n"], start, stop)) / 2
+    drain_currents = {side: {"mean": mean(time, data[f"iout{side}"], start, stop)} for side in ("p", "n")}
+    for side in ("p", "n"):
+        for name, frequency in zip(DRAIN_TONE_NAMES, DRAIN_TONES):
+            drain_currents[side][name] = tone(time, data[f"iout{side}"], frequency, start, stop)
+    gates = tone(time, data["gates"], RF, start, stop)
     ripple = {side: (tone(time, data[f"sources_{side}"], LO, start, stop),
                      tone(time, data[f"sources_{side}"], 2 * LO, start, stop)) for side in ("p", "n")}
     if source_admittance.real <= 0 or output_admittance.real <= 0:
         raise MeasurementError(f"quad: source admittance {source_admittance * 1e3:.4g} mS and output admittance "
                                f"{output_admittance * 1e6:.4g} uS are no switching quad's")
+    if found["bound"] > 1:
+        print(f"model: quad passes {found['bound']:.4f} of 2/pi times its entering 403 and 383 MHz currents to "
+              "the IF, over the 1 that a switching function allows, so a current is misread", flush=True)
     print(f"model: quad source admittance {source_admittance.real * 1e3:.4g} {source_admittance.imag * 1e3:+.4g}j mS "
           f"at the RF, output admittance {output_admittance.real * 1e6:.4g} {output_admittance.imag * 1e6:+.4g}j uS "
-          f"at the IF, sources at {level:.4f} V with the LO running, {abs(ripple['p'][0]) * 1e3:.4g} and "
-          f"{abs(ripple['p'][1]) * 1e3:.4g} mV of LO and 2 LO ripple, efficiency {converted:.4f} at the RF", flush=True)
-    return {"source_admittance": source_admittance, "output_admittance": output_admittance, "source_level": level,
-            "ripple": ripple, "efficiency": converted}
+          f"at the IF, sources at {level:.4f} V with the LO running, pair {current * 1e6:.2f} uA a side; "
+          f"{abs(found['entering']) * 1e6:.4g} uA enters at 403 MHz and {abs(found['image']) * 1e6:.4g} uA at "
+          f"383 MHz of {abs(found['injected']) * 1e6:.4g} uA drawn, gates {abs(gates) * 1e3:.4g} mV at 403 MHz, "
+          f"efficiency {found['efficiency']:.4f} of the 403 MHz current and {found['bound']:.4f} of both", flush=True)
+    found.update({"source_admittance": source_admittance, "output_admittance": output_admittance,
+                  "source_level": level, "current": current, "gates": gates, "drain_currents": drain_currents,
+                  "ripple": ripple})
+    return found
 
 
 def read_efficiency(folder):
@@ -169,14 +205,17 @@ def read_pair_rf(folder):
 
 
 def read_pair_ripple(folder):
-    data = read_table(os.path.join(folder, "pair_ripple.txt"), ["drain_p", "drain_n"])
-    start, stop = RIPPLE_WINDOW
-    whole_periods(start, stop, [LO, 2 * LO])
+    data = read_table(os.path.join(folder, "pair_ripple.txt"), ["gates", "drawn"])
+    start, stop = BLOCK_WINDOW
     time = data["time"]
-    current = (mean(time, data["drain_p"], start, stop) + mean(time, data["drain_n"], start, stop)) / 2
-    if not 5e-6 < current < 1e-3:
-        raise MeasurementError(f"pair_ripple: {current * 1e6:.4g} uA per device is no operating point of this mixer")
-    return current
+    gates = tone(time, data["gates"], RF, start, stop)
+    signal = tone(time, data["drawn"], RF, start, stop)
+    image = tone(time, data["drawn"], IMAGE, start, stop)
+    if abs(gates) == 0 or abs(signal) == 0:
+        raise MeasurementError(f"pair_ripple: no RF tone, {abs(gates):.3g} V at the gates, {abs(signal):.3g} A drawn")
+
+    # The 383 MHz tone follows 2 LO less the RF, so it is given against the conjugate of the 403 MHz one.
+    return {"transadmittance": signal / gates, "image": image / signal.conjugate()}
 
 
 def ripple_point(ripple, level):
@@ -184,9 +223,41 @@ def ripple_point(ripple, level):
     point = {"ripple_level": level}
     for side, (first, second) in ripple.items():
         for name, phasor in (("lo", first), ("2lo", second)):
-            point[f"ripple_{name}_{side}"] = abs(phasor)
-            point[f"phase_{name}_{side}"] = math.degrees(cmath.phase(phasor)) + 90
+            point[f"ripple_{name}_{side}"], point[f"phase_{name}_{side}"] = sine(phasor)
     return point
+
+
+def image_point(image, drawn):
+    # Give the pair's 383 MHz tone beside a 403 MHz tone drawn as a sine from time zero
+    share, phase = sine(image * drawn.conjugate())
+    return {"image_share": share / abs(drawn), "image_phase": phase}
+
+
+def sine(phasor):
+    # Give a tone as the amplitude and phase in degrees of the sine that ngspice draws
+    return abs(phasor), math.degrees(cmath.phase(phasor)) + 90
+
+
+def if_side_point(drain_currents):
+    # Give each drain's mean current and its tones as the IF side's current sources
+    point = {}
+    for side, found in drain_currents.items():
+        point[f"drain_mean_{side}"] = found["mean"]
+        for name in DRAIN_TONE_NAMES:
+            point[f"drain_{name}_{side}"], point[f"phase_{name}_{side}"] = sine(found[name])
+    return point
+
+
+def read_if_side(folder, drain_currents):
+    data = read_table(os.path.join(folder, "if_side.txt"), ["drains", "ifd"])
+    start, stop = BLOCK_WINDOW
+    time = data["time"]
+    drains = tone(time, data["drains"], IF, start, stop)
+    output = tone(time, data["ifd"], IF, start, stop)
+    fed = drain_currents["p"]["if"] - drain_currents["n"]["if"]
+    if abs(drains) == 0 or abs(fed) == 0:
+        raise MeasurementError(f"if_side: no IF tone, {abs(drains):.3g} V at the drains for {abs(fed):.3g} A")
+    return output / drains, -drains / fed
 
 
 def read_drain(folder):
@@ -334,50 +405,59 @@ def write_deck(folder, name, text):
 # Block runs
 
 def settle(runner, point):
-    # Run the quad, the pair and its drain bench in turn until they agree on the pair's current, the
-    # quad-source level and the pair's loading of the quad sources.
-    # The quad's source ripple raises the pair's mean current over its DC current at the mean level, so
-    # the pair's RF run holds its drains where its DC current equals the mean current under that ripple.
-    # The first pass's quad has no pair loading it and ripples far more, so its ripple is not run.
+    # Run the quad on the idle pair, then the pair under the quad's source ripple with its gates on the RF,
+    # then the quad again with the pair's 383 MHz tone drawn beside the 403 MHz one and its drains held
+    # where the loads put them at the pair's current under the LO.
+    # The pair's RF run then holds its drains where its DC current equals that mean current, which the
+    # quad's source ripple raises over its DC current at the mean source level.
     current = point["pair_current"] / 2
     resistance = (point["supply"] - (point["out_p"] + point["out_n"]) / 2) / current
-    runner.point.update({"pair_conductance": 0.0, "drain_capacitance": 0.0})
-    offset = 0.0
-    for count in range(1, SETTLE_PASSES + 1):
-        loading = (runner.point["pair_conductance"], runner.point["drain_capacitance"])
-        runner.point["quad_current"] = current
+    runner.point.update({"image_share": 0.0, "image_phase": 0.0})
+    ripple = None
+    for count in range(1, QUAD_PASSES + 1):
         runner.point["out_p"] = runner.point["out_n"] = point["supply"] - resistance * current
         runner.simulate(os.path.join(DECKS, "quad.sp"), "quad", ["quad.txt"])
-        quad = read_quad(runner.folder, loading)
-        level = quad["source_level"]
+        quad = read_quad(runner.folder)
+        moved = resistance * (quad["current"] - current)
+        print(f"model: quad pass {count}, drains held at {runner.point['out_p']:.4f} V for {current * 1e6:.2f} uA, "
+              f"the pair carries {quad['current'] * 1e6:.2f} uA under the LO ({moved * 1e3:+.2f} mV at the loads)",
+              flush=True)
+        current = quad["current"]
+        if ripple is None:
+            runner.point.update(ripple_point(quad["ripple"], quad["source_level"]))
+            runner.simulate(os.path.join(DECKS, "pair_ripple.sp"), "pair_ripple", ["pair_ripple.txt"])
+            ripple = read_pair_ripple(runner.folder)
+            runner.point.update(image_point(ripple["image"], quad["injected"]))
+            print(f"model: pair under the quad's ripple, {abs(ripple['transadmittance']) * 1e3:.4g} mS at 403 MHz "
+                  f"and {abs(ripple['image']):.4f} of its 403 MHz current at 383 MHz", flush=True)
+            continue
+        if abs(moved) < DRAIN_TOLERANCE:
+            break
+    else:
+        raise MeasurementError(f"the quad's drains did not settle within {DRAIN_TOLERANCE * 1e3:g} mV in "
+                               f"{QUAD_PASSES} passes")
+
+    level = quad["source_level"]
+    offset = 0.0
+    for count in range(1, SETTLE_PASSES + 1):
         runner.point["source_level"] = level + offset
         runner.simulate(os.path.join(DECKS, "pair_rf.sp"), "pair_rf", PAIR_RF_OUTPUTS)
         pair = read_pair_rf(runner.folder)
-        ripple_current = pair["current"]
-        if count > 1:
-            runner.point.update(ripple_point(quad["ripple"], level))
-            runner.simulate(os.path.join(DECKS, "pair_ripple.sp"), "pair_ripple", ["pair_ripple.txt"])
-            ripple_current = read_pair_ripple(runner.folder)
-        runner.simulate(write_deck(runner.folder, "rf_pair_drain", drain_deck(runner.root, pair["current"], level)),
-                        "rf_pair_drain", [])
-        drain_capacitance = read_drain(runner.folder)
-        quad_error = pair["current"] / current - 1
-        ripple_error = pair["current"] / ripple_current - 1
-        ripple_note = (f"{ripple_current * 1e6:.2f} uA under the ripple about {level:.4f} V (DC "
-                       f"{100 * ripple_error:+.2f} % of it)" if count > 1 else "no ripple run on the unloaded quad")
-        print(f"model: pass {count}, quad fed {current * 1e6:.2f} uA a side and loaded by {loading[0] * 1e6:.4g} uS "
-              f"and {loading[1] * 1e15:.4g} fF, pair carries {pair['current'] * 1e6:.2f} uA at DC with its drains at "
-              f"{level + offset:.4f} V ({100 * quad_error:+.2f} % of the quad's feed), {ripple_note}", flush=True)
-        runner.point.update({"pair_conductance": pair["output_if"].real, "drain_capacitance": drain_capacitance})
-        offset += (ripple_current - pair["current"]) / pair["output_if"].real
-        steady = (count > 1 and abs(quad_error) < SETTLE_TOLERANCE and abs(ripple_error) < SETTLE_TOLERANCE
-                  and abs(pair["output_if"].real / max(loading[0], 1e-12) - 1) < 0.05
-                  and abs(drain_capacitance / max(loading[1], 1e-18) - 1) < 0.02)
-        if steady:
-            quad["row_efficiency"] = run_efficiency(runner, current, point["supply"])
-            return quad, pair, drain_capacitance, resistance
-        current = pair["current"]
-    raise MeasurementError(f"the quad and the pair did not settle on one operating point in {SETTLE_PASSES} passes")
+        error = pair["current"] / current - 1
+        print(f"model: pair pass {count}, drains held at {level + offset:.4f} V, {pair['current'] * 1e6:.2f} uA at "
+              f"DC against {current * 1e6:.2f} uA under the quad's ripple about {level:.4f} V ({100 * error:+.2f} %)",
+              flush=True)
+        if abs(error) < SETTLE_TOLERANCE:
+            break
+        offset += (current - pair["current"]) / pair["output_if"].real
+    else:
+        raise MeasurementError(f"the pair's RF run did not settle on the quad run's current in {SETTLE_PASSES} passes")
+
+    runner.simulate(write_deck(runner.folder, "rf_pair_drain", drain_deck(runner.root, pair["current"], level)),
+                    "rf_pair_drain", [])
+    drain_capacitance = read_drain(runner.folder)
+    quad["row_efficiency"] = run_efficiency(runner, current, point["supply"])
+    return quad, pair, drain_capacitance, ripple
 
 
 def run_efficiency(runner, current, supply):
@@ -387,11 +467,11 @@ def run_efficiency(runner, current, supply):
     return read_efficiency(runner.folder)
 
 
-def compose(y21, quad, drain_capacitance, load_if, follower_if):
-    division = model.drain_division(quad["source_admittance"], drain_capacitance, RF)
+def compose(y21, quad, load_if, follower):
+    share = model.pair_share(quad["entering"], quad["injected"], y21, quad["gates"])
     shunted = model.shunt(load_if, quad["output_admittance"])
-    gain = model.conversion_gain(y21, division, quad["efficiency"], shunted, follower_if)
-    return gain, division, shunted
+    gain = model.conversion_gain(y21, share, quad["efficiency"], shunted, follower)
+    return gain, share, shunted
 
 
 def read_chain(folder):
@@ -403,35 +483,53 @@ def read_chain(folder):
     return output
 
 
-def chain_output(parent, name, current, rise, amplitude):
-    # Run the quad, the loads and the followers in a folder of their own, fed the pair's current at one level.
+def read_chain_held(folder):
+    data = read_table(os.path.join(folder, "chain_held.txt"), ["idiff"])
+    start, stop = BLOCK_WINDOW
+    current = abs(tone(data["time"], data["idiff"], IF, start, stop))
+    if current == 0:
+        raise MeasurementError(f"{folder}: no IF current from the held quad")
+    return current
+
+
+def chain_output(parent, name, current, rise, amplitude, held=False):
+    # Run the quad, the loads and the followers in a folder of their own, fed the pair's current at one level,
+    # and the quad with its drains held beside it when asked.
     runner = Runner(os.path.join(parent.folder, name), parent.root, parent.point["high_range"], parent.label)
     os.makedirs(runner.folder, exist_ok=True)
     runner.prepare()
     runner.point = dict(parent.point)
     runner.point.update({"quad_current": current + rise, "irf": amplitude})
     runner.simulate(os.path.join(DECKS, "chain.sp"), "chain", ["chain.txt"])
-    return read_chain(runner.folder)
+    output = read_chain(runner.folder)
+    if not held:
+        return output
+    runner.simulate(os.path.join(DECKS, "chain_held.sp"), "chain_held", ["chain_held.txt"])
+    return output, read_chain_held(runner.folder)
 
 
 def bias_shift(runner, current, y21, g1, g2, g3):
-    # Gain change of the chain behind the pair at each level, against a level far below compression.
+    # Gain change of the chain behind the pair at each level, against a level far below compression,
+    # and the chain's transimpedance from the held quad's IF current at that level.
     reference = None
     shift = []
     for level in (CHAIN_REFERENCE,) + CHAIN_LEVELS:
         rise = model.mean_current_rise(g2, level)
         signal = abs(y21) * level / 2 * 10 ** (model.cubic_change_db(g1, g3, level) / 20)
-        output = chain_output(runner, f"chain_{round(level * 1e3)}mv", current, rise, signal) / signal
+        name = f"chain_{round(level * 1e3)}mv"
         if reference is None:
-            reference = output
-            print(f"model: chain at {level * 1e3:g} mV, {signal * 1e6:.3g} uA a side: {output:.5g} ohm from the "
-                  "pair's current to the IF pins", flush=True)
+            output, held = chain_output(runner, name, current, rise, signal, held=True)
+            reference, transimpedance = output / signal, output / held
+            print(f"model: chain at {level * 1e3:g} mV, {signal * 1e6:.3g} uA a side: {reference:.5g} ohm from the "
+                  f"pair's current and {transimpedance:.5g} ohm from the held quad's IF current to the IF pins",
+                  flush=True)
             continue
+        output = chain_output(runner, name, current, rise, signal) / signal
         change = model.decibels(output / reference)
         print(f"model: chain at {level * 1e3:g} mV, {signal * 1e6:.3g} uA a side and {rise * 1e6:.1f} uA more per "
               f"device: {change:+.3f} dB", flush=True)
         shift.append((rise, change))
-    return shift, reference
+    return shift, transimpedance
 
 
 def fit(runner, root):
@@ -441,9 +539,10 @@ def fit(runner, root):
     runner.simulate(os.path.join(DECKS, "operating_point.sp"), "operating_point", ["operating_point.txt"])
     point = read_operating_point(folder)
     runner.point.update(point)
-    quad, pair, drain_capacitance, resistance = settle(runner, point)
+    quad, pair, drain_capacitance, ripple = settle(runner, point)
     current, level = pair["current"], quad["source_level"]
-    runner.point["pair_current"] = 2 * current
+    runner.point.update({"pair_current": 2 * current, "ripple_level": level,
+                         "pair_conductance": pair["output_if"].real, "drain_capacitance": drain_capacitance})
     print(f"model: rf_pair's drain bench was run at {current * 1e6:.2f} uA and {level:.4f} V, this operating point, "
           "instead of its fixed 130 uA and 0.4 V", flush=True)
 
@@ -459,47 +558,59 @@ def fit(runner, root):
     print(f"model: quad on the drains: division {abs(loaded):.4f}, pins' impedance {pins.real:.4g} "
           f"{pins.imag:+.4g}j ohm", flush=True)
 
-    # load and followers at the loads' level
+    # load and followers at the loads' level, then fed the held quad's drain currents
     runner.simulate(os.path.join(DECKS, "load.sp"), "load", ["load.txt", "load_noise.txt"])
     load_if, load_lo, load_noise = read_load(folder)
     runner.simulate(os.path.join(DECKS, "buffer.sp"), "buffer", ["buffer.txt", "buffer_noise.txt"])
     follower_if, follower_lo, buffer_noise = read_buffer(folder)
+    runner.point.update(if_side_point(quad["drain_currents"]))
+    runner.simulate(os.path.join(DECKS, "if_side.sp"), "if_side", ["if_side.txt"])
+    follower, seen = read_if_side(folder, quad["drain_currents"])
+    print(f"model: followers {abs(follower):.4f} at the IF under the drains' 2 LO ripple, against "
+          f"{abs(follower_if):.4f} from an .ac; the drains see {abs(seen):.5g} ohm against |Z_L| "
+          f"{abs(load_if):.5g} ohm", flush=True)
 
     # gain from the block figures alone
-    gain, division, shunted = compose(pair["y21"], quad, drain_capacitance, load_if, follower_if)
+    gain, share, shunted = compose(pair["y21"], quad, load_if, follower)
     gain_db = model.decibels(gain)
+    formula = model.drain_division(quad["source_admittance"], drain_capacitance, RF)
     print(f"model: factors 2/pi {2 / math.pi:.4f}, |y21| {abs(pair['y21']) * 1e3:.4g} mS, "
-          f"|Y_s/(Y_s + jwC_d)| {abs(division):.4f}, eps {quad['efficiency']:.4f} (the quad's row reads "
-          f"{quad['row_efficiency']:.4f} from a DC imbalance), "
-          f"|Z_L || 1/Y_q| {abs(shunted):.5g} ohm, A_f {abs(follower_if):.4f}", flush=True)
+          f"|Y_s/(Y_s + jwC_d)| {share:.4f} from the entering current ({abs(formula):.4f} from the mean "
+          f"admittance), eps {quad['efficiency']:.4f} (the quad's row reads {quad['row_efficiency']:.4f} from a DC "
+          f"imbalance), |Z_L || 1/Y_q| {abs(shunted):.5g} ohm, A_f {abs(follower):.4f}", flush=True)
 
     # the joint run, a diagnostic only
     runner.simulate(os.path.join(DECKS, "pair_quad.sp"), "pair_quad", ["pair_quad.txt"])
     eta_gm = read_pair_quad(folder)
-    product = abs(pair["y21"]) * abs(division) * quad["efficiency"]
+    product = abs(pair["y21"]) * share * quad["efficiency"]
+    pair_quad_db = model.decibels(product / eta_gm)
     print(f"model: diagnostic, pair and quad together eta*gm {eta_gm * 1e3:.4g} mS against "
-          f"|y21| |Y_s/(Y_s + jwC_d)| eps {product * 1e3:.4g} mS ({model.decibels(product / eta_gm):+.3f} dB)",
-          flush=True)
+          f"|y21| |Y_s/(Y_s + jwC_d)| eps {product * 1e3:.4g} mS ({pair_quad_db:+.3f} dB); the pair under the "
+          f"quad's ripple passes {model.decibels(abs(ripple['transadmittance']) / abs(pair['y21'])):+.3f} dB "
+          "of its .ac y21 at 403 MHz", flush=True)
 
-    # noise: the input side at the RF, the output side at the IF through the held signal path
+    # noise: the input side at the RF, the output side at the IF through the signal path
+    # The share that reaches the IF is D eps, the commutating quad's counterpart of a held quad's division.
     output_density = abs(follower_if) ** 2 * load_noise["density"] * abs(shunted / load_if) ** 2 + buffer_noise["density"]
     model.check_frequency("followers' noise", buffer_noise["noise_hz"], IF)
     input_side = {"frequency": pair["noise_hz"], "division": abs(pair["division"]), "density": pair["density"]}
     output_side = {"frequency": load_noise["noise_hz"], "division": abs(loaded), "density": output_density,
-                   "path_gain": model.held_path_gain(pair["y21"], division, shunted, follower_if)}
+                   "path_gain": model.path_gain(pair["y21"], share * quad["efficiency"], shunted, follower)}
     factor = model.dsb_noise_factor(input_side, output_side)
     held, source = model.source_density(abs(pair["division"])), model.source_density(abs(loaded))
     print(f"model: noise, pair {math.sqrt(pair['density']) * 1e9:.4g} nV/rtHz against the source's "
           f"{math.sqrt(held) * 1e9:.4g} at the pins (403 MHz, drains held), loads and followers "
           f"{math.sqrt(output_density) / output_side['path_gain'] * 1e9:.4g} nV/rtHz against the source's "
-          f"{math.sqrt(source) * 1e9:.4g} (10 MHz through a held gain of {output_side['path_gain']:.4g})", flush=True)
+          f"{math.sqrt(source) * 1e9:.4g} (10 MHz through a gain of {output_side['path_gain']:.4g})", flush=True)
 
     # linearity from the pair's Taylor coefficients and the bias shift, referred to the source
     iip3_dbm = model.available_power_dbm(model.iip3_amplitude(g1, g3), pins)
     shift, chain = bias_shift(runner, current, pair["y21"], g1, g2, g3)
-    expected = 2 * (2 / math.pi) * abs(division) * quad["efficiency"] * abs(shunted) * abs(follower_if)
-    print(f"model: diagnostic, the chain passes {chain:.5g} ohm at small signal against "
-          f"{expected:.5g} ohm from the factors ({model.decibels(chain / expected):+.3f} dB)", flush=True)
+
+    # the chain's transimpedance, a diagnostic only
+    if_side_db = model.decibels(abs(shunted) * abs(follower) / chain)
+    print(f"model: diagnostic, the chain passes {chain:.5g} ohm from the quad's IF current to the IF pins against "
+          f"|Z_L || 1/Y_q| A_f {abs(shunted) * abs(follower):.5g} ohm ({if_side_db:+.3f} dB)", flush=True)
     compression, sense = model.compression_amplitude(g1, g2, g3, shift)
     p1db_dbm = model.available_power_dbm(compression, pins)
 
@@ -512,11 +623,15 @@ def fit(runner, root):
           f"LO tone {lo_tone * 1e3:.4g} mV rms at one sigma of {offset * 1e3:.3g} mV", flush=True)
     figures = {"model_gain_db": gain_db, "iip3_dbm": iip3_dbm, "p1db_dbm": p1db_dbm,
                "nf_dsb_db": 10 * math.log10(factor), "lo_tone_mv_rms": lo_tone * 1e3,
-               "y21_ms": abs(pair["y21"]) * 1e3, "drain_division": abs(division), "efficiency": quad["efficiency"],
-               "row_efficiency": quad["row_efficiency"],
-               "shunted_load_ohm": abs(shunted), "follower": abs(follower_if), "source_admittance_ms":
-               abs(quad["source_admittance"]) * 1e3, "drain_capacitance_ff": drain_capacitance * 1e15,
+               "y21_ms": abs(pair["y21"]) * 1e3, "y21_ripple_ms": abs(ripple["transadmittance"]) * 1e3,
+               "pair_image": abs(ripple["image"]), "drain_division": share, "division_formula": abs(formula),
+               "image_share": abs(quad["image"]) / abs(quad["entering"]), "efficiency": quad["efficiency"],
+               "commutation_bound": quad["bound"], "row_efficiency": quad["row_efficiency"],
+               "shunted_load_ohm": abs(shunted), "follower": abs(follower), "follower_ac": abs(follower_if),
+               "source_admittance_ms": abs(quad["source_admittance"]) * 1e3,
+               "drain_capacitance_ff": drain_capacitance * 1e15,
                "quad_output_us": abs(quad["output_admittance"]) * 1e6, "eta_gm_ms": eta_gm * 1e3,
+               "pair_quad_db": pair_quad_db, "chain_ohm": chain, "if_side_db": if_side_db,
                "pins_division": abs(loaded)}
     return figures, pair["return"]
 

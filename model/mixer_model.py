@@ -58,9 +58,13 @@ def conversion_gain(y21, division, efficiency, load, follower):
     return COMMUTATION_IF * abs(y21) * abs(division) * abs(efficiency) * abs(load) * abs(follower)
 
 
-def held_path_gain(y21, division, load, follower):
-    """Pins at the RF to IF pins with the quad held in one state: |y21| |Y_s/(Y_s + j w C_d)| |Z_L || 1/Y_q| A_f."""
-    return abs(y21) * abs(division) * abs(load) * abs(follower)
+def path_gain(y21, share, load, follower):
+    """Pins at the RF to IF pins less commutation's 2/pi: |y21| |Y_s/(Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f.
+
+    share is the division times eps, the part of the pair's current that the
+    quad passes to the IF, where a held quad would pass its own division.
+    """
+    return abs(y21) * abs(share) * abs(load) * abs(follower)
 
 
 def shunt(load, admittance):
@@ -187,7 +191,7 @@ def dsb_noise_factor(input_side, output_side, rf=RF, intermediate=IF):
     input_side holds the pair's density referred to the pins (V^2/Hz) and the
     source's division at the pins with the pair's drains held, both at the RF.
     output_side holds the loads' and followers' density at the IF pins
-    (V^2/Hz), taken at the IF, the held gain from the pins at the RF to the IF
+    (V^2/Hz), taken at the IF, the gain from the pins at the RF to the IF
     pins, and the source's division at the pins with the quad on the drains.
     """
     check_frequency("input side", input_side.get("frequency"), rf)
@@ -231,3 +235,17 @@ def offset_sigma(width_um, length_um, slope=VTH_SLOPE):
 def lo_tone_rms(gm, offset, load_lo, follower_lo):
     """Differential rms LO tone at the IF pins: (4/pi) gm dV |Z_L(f_LO)| A_f(f_LO) / sqrt(2)."""
     return COMMUTATION_LO * abs(gm) * abs(offset) * abs(load_lo) * abs(follower_lo) / math.sqrt(2)
+
+
+def pair_share(entering, injected, y21, gates):
+    """Share of the pair's current at the pins' voltage that enters the quad at the RF.
+
+    The quad's run draws a known RF current beside the idle pair. The pair's
+    drains feed back to its gates, so its current at the pins' voltage is that
+    current plus y21 times the gates' voltage; entering is the part that
+    reaches the quad's sources.
+    """
+    total = complex(injected) + complex(y21) * complex(gates)
+    if total == 0 or not np.isfinite(total) or not np.isfinite(complex(entering)):
+        raise ModelError(f"no pair current from {injected!r} A drawn and {gates!r} V at the gates")
+    return abs(complex(entering) / total)

@@ -8,12 +8,12 @@ from pathlib import Path
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 RANGES = [1, 0]
 COLUMNS = ["model_gain_db", "transistor_gain_db", "gain_error_db", "iip3_dbm", "p1db_dbm", "nf_dsb_db",
-           "lo_tone_mv_rms", "pair_current_error_pct"]
+           "lo_tone_mv_rms", "pair_current_error_pct", "pair_quad_db", "if_side_db", "commutation_bound"]
 
 # Block figures behind the gain, written beside the table
-FACTORS = ["y21_ms", "drain_capacitance_ff", "source_admittance_ms", "drain_division", "efficiency",
-           "row_efficiency",
-           "quad_output_us", "shunted_load_ohm", "follower", "pins_division", "eta_gm_ms"]
+FACTORS = ["y21_ms", "y21_ripple_ms", "pair_image", "drain_capacitance_ff", "source_admittance_ms",
+           "drain_division", "division_formula", "image_share", "efficiency", "row_efficiency", "quad_output_us",
+           "shunted_load_ohm", "follower", "follower_ac", "pins_division", "eta_gm_ms", "chain_ohm"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 

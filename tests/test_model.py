@@ -304,10 +304,10 @@ def test_offset_and_lo_tone():
 
 STEP = 20e-12
 RF, LO, IF, DRAIN_TONE = 403e6, 393e6, 10e6, 11e6
-LOADING = (50e-6, 268e-15)
 QUAD_SOURCE = complex(1.975e-3, 0.13e-3)
 QUAD_OUTPUT = complex(30e-6, 3e-6)
 SOURCE_LEVEL = 0.3831
+PAIR_MEAN = 141.7e-6
 
 
 def phasor_wave(time, value, frequency):
@@ -315,21 +315,28 @@ def phasor_wave(time, value, frequency):
 
 
 def quad_table(folder, level=SOURCE_LEVEL):
-    # Sinks draw 10 uA of RF a side; the node takes it through the quad and the pair's loading.
+    # Draw 10 uA of RF a side beside the pair; 0.9 of it enters the quad, whose sources take it at Y_s.
     time = np.arange(0, 1.2e-6 + STEP / 2, STEP)
     drawn = 2 * 10e-6 * np.exp(-0.5j * math.pi)
-    node = QUAD_SOURCE + LOADING[0] + 2j * math.pi * RF * LOADING[1]
-    sources = -drawn / node
+    entering = 0.9 * drawn
+    image = 0.1 * drawn
+    sources = -entering / QUAD_SOURCE
     ripple = 0.06 * np.cos(2 * math.pi * 2 * LO * time)
     drains = 5e-3 * np.sin(2 * math.pi * DRAIN_TONE * time)
     output = QUAD_OUTPUT * 5e-3 * np.exp(-0.5j * math.pi)
-    converted = 2 / math.pi * 0.96 * abs(drawn * QUAD_SOURCE / node)
+    converted = 2 / math.pi * 0.96 * abs(entering)
     difference = phasor_wave(time, output, DRAIN_TONE) + converted * np.cos(2 * math.pi * IF * time)
+    through = phasor_wave(time, entering, RF) + phasor_wave(time, image, 2 * LO - RF)
     columns = {
-        "ioutp": 130e-6 + difference / 2, "ioutn": 130e-6 - difference / 2,
-        "isp": 130e-6 + phasor_wave(time, drawn / 2, RF), "isn": 130e-6 - phasor_wave(time, drawn / 2, RF),
+        "ioutp": 130e-6 + difference / 2 + 20e-6 * np.cos(2 * math.pi * 2 * LO * time),
+        "ioutn": 130e-6 - difference / 2 + 20e-6 * np.cos(2 * math.pi * 2 * LO * time),
+        "injected": phasor_wave(time, drawn, RF),
+        "pair_p": PAIR_MEAN + (through - phasor_wave(time, drawn, RF)) / 2,
+        "pair_n": PAIR_MEAN - (through - phasor_wave(time, drawn, RF)) / 2,
+        "entering": through,
         "sources_p": level + ripple + phasor_wave(time, sources / 2, RF),
         "sources_n": level + ripple - phasor_wave(time, sources / 2, RF),
+        "gates": phasor_wave(time, 0.5e-3, RF),
         "drains": drains,
     }
     rows = np.column_stack([time] + list(columns.values()))
@@ -355,17 +362,67 @@ def pair_rf_files(folder, drop=None, frequency=403e6):
 
 def test_quad_reader_on_known_tones(tmp_path):
     quad_table(tmp_path)
-    quad = bench.read_quad(tmp_path, LOADING)
-    print(quad)
+    quad = bench.read_quad(tmp_path)
+    print({name: value for name, value in quad.items() if name != "drain_currents"})
     assert quad["source_admittance"] == pytest.approx(QUAD_SOURCE, rel=1e-3)
     assert quad["output_admittance"] == pytest.approx(QUAD_OUTPUT, rel=1e-3)
     assert quad["source_level"] == pytest.approx(SOURCE_LEVEL, abs=1e-6)
+    assert quad["current"] == pytest.approx(PAIR_MEAN, rel=1e-4)
+    assert quad["division"] == pytest.approx(0.9, rel=1e-3)
     assert quad["efficiency"] == pytest.approx(0.96, rel=1e-3)
+    assert quad["bound"] == pytest.approx(0.96 * 0.9 / 1.0, rel=1e-3)
+    assert abs(quad["gates"]) == pytest.approx(0.5e-3, rel=1e-3)
+    assert quad["drain_currents"]["p"]["mean"] == pytest.approx(130e-6, rel=1e-4)
+    assert abs(quad["drain_currents"]["p"]["2lo"]) == pytest.approx(20e-6, rel=1e-3)
 
-    # read without the pair's loading, the source admittance comes out high by exactly that loading
-    unloaded = bench.read_quad(tmp_path, (0, 0))
-    assert unloaded["source_admittance"] - quad["source_admittance"] == pytest.approx(
-        LOADING[0] + 2j * math.pi * RF * LOADING[1], rel=1e-3)
+
+def switching(time, frequency):
+    # Commutate as an ideal quad does: +1 for half of each LO period and -1 for the other half.
+    return np.where(np.cos(2 * math.pi * frequency * time) >= 0, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("depth, turn", [(0.0, 0.0), (0.3, 0.0), (0.3, 70.0), (0.6, -120.0)])
+def test_entering_readings_of_a_known_time_varying_division(depth, turn):
+    # The RF current drawn beside the pair is A sin(w_RF t), and the share that enters the quad varies at 2 LO
+    # as d(t) = d0 + d2 cos(2 w_LO t + phi). The entering current then holds A d0 at 403 MHz and A d2 / 2 at
+    # 383 MHz (and at 1189 MHz), and a square switching function passes 2/pi of the first two and 2/(3 pi) of
+    # the 1189 MHz tone to the IF, with phases worked out by hand below.
+    step = 2e-12
+    start, stop = bench.BLOCK_WINDOW
+    time = np.arange(0, stop + step / 2, step)
+    amplitude, d0 = 20e-6, 0.75
+    d2, phi = d0 * depth, math.radians(turn)
+    drawn = amplitude * np.sin(2 * math.pi * RF * time)
+    entering = drawn * (d0 + d2 * np.cos(4 * math.pi * LO * time + phi))
+    output = entering * switching(time, LO)
+
+    # IF phasors, as complex amplitudes of e^{j w_IF t}
+    direct = 2 / math.pi * amplitude * d0 * np.exp(-0.5j * math.pi)
+    folded = amplitude * d2 / math.pi * np.exp(1j * (-phi - 0.5 * math.pi))
+    third = -amplitude * d2 / (3 * math.pi) * np.exp(1j * (phi - 0.5 * math.pi))
+    converted = abs(direct + folded + third)
+
+    found = bench.entering_readings(time, drawn, entering, output, start, stop)
+    print(f"depth {depth}, phase {turn} deg: division {found['division']:.5f}, 383 MHz "
+          f"{abs(found['image']) * 1e6:.4f} uA, efficiency {found['efficiency']:.5f} (known "
+          f"{converted / (2 / math.pi * amplitude * d0):.5f}), bound {found['bound']:.5f}")
+    assert found["division"] == pytest.approx(d0, rel=1e-3)
+    assert abs(found["image"]) == pytest.approx(amplitude * d2 / 2, rel=1e-3, abs=1e-10)
+    assert found["efficiency"] == pytest.approx(converted / (2 / math.pi * amplitude * d0), rel=2e-3)
+    assert found["bound"] == pytest.approx(converted / (2 / math.pi * amplitude * (d0 + d2 / 2)), rel=2e-3)
+    assert found["bound"] <= 1 + 2e-3
+
+
+def test_pair_share_counts_the_gates_feedback():
+    # 20 uA drawn beside the pair, and 0.5 mV fed back to its gates in antiphase, at 4 mS
+    y21 = complex(4e-3, -1e-3)
+    gates = -0.5e-3 * 20e-6 / abs(20e-6) * np.exp(1j * 0.1)
+    entering = complex(15e-6, 2e-6)
+    expected = abs(entering) / abs(20e-6 + y21 * gates)
+    assert model.pair_share(entering, 20e-6, y21, gates) == pytest.approx(expected)
+    assert model.pair_share(entering, 20e-6, y21, 0) == pytest.approx(abs(entering) / 20e-6)
+    with pytest.raises(model.ModelError):
+        model.pair_share(entering, 0, y21, 0)
 
 
 def test_pair_rf_reader(tmp_path):
@@ -456,7 +513,7 @@ def test_missing_or_garbled_block_result_fails(tmp_path, spoil):
         if spoil == "short sweep":
             bench.read_pair_sweep(tmp_path, 0.4743)
         elif spoil == "short quad table":
-            bench.read_quad(tmp_path, LOADING)
+            bench.read_quad(tmp_path)
         else:
             bench.read_operating_point(tmp_path)
     print(f"{spoil}: {error.value}")
@@ -547,6 +604,44 @@ def test_bench_without_its_settings_fails(tmp_path):
     assert "gain_error_db" not in done.stdout
 
 
+def test_if_side_point_gives_the_sines_that_ngspice_draws():
+    # Drain currents with known tones, read over the quad run's window as the bench reads them, must come back
+    # as the SIN amplitudes and phases that rebuild them from time zero, since the IF side is fed with them.
+    from returnlink.measure import mean, tone
+    start, stop = bench.BLOCK_WINDOW
+    time = np.linspace(0, stop, 480001)
+    parts = {"p": (130e-6, (5e-6, 20.0), (40e-6, -75.0), (1e-6, 33.0), (0.3e-6, 150.0)),
+             "n": (131e-6, (5e-6, 200.0), (40e-6, -75.0), (1e-6, 213.0), (0.3e-6, -30.0))}
+    drain_currents = {}
+    for side, (level, *tones) in parts.items():
+        wave = level + sum(value * np.sin(2 * np.pi * frequency * time + math.radians(phase))
+                           for (value, phase), frequency in zip(tones, bench.DRAIN_TONES))
+        drain_currents[side] = {"mean": mean(time, wave, start, stop)}
+        for name, frequency in zip(bench.DRAIN_TONE_NAMES, bench.DRAIN_TONES):
+            drain_currents[side][name] = tone(time, wave, frequency, start, stop)
+    point = bench.if_side_point(drain_currents)
+    print(point)
+    for side, (level, *tones) in parts.items():
+        assert point[f"drain_mean_{side}"] == pytest.approx(level, rel=1e-6)
+        for name, (value, phase) in zip(bench.DRAIN_TONE_NAMES, tones):
+            assert point[f"drain_{name}_{side}"] == pytest.approx(value, rel=1e-3)
+            turn = (point[f"phase_{name}_{side}"] - phase + 180) % 360 - 180
+            assert abs(turn) < 0.1
+
+
+def test_if_side_reader_on_known_tones(tmp_path):
+    time = np.arange(0, 1.2e-6 + STEP / 2, STEP)
+    fed = {"p": {"if": 5e-6 * np.exp(0.3j)}, "n": {"if": -5e-6 * np.exp(0.3j)}}
+    load = complex(2300, -350)
+    drains = -load * (fed["p"]["if"] - fed["n"]["if"])
+    follower = complex(0.72, -0.18)
+    columns = np.column_stack([time, phasor_wave(time, drains, IF), phasor_wave(time, follower * drains, IF)])
+    np.savetxt(tmp_path / "if_side.txt", columns, fmt="%.12e", header="time drains ifd", comments="")
+    found, seen = bench.read_if_side(tmp_path, fed)
+    assert found == pytest.approx(follower, rel=1e-3)
+    assert seen == pytest.approx(load, rel=1e-3)
+
+
 def test_ripple_point_gives_the_sine_that_ngspice_draws():
     # A source waveform with known LO and 2 LO sines, read over the quad run's window as the bench reads
     # it, must come back as the SIN amplitudes and phases that rebuild it from time zero, since the pair's
@@ -569,3 +664,44 @@ def test_ripple_point_gives_the_sine_that_ngspice_draws():
         for name, phase in (("lo", first_phase), ("2lo", second_phase)):
             turn = (point[f"phase_{name}_{side}"] - phase + 180) % 360 - 180
             assert abs(turn) < 0.1
+
+
+@pytest.mark.parametrize("rf_phase", [0.0, 40.0, -135.0])
+def test_pair_image_follows_the_rf_phase(tmp_path, rf_phase):
+    # A pair whose transconductance moves at 2 LO as g0 (1 + m cos(2 w_LO t + phi)) turns a gate tone
+    # V sin(w_RF t + theta) into g0 V at 403 MHz and g0 m V / 2 at 383 MHz. Read at one RF phase, its 383 MHz
+    # tone must be placed beside any other 403 MHz tone with the phase that the same pair would give it.
+    time = np.arange(0, 1.2e-6 + STEP / 2, STEP)
+    g0, depth, phi = 1.7e-3, 0.09, math.radians(-60)
+
+    def pair(theta):
+        gates = 12e-3 * np.sin(2 * math.pi * RF * time + theta)
+        return gates, g0 * (1 + depth * np.cos(4 * math.pi * LO * time + phi)) * gates
+
+    gates, drawn = pair(math.radians(rf_phase))
+    np.savetxt(tmp_path / "pair_ripple.txt", np.column_stack([time, gates, drawn]), fmt="%.12e",
+               header="time gates drawn", comments="")
+    found = bench.read_pair_ripple(tmp_path)
+    print(f"RF at {rf_phase} deg: {found}")
+    assert abs(found["transadmittance"]) == pytest.approx(g0, rel=1e-3)
+    assert abs(found["image"]) == pytest.approx(depth / 2, rel=1e-3)
+
+    # place the image beside the quad run's 20 uA drawn at phase zero, and rebuild it as ngspice would
+    from returnlink.measure import tone
+    start, stop = bench.BLOCK_WINDOW
+    injected = 20e-6 * np.sin(2 * math.pi * RF * time)
+    point = bench.image_point(found["image"], tone(time, injected, RF, start, stop))
+    rebuilt = 2 * point["image_share"] * 10e-6 * np.sin(2 * math.pi * bench.IMAGE * time
+                                                        + math.radians(point["image_phase"]))
+    _, expected = pair(0.0)
+    expected = tone(time, expected, bench.IMAGE, start, stop) * 20e-6 / (g0 * 12e-3)
+    assert tone(time, rebuilt, bench.IMAGE, start, stop) == pytest.approx(expected, rel=2e-3)
+
+
+def test_path_gain_is_the_gain_less_commutation():
+    # The noise referral's path and the conversion gain share every factor but 2/pi.
+    division = model.drain_division(SOURCE_ADMITTANCE, DRAIN_CAPACITANCE, 403e6)
+    shunted = model.shunt(LOAD, QUAD_ADMITTANCE)
+    gain = model.conversion_gain(Y21, division, EFFICIENCY, shunted, FOLLOWER)
+    path = model.path_gain(Y21, abs(division) * EFFICIENCY, shunted, FOLLOWER)
+    assert path * 2 / math.pi == pytest.approx(gain)

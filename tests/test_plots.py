@@ -239,6 +239,81 @@ def test_missing_corner_fails(tmp_path):
         plots.noise_shares(tmp_path / "empty")
 
 
+# noise figure table
+
+def test_noise_figures_in_the_low_range(tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range="0.0")
+    rows = plots.noise_figures(tmp_path / "run", high_range=0)
+    assert [row["corner"] for row in rows] == cases.CORNERS
+    for row in rows:
+        corner = row["corner"]
+        assert row["high_range"] == 0
+        assert row["nf_dsb_db"] == pytest.approx(cases.NF_DSB_DB[corner])
+        assert row["largest_contributor"] == "pair thermal"
+        assert row["largest_share_pct"] == pytest.approx(cases.SHARES_A[corner][0] - cases.MOVED_PCT / 2)
+        assert row["pins_division_drains_held"] == pytest.approx(cases.DIVISION_HELD)
+        assert row["pins_division_drains_on_quad"] == pytest.approx(0.8995)
+
+
+def test_noise_figure_csv(tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range="0.0")
+    done = run_script("noise-figure", "--high-range", "0", str(tmp_path / "run"), str(tmp_path / "noise_low.csv"))
+    assert done.returncode == 0
+    assert "4 corners" in done.stdout and "slow_hot, low range: nf_dsb_db 10.20 dB (estimate)" in done.stdout
+    lines = (tmp_path / "noise_low.csv").read_text().splitlines()
+    assert lines[0] == ",".join(plots.NOISE_FIGURE_COLUMNS)
+    assert lines[1] == "tt,0,8.644,pair thermal,46.87,0.9608,0.8995"
+    assert len(lines) == 1 + len(cases.CORNERS)
+
+
+def test_noise_shares_csv_in_the_low_range(tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range="0.0")
+    done = run_script("noise-shares", "--high-range", "0", str(tmp_path / "run"), str(tmp_path / "shares.csv"))
+    assert done.returncode == 0 and "32 shares at 4 corners" in done.stdout
+    rows = plots.read_csv(tmp_path / "shares.csv", "noise_shares")
+    assert rows[0] == {"corner": "tt", "contributor": "pair thermal", "share_pct": pytest.approx(46.87)}
+
+
+@pytest.mark.parametrize("written, asked, reason", [
+    ("0.0", 1, "in high range 0.0, not in the high range"),
+    ("1", 0, "in high range 1, not in the low range"),
+    ("unset", 0, "in high range unset, not in the low range"),
+])
+def test_noise_run_in_the_other_range_fails(written, asked, reason, tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range=written)
+    with pytest.raises(plots.PlotError, match=reason):
+        plots.noise_figures(tmp_path / "run", high_range=asked)
+    with pytest.raises(plots.PlotError, match=reason):
+        plots.noise_shares(tmp_path / "run", high_range=asked)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("nf_dsb_db = 7.91236\n", "", "no single 'nf_dsb_db = N' line"),
+    ("nf_dsb_db = 7.91236", "nf_dsb_db = 7.91236\nnf_dsb_db = 7.9", "no single 'nf_dsb_db = N' line"),
+    ("nf_dsb_db = 7.91236", "nf_dsb_db = nan", "nf_dsb_db is nan"),
+    ("state b: pins' division 0.9608", "state b: pins' division O.9608", "not a number"),
+    ("0.9095 at 403 MHz with the drains on the held quad", "0.9095 at 403 MHz", "cannot read the division line"),
+    ("state b: pins' division", "state a: pins' division", "gives the pins' division twice"),
+])
+def test_broken_noise_figure_fails(old, new, reason, tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range="0.0")
+    replace_line(tmp_path / "run" / "spec" / "noise" / "slow_cold_high_range_0.0" / "post.log", old, new)
+    with pytest.raises(plots.PlotError, match=reason):
+        plots.noise_figures(tmp_path / "run", high_range=0)
+    done = run_script("noise-figure", "--high-range", "0", str(tmp_path / "run"), str(tmp_path / "noise_low.csv"))
+    assert done.returncode != 0 and reason in done.stderr
+    assert not (tmp_path / "noise_low.csv").exists(), "a CSV file was written from a broken log"
+
+
+def test_missing_division_fails(tmp_path):
+    cases.write_noise_run(tmp_path / "run", high_range="0.0")
+    log = tmp_path / "run" / "spec" / "noise" / "tt_high_range_0.0" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("state b: pins' division")) + "\n")
+    with pytest.raises(plots.PlotError, match="division for states a, not a and b"):
+        plots.noise_figures(tmp_path / "run", high_range=0)
+
+
 # pictures
 
 def test_every_plot_is_written_with_its_inputs_named(sweeps, tmp_path):

@@ -45,6 +45,11 @@ SHARES_A = {
 }
 MOVED_PCT = 2.0
 
+# DSB estimate, and the pins' division at 403 MHz with the drains held and on each state's held quad
+NF_DSB_DB = {"tt": 8.64402, "slow_cold": 7.91236, "slow_hot": 10.2047, "fast_hot": 9.60113}
+DIVISION_HELD = 0.9608
+DIVISION_ON_QUAD = {"a": 0.8895, "b": 0.9095}
+
 
 def shares_b(corner):
     shares = list(SHARES_A[corner])
@@ -89,19 +94,22 @@ def noise_log(corner, first, second, order=("a", "b"), high_range=1):
              "estimate: DSB noise figure from .noise at 10 MHz with the quad held in each switching state, "
              "because ngspice has no periodic noise analysis"]
     for state in order:
+        lines.append(f"state {state}: pins' division {DIVISION_HELD:.4f} at 403 MHz with the drains held, "
+                     f"{DIVISION_ON_QUAD[state]:.4f} at 403 MHz with the drains on the held quad, 0.9938 at 10 MHz")
         lines.append(f"state {state}: output 35.81 nV/rtHz, from the source 14.91 nV/rtHz, "
                      "static noise factor 5.932 (7.732 dB)")
         for group, share in zip(GROUPS, states[state]):
             lines.append(f"state {state} share, {group}: {share:.2f} %")
         lines.append(f"state {state} rest, largest: xdut.xbuf.xsn.msky130_fd_pr__nfet_01v8 at 1.69 %")
-    lines.append("nf_dsb_db = 8.64402")
+    lines.append(f"nf_dsb_db = {NF_DSB_DB[corner]:g}")
     return "\n".join(lines) + "\n"
 
 
-def write_noise_run(folder, corners=CORNERS, order=("a", "b")):
+# signoff sim names a run given --at high_range=0 as 0.0, in its folder and in the post's run line
+def write_noise_run(folder, corners=CORNERS, order=("a", "b"), high_range="1"):
     for corner in corners:
-        write(folder / "spec" / "noise" / f"{corner}_high_range_1", "post.log",
-              noise_log(corner, SHARES_A[corner], shares_b(corner), order))
+        write(folder / "spec" / "noise" / f"{corner}_high_range_{high_range}", "post.log",
+              noise_log(corner, SHARES_A[corner], shares_b(corner), order, high_range))
 
 
 def write_cases(folder):
