@@ -236,11 +236,11 @@ bounds.
      - CI run (tt, extracted leaves), ``make temperature`` (corners,
        extracted core)
    * - DSB noise figure estimate, 10 MHz (dB)
-     - 12.39 (slow_cold)
-     - 13.46
-     - 16.60 (slow_hot)
+     - 12.14 (slow_cold)
+     - 13.31
+     - 16.08 (slow_hot)
      -
-     - noise bench at ``--at high_range=0``, extracted core (an estimate)
+     - ``make noise-low``, extracted leaves (an estimate, see Noise)
    * - LO tone at the IF, 393 MHz, worst of 30 mismatch samples at tt (mV rms)
      -
      - 0.025 (rms of the samples)
@@ -326,9 +326,43 @@ The mean static noise factor of the two states is multiplied by pi^2/8, the
 factor between a static amplifier and an ideal commutating mixer with both
 sidebands counted. The estimate misses the quad's noise during the LO
 transitions, and it leaves out the pair's flicker noise at the IF, which the
-commutation moves away. The pair gives 48 to 57% of the noise referred to
-the pins, the followers and their sinks 15 to 31%, the source 12 to 22% and
-the loads 7 to 9% (``make noise-shares``).
+commutation moves away. In the high range the pair gives 48 to 57% of the
+noise referred to the pins, the followers and their sinks 15 to 31%, the
+source 12 to 22% and the loads 7 to 9% (``make noise-shares``).
+
+The low range is where a listening receiver spends its time, and its noise
+figure is higher. The specification bounds only the high range. The table
+gives the noise bench's estimate at every corner in both ranges with the
+model's estimate beside it (high range from the CI run, low range from
+``make noise-low``, model from ``make model-corners``, all on the extracted
+leaves).
+
+.. list-table:: DSB noise figure estimate (dB), noise bench / model
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - High
+     - 8.08 / 8.25
+     - 7.42 / 7.55
+     - 9.81 / 10.15
+     - 9.24 / 9.50
+   * - Low
+     - 13.31 / 13.90
+     - 12.14 / 12.60
+     - 16.08 / 16.65
+     - 15.32 / 16.08
+
+The worst case is slow_hot in the low range, 16.08 dB, where the followers
+and their sinks give 68% of the noise referred to the pins, the pair 18%,
+the loads 11% and the source 3%. The low range runs the pair at about 55 uA
+a device instead of 140 uA and the followers on half their sink current, so
+the followers' noise weighs against far less gain. The model reads 0.13 to
+0.34 dB over the bench in the high range and 0.46 to 0.76 dB over it in the
+low range.
 
 .. image:: plots/noise_shares.png
    :alt: Output noise contributors at each corner, high range
@@ -369,45 +403,124 @@ gain is::
 
     G = (2/pi) |y21| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f
 
-from the RF pins to the IF pins. y21 is the pair's transadmittance at 403 MHz,
-from an .ac of rf_pair biased by bias and replica with its drains held where
-it carries, at DC, the mean current that the quad's source ripple draws from
-it in a transient of the same blocks. C_d is the drain capacitance from
-rf_pair's drain bench. Y_s, eps and Y_q are the quad's mean source admittance
-at 403 MHz, its efficiency from the 403 MHz current entering it to the 10 MHz
-current leaving it, and its mean output admittance at the IF, all from a run
-of the quad alone with the LO through lo_coupling and the pair's drain on its
-sources. Z_L is the load at the IF and A_f the followers' gain into their
-load. A run of rf_pair and quad together is printed beside the product as a
-diagnostic that no figure uses.
+from the RF pins to the IF pins. y21 is the pair's transadmittance at
+403 MHz, from an .ac of rf_pair biased by bias and replica with its drains
+held where it carries, at DC, its mean current under the quad's source
+ripple. The quad is run with the LO through lo_coupling, its drains held and
+the idle pair on its sources, and bench ammeters between them read the
+currents that enter it. The drain division is the share of the pair's
+403 MHz current at the pins' voltage that enters the quad, and eps is the
+10 MHz current leaving the quad over 2/pi times that 403 MHz current. The
+quad's time-varying source admittance also draws a 383 MHz current, 9 to 13%
+of the 403 MHz one in the high range and 27 to 33% in the low range, which
+folds to the IF as well, so eps exceeds 1. The pair's own 383 MHz current
+under the ripple comes from a run of the pair with the ripple on its drains
+and the RF on its gates, and is drawn beside the quad. Y_q is the quad's
+mean output admittance at the IF, Z_L the load at the IF and A_f the
+followers' gain at the IF with the loads and followers fed the held quad's
+drain currents, whose 2 LO ripple the followers mix with the IF's images.
 
-.. list-table:: Conversion gain, model against transistors (CI run, extracted leaves)
+Each interface is also judged on its own, so that the whole gain cannot
+agree on two errors of opposite sign. Rows of the project hold the pair and
+quad product, ``|y21| |Y_s / (Y_s + j w C_d)| eps``, within 0.25 dB of eta
+times gm from a run of rf_pair and quad together, and the IF side,
+``|Z_L || 1/Y_q| A_f``, within 0.25 dB of a run of quad, loads and
+followers, at every corner in both ranges. Neither run enters the model's
+figures. A third row holds the IF current under 2/pi times the sum of the
+403 and 383 MHz currents entering the quad, the most that a switching
+function can pass.
+
+.. list-table:: The model's factors, before / after the currents entering the quad were read (``make model-corners``, extracted leaves)
    :header-rows: 1
 
-   * - Corner
-     - High range, model / transistors (dB)
-     - Low range, model / transistors (dB)
-   * - tt
-     - 13.29 / 13.41
-     - 5.65 / 5.25
-   * - slow_cold
-     - 14.41 / 14.50
-     - 6.95 / 6.49
-   * - slow_hot
-     - 10.85 / 10.86
-     - 3.34 / 2.90
-   * - fast_hot
-     - 11.59 / 11.65
-     - 3.64 / 3.28
+   * - Corner, range
+     - abs(y21) (mS)
+     - Drain division
+     - eps
+     - abs(Z_L || 1/Y_q) (ohm)
+     - A_f
+     - Model (dB)
+     - Transistors (dB)
+   * - tt, high
+     - 3.973 / 3.966
+     - 0.931 / 0.905
+     - 0.957 / 1.036
+     - 2437 / 2395
+     - 0.841 / 0.833
+     - 13.29 / 13.49
+     - 13.41
+   * - slow_cold, high
+     - 4.065 / 4.055
+     - 0.915 / 0.889
+     - 0.971 / 1.049
+     - 2698 / 2650
+     - 0.848 / 0.841
+     - 14.41 / 14.60
+     - 14.50
+   * - slow_hot, high
+     - 3.456 / 3.450
+     - 0.906 / 0.880
+     - 0.963 / 1.026
+     - 2182 / 2161
+     - 0.832 / 0.822
+     - 10.85 / 10.94
+     - 10.86
+   * - fast_hot, high
+     - 3.751 / 3.747
+     - 0.943 / 0.916
+     - 0.949 / 1.021
+     - 2151 / 2115
+     - 0.826 / 0.818
+     - 11.59 / 11.72
+     - 11.65
+   * - tt, low
+     - 1.846 / 1.846
+     - 0.767 / 0.740
+     - 1.127 / 1.134
+     - 2481 / 2474
+     - 0.760 / 0.755
+     - 5.65 / 5.31
+     - 5.25
+   * - slow_cold, low
+     - 1.905 / 1.905
+     - 0.742 / 0.713
+     - 1.164 / 1.166
+     - 2744 / 2738
+     - 0.775 / 0.771
+     - 6.95 / 6.56
+     - 6.49
+   * - slow_hot, low
+     - 1.691 / 1.689
+     - 0.726 / 0.700
+     - 1.151 / 1.150
+     - 2206 / 2204
+     - 0.741 / 0.735
+     - 3.34 / 2.94
+     - 2.90
+   * - fast_hot, low
+     - 1.716 / 1.712
+     - 0.784 / 0.760
+     - 1.094 / 1.103
+     - 2203 / 2195
+     - 0.736 / 0.731
+     - 3.64 / 3.32
+     - 3.28
 
-The model lies within 0.12 dB of the transistors in the high range and 0.36
-to 0.46 dB above them in the low range, inside the specification's 1 dB. Its
-factors, its other figures and their agreement with the transistor runs are
-in ``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point
-takes the rectified mean current as well as the pair's cubic. It agrees with
-the transistors within 0.1 dB at slow_cold in the high range and reads 1.6
-to 2.8 dB high elsewhere, and in the low range it reads expansion, so the
-compression figures above are the transistors'.
+The "before" figures are the CI run's of the commit before the change, and
+they took the division from the mean admittance, eps against the current
+that division gave, the quad with a lumped pair load and A_f from an .ac.
+The model now lies 0.073 to 0.099 dB from the transistors in the high range
+and 0.042 to 0.068 dB in the low range, against 0.011 to 0.118 and 0.36 to
+0.46 dB before, all inside the specification's 1 dB. The pair and quad
+product reads -0.028 to +0.102 dB from the joint run and the IF side -0.123
+to +0.067 dB from the chain, against -0.33 to +0.30 and +0.24 to +0.35 dB
+before, and the IF current reads 0.87 to 0.94 of what a switching function
+could pass. Every factor and the runs that decided them are in
+``doc/recorded_runs.rst`` (The Python model). The model's 1 dB point takes
+the rectified mean current as well as the pair's cubic. It lies 0.18 dB
+under the transistors' at slow_cold in the high range and 1.1 to 2.3 dB over
+it elsewhere, and in the low range it reads expansion, so the compression
+figures above are the transistors'.
 
 DTMOS junction
 --------------
@@ -540,7 +653,13 @@ What is not checked
 -------------------
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis,
-  and the estimate misses the quad's noise during the LO transitions.
+  and the estimate misses the quad's noise during the LO transitions. No
+  row bounds the low range, whose estimate reaches 16.08 dB at slow_hot.
+- The plots were drawn from sweeps made before every leaf was drawn, and
+  were not redrawn since. Their model points come from that day's
+  ``make model-corners`` and lie 0.4 to 0.8 dB under the model's gain now in
+  the high range and 0.02 to 0.27 dB over it in the low range. The tables
+  give the current figures.
 - The macro and its leaves are extracted with capacitance only (no
   resistance, no inductance). The wires between blocks are judged by the
   macro's own rows, conversion gain at every corner in both ranges. The
@@ -565,8 +684,8 @@ What is not checked
   beyond the model's g2.
 - The 1 dB compression point is the transistors'. The model's point, from
   the pair's cubic and the blocks' change under the rectified mean current,
-  agrees at slow_cold in the high range only, and reads expansion in the low
-  range.
+  lies within 0.2 dB at slow_cold in the high range only, and reads
+  expansion in the low range.
 - The DTMOS body current at slow_hot (1.77%) is over the design's aim of
   1%, though under the 2% limit.
 - Mismatch runs cover tt only, with 30 fixed seeds.

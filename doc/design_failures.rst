@@ -687,3 +687,124 @@ one by one.
 the ripple run while the quad is still unloaded, the LVS of the fault
 patch's two halves is recorded (recorded runs, The macro), and the noise
 bench is written down as still holding the mean level.
+
+Commutation efficiency over 1 in the low range
+----------------------------------------------
+
+*Failed.* The model's eps read 1.09 to 1.16 in the low range, where the
+quad's block row reads 0.97, and the pair and quad product stood 0.19 to
+0.30 dB over the joint run's eta times gm.
+
+*Cause.* eps was the IF current over 2/pi times a 403 MHz current computed
+from the mean source admittance's division. Ammeters between the pair's load
+and the quad's sources showed a 383 MHz current entering as well, 27 to 33%
+of the 403 MHz one in the low range and 9 to 13% in the high range, which the
+quad's time-varying source admittance makes and which folds to the IF too.
+The division also left out the pair's output conductance while eps's
+computed current held it, about 0.1 dB.
+
+*Fix.* The quad's run reads both tones from bench ammeters. eps is taken
+against the measured 403 MHz current and still exceeds 1, and the row
+model_commutation_bound holds the IF current over 2/pi times the sum of both
+at or under 1 (0.87 to 0.94).
+
+Quad run's DC block held the idle LO's source level
+---------------------------------------------------
+
+*Failed.* The quad's run and the chain carried 2.8 to 6.7 uA a side more
+than the pair's current, and the chain's drains sat 9 mV low at slow_hot in
+the low range.
+
+*Cause.* The lumped pair load ended on a 1 uF capacitor, which the operating
+point charged to the sources' level with the LO idle (0.26 V at slow_hot,
+low range). The LO lifts the sources by some 0.15 V, and the load's
+conductance fed the difference into the quad for the whole run.
+
+*Fix.* The chain's lumped load ends on a source at the quad run's mean
+source level, and the quad's own run has the idle pair on its sources.
+
+Lumped pair load missed the pair's gates at 383 MHz
+---------------------------------------------------
+
+*Failed.* In the high range the quad's run gave eps 0.95 to 0.97 against
+1.00 to 1.03 in the joint run, and the pair and quad product read 0.20 to
+0.33 dB under eta times gm.
+
+*Cause.* Each pair drain reaches its gate-body node through about 0.41 pF.
+With the gates on the 200 ohm network the drain's admittance at the RF is
+168 uS and 340 fF at tt in the high range, against 50 uS and 268 fF with the
+gates held. The 403 MHz current is referred to the gates' voltage, for which
+the held figure is right, but the 383 MHz tone has no gate voltage of its
+own and sees the drain as the network leaves it.
+
+*Fix.* The quad's run has the idle pair itself on its sources, its gates on
+the idle network and its gate feeds as bias has them. The 403 MHz share is
+read against the current drawn beside the pair plus y21 times the voltage
+fed back to its gates.
+
+Pair's own 383 MHz current
+--------------------------
+
+*Failed.* With the idle pair on the quad's sources the low range's product
+rose to 0.37 dB over eta times gm at slow_hot.
+
+*Cause.* The 2 LO ripple on the pair's drains reaches its gates and moves
+its transconductance at 2 LO. With the RF on its gates the pair puts 4.5 to
+10% of its 403 MHz current out at 383 MHz, and the idle pair cannot.
+
+*Fix.* ``benches/model/pair_ripple.sp`` now runs the pair under the quad's
+ripple with the RF on its gates, and the quad's second run draws that
+383 MHz tone beside the 403 MHz one. The product then read -0.026 dB there,
+and -0.028 to +0.102 dB at every corner.
+
+Followers' gain under the drains' ripple
+----------------------------------------
+
+*Failed.* The IF side, ``|Z_L || 1/Y_q| A_f``, read 0.24 to 0.35 dB over the
+chain run.
+
+*Cause.* In place, the followers pass 1.5% less than their .ac at slow_hot in
+the low range. They mix the drains' 2 LO common-mode ripple (about 10 mV)
+with the IF's images at 2 LO +- IF back into the IF. The rest was the
+division's missing output conductance above.
+
+*Fix.* A_f comes from ``benches/model/if_side.sp``, the loads and followers
+fed the held quad's drain currents (mean, IF, 2 LO and 2 LO +- IF). The row
+model_if_side reads -0.123 to +0.067 dB. The runs that decided it are in
+recorded runs (The IF side under commutation).
+
+IF side bench starved the followers
+-----------------------------------
+
+*Failed.* The first IF side run gave the followers 0.61 at slow_hot in the
+low range, against 0.73 in place.
+
+*Cause.* Its drain currents were SIN sources, so the operating point took
+their sum at time zero, about 55 uA under the mean, and put the drains at
+1.144 V. They then fell 0.13 V within nanoseconds, and the IF pins' 1 nF and
+20 kOhm, which take 20 us to recover, drew some 6.5 uA of the low range's
+10 uA follower sink for the whole window. ngspice also refused ``pi`` in a
+``.param`` expression (Undefined parameter [pi]), though it knows it in a
+B source.
+
+*Fix.* The drain currents are B sources whose tones start after time zero,
+so the operating point holds only the mean current, and the phases are
+turned to radians by a numeric constant.
+
+Chain with the idle pair doubled the model's time
+-------------------------------------------------
+
+*Failed.* With the idle pair, on bias and replica, in the quad's, the pair's
+ripple and the six chain runs, the model bench took 10 min 43 s at slow_hot
+in the low range, against 5 min 27 s before, which the CI time could not
+take. Fed from a source at the operating point's gate feed instead, as the
+joint run is, one chain run still took 44 s against 24 s with a lumped load.
+
+*Cause.* rf_pair's extraction holds some 60 devices, and the chain runs six
+times a corner.
+
+*Fix.* The chain keeps a lumped pair load, now ending on the mean source
+level and fed the pair's 383 MHz tone, and the IF side's row compares its
+output with the same quad's held IF current (``benches/model/chain_held.sp``),
+so the lumped load cancels. The bench took 5 min 48 s at slow_hot in the low
+range.

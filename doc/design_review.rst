@@ -231,7 +231,7 @@ targets whose results are in ``recorded_runs.rst``.
        not fail on commutation, drain loss or extraction.
      - serious
      - The gain is composed from block figures alone:
-       (2/pi) |y21(f_RF)| |Y_s/(Y_s + j w C_d)| eps |Z_L parallel 1/Y_q| A_f.
+       ``(2/pi) |y21(f_RF)| |Y_s/(Y_s + j w C_d)| eps |Z_L || 1/Y_q| A_f``.
        The joint run stays as a printed diagnostic that no figure uses. eps
        is taken at the RF from the quad's own run, because the block row's
        DC efficiency left the low range 1.07 dB out.
@@ -375,7 +375,7 @@ targets whose results are in ``recorded_runs.rst``.
        the signal path by about 1 dB.
      - moderate
      - The output side is referred through
-       |y21(f_RF)| |Y_s/(Y_s + j w C_d)| |Z_L parallel 1/Y_q| A_f.
+       ``|y21(f_RF)| |Y_s/(Y_s + j w C_d)| |Z_L || 1/Y_q| A_f``.
      - Row nf_dsb_high. ``tests/test_noise.py`` (the divider case and its
        slips).
    * - 33
@@ -423,8 +423,11 @@ targets whose results are in ``recorded_runs.rst``.
      - moderate
      - Each interface becomes a project row within 0.25 dB, with ε from the
        current measured into the quad.
-     - Not yet covered: the two interface rows and the pytest case come
-       with the model's next revision.
+     - Rows model_pair_quad (-0.028 to +0.102 dB) and model_if_side
+       (-0.123 to +0.067 dB) at every corner in both ranges, and
+       model_commutation_bound (0.87 to 0.94); the pytest case
+       ``test_entering_readings_of_a_known_time_varying_division``; recorded
+       runs (The Python model) for the runs that decided both interfaces.
    * - 38
      - The bias row would read the replica loop's transconductance, not
        FEED's capacitance.

@@ -1086,11 +1086,11 @@ RANGE pin:
 
 The source's and the pair's noise are counted at 403 MHz, so the pair's
 flicker noise at the IF is not. The loads', followers' and quad's noise at
-the IF are referred to the pins through |y21(403 MHz)|, the drain division
-|Y_s/(Y_s + Y_d)| at 403 MHz, and |Z_L || 1/Y_q| A_f at 10 MHz, with the held
-quad standing in for the switching one in Y_s and Y_q. The estimate is the
-mean static noise factor of the two states times pi^2/8. The figures below
-are from the CI run of 2026-12-25, with rf_pair, quad and load extracted.
+the IF are referred to the pins through ``|y21(403 MHz)|``, the drain
+division ``|Y_s/(Y_s + Y_d)|`` at 403 MHz, and ``|Z_L || 1/Y_q| A_f`` at
+10 MHz, with the held quad standing in for the switching one in Y_s and
+Y_q. The estimate is the mean static noise factor of the two states times
+pi^2/8. The figures below are from the CI run of 2026-12-25, with rf_pair, quad and load extracted.
 Both states give the same shares without mismatch.
 
 .. list-table:: Share of the noise referred to the pins, high range, quad held (%)
@@ -1171,6 +1171,62 @@ pair's noise current alike: a .noise of the held quad's own source current
 at 403 MHz at tt gave the pair's noise over the source's as 2.815, against
 2.866 at the input side's sense. The held quad acts as a cascode, so its
 noise during the LO transitions is not counted.
+
+The low range has no noise limit, and ``make noise-low`` runs the same bench
+there at the four corners (``sweeps/noise.toml`` names it ``noise_range``,
+since ``signoff sim`` of ``noise`` would judge the low range against the high
+range's 13 dB). It writes ``build/sweeps/noise_low.csv`` and
+``noise_shares_low.csv``. The figures are from its run of 2026-12-25 on the
+extracted leaves. Both held states give the same shares.
+
+.. list-table:: Share of the noise referred to the pins, low range, quad held (%)
+   :header-rows: 1
+
+   * - Contributor
+     - tt
+     - fast_hot
+     - slow_hot
+     - slow_cold
+   * - Followers and their sinks
+     - 54.5
+     - 63.5
+     - 68.3
+     - 48.6
+   * - Pair
+     - 28.3
+     - 22.4
+     - 17.9
+     - 31.7
+   * - Loads
+     - 11.3
+     - 10.4
+     - 10.6
+     - 12.0
+   * - Source (200 ohm)
+     - 5.8
+     - 3.6
+     - 3.0
+     - 7.5
+   * - Quad, bias and replica
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.2
+   * - Pins' division at 403 MHz, drains held / on the held quad
+     - 0.961 / 0.900
+     - 0.964 / 0.909
+     - 0.955 / 0.890
+     - 0.957 / 0.890
+   * - DSB estimate (dB)
+     - 13.31
+     - 15.32
+     - 16.08
+     - 12.14
+
+These lie 0.15 to 0.52 dB under the figures that an earlier run of the bench
+at ``--at high_range=0`` gave (13.46, 12.39, 16.60 and 15.53 dB), made before
+the last leaves were drawn and the estimated wires left. In the low range the
+followers lead at every corner, where the pair leads in the high range.
 
 Two-tone intercept
 ------------------
@@ -1454,7 +1510,7 @@ with the FEED resistor in place, and the CSV is
      - -30.14
      - -29.66
 
-.. list-table:: Input 1 dB point (dBm), transistors against the model
+.. list-table:: Input 1 dB point (dBm), transistors against the model (the model run of The Python model)
    :header-rows: 1
 
    * - Range
@@ -1468,20 +1524,20 @@ with the FEED resistor in place, and the CSV is
      - -19.15
      - -19.66
    * - High, model (compression)
-     - -20.43
-     - -24.99
-     - -17.34
-     - -16.82
+     - -20.45
+     - -25.09
+     - -18.05
+     - -17.32
    * - Low, transistors
      - -19.89
      - -21.17
      - -17.46
      - -18.35
    * - Low, model (expansion)
-     - -20.30
-     - -20.63
-     - -20.48
-     - -19.95
+     - -21.03
+     - -21.23
+     - -20.44
+     - -20.39
 
 The worst corner is slow_cold in the high range, which compresses by 1 dB at
 -24.9 dBm, and by 0.11 dB already at -30 dBm. The datasheet's input range
@@ -1492,9 +1548,9 @@ at slow_cold (-23.5 dB at -15 dBm in the high range), while the supply
 power rises with the RF level (1057 uW at fast_hot, high range, at -5 dBm),
 so the block draws far more current under a large tone. The figures at
 -40 dBm equal the rows of the conversion bench. The model's 1 dB point
-(see The Python model) agrees within 0.1 dB at slow_cold in the high range
-and reads 1.6 to 2.8 dB high at the other corners, and in the low range it
-reads expansion where the transistors compress.
+(see The Python model) lies 0.18 dB low at slow_cold in the high range and
+reads 1.1 to 2.3 dB high at the other corners, and in the low range it reads
+expansion where the transistors compress.
 
 LO drive
 --------
@@ -1672,262 +1728,381 @@ The Python model
 
 ``model/mixer_model.py`` holds the model's equations and ``model/bench.py``
 fits them at one corner and range. The model bench is one command bench of
-``signoff/mixer.toml`` (bench ``model``, rows model_gain_high and
-model_gain_low), so CI runs it at every corner in both ranges. Each factor
-comes from a block simulation of its own, run through the run's header and
-netlist with rf_pair, quad and load extracted, so that its agreement with the
-whole mixer tests the physics. The conversion gain from the RF pins to the IF
-pins is
+``signoff/mixer.toml`` (bench ``model``), so CI runs it at every corner in
+both ranges. Each factor comes from a block simulation of its own, run
+through the run's header and netlist with every leaf extracted, so that its
+agreement with the whole mixer tests the physics. The conversion gain from
+the RF pins to the IF pins is
 
 ``G = (2/pi) |y21(403 MHz)| |Y_s / (Y_s + j w C_d)| eps |Z_L || 1/Y_q|(10 MHz) A_f(10 MHz)``
 
-with these block runs:
+where each factor is read as follows:
 
-- an operating point of bias, replica and the pair, with the quad, the LO
-  coupling and the loads above it and the LO idle;
-- the quad alone (``benches/model/quad.sp``) with the LO at 0 dBm through
-  lo_coupling, its sources fed the pair's current and loaded by the pair's
-  drain (C_d and its output conductance), its drains at the loads' level. It
-  gives the mean quad-source level, Y_s (a 10 uA current at 403 MHz into the
-  sources), eps as the 10 MHz output current over (2/pi) times the 403 MHz
-  current that enters the quad, and Y_q (a 5 mV tone at 11 MHz on the
-  drains);
-- bias, replica, rf_pair and rf_gate_loads on the 200 ohm network with the
-  drains driven by that mean level and the quad run's LO and 2 LO ripple
-  (``benches/model/pair_ripple.sp``), for the pair's mean current under the
-  ripple;
-- the same with the drains held where the pair's DC current equals that
-  mean current (``benches/model/pair_rf.sp``). It gives y21 and the pins'
-  division at 403 MHz, the pair's output admittance, and a .noise at
-  403 MHz;
-- rf_pair's drain bench (``benches/rf_pair_drain.sp``) at this operating
-  point's current and the mean source level for C_d;
-- the quad's own block deck (``benches/quad_commutation.sp``) at this point,
-  for the block row's eps, printed only;
-- a DC sweep of one DTMOS device at the RF run's drain level, whose fifth-order
-  fit over 40 mV gives g1, g2 and g3;
-- an .ac and a .noise of the load, and of the followers with their bench
-  load;
-- the quad, loads and followers fed the pair's mean current and its RF
-  current at six levels (``benches/model/chain.sp``), for the 1 dB point.
+- y21 is the pair's transadmittance at 403 MHz, from an .ac of rf_pair on
+  bias and replica with its drains held where it carries, at DC, its mean
+  current under the quad's ripple (``benches/model/pair_rf.sp``).
+- ``|Y_s / (Y_s + j w C_d)|``, the drain division, is the share of the
+  pair's 403 MHz current at the pins' voltage that enters the quad. It is
+  read in the quad's run from bench ammeters between the pair and the quad's
+  sources, as the 403 MHz current entering the quad over the current drawn
+  beside the pair plus y21 times the voltage that the drains feed back to
+  the pair's gates. The mean-admittance formula, with Y_s read from the same
+  ammeters and C_d from rf_pair's drain bench, is printed beside it.
+- eps is the quad's 10 MHz output current over 2/pi times the 403 MHz
+  current entering it. The quad's time-varying source admittance also puts a
+  383 MHz (2 LO less RF) current into its sources, which folds to the IF as
+  well, so eps may exceed 1. A switching function bounded by +-1 passes at
+  most 2/pi of each tone, and the row model_commutation_bound holds the IF
+  current over 2/pi times the sum of both entering tones at or under 1.
+- Z_L is the load's impedance at 10 MHz from an .ac, and Y_q the quad's mean
+  output admittance at 10 MHz from a 5 mV, 11 MHz tone on its held drains.
+- A_f is the followers' gain at 10 MHz with the loads and followers fed the
+  held quad's drain currents: the mean, the IF, the 2 LO ripple and the tones
+  at 2 LO +- IF (``benches/model/if_side.sp``). The .ac gain is printed
+  beside it.
 
-The quad run, the pair run and the drain bench are repeated, with the ripple
-run from the second pass on, until the pair's current, its current under the
-ripple, the drain level and the loading settle (three or four passes). The
-bench then runs the conversion bench's own deck on the whole mixer and prints
-the difference, and the row model_pair_current holds the pair's current in its
-own run within 2% of half the whole mixer's mean VSSRF current. rf_pair and
-quad run together with the RF and the LO as before, and the eta times gm that
-they give is printed beside |y21| |Y_s/(Y_s + j w C_d)| eps as a diagnostic
-that no figure uses.
+The block runs, in order:
 
-``make model-corners`` runs the bench at the four corners in both ranges and
-writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The figures
-below are from that command's run of 2026-12-25 with the FEED resistor in
-place, and the gains equal the CI run's rows of that day. They come from
-before the estimated wires left and before the pair's RF run took the
-ripple's level. The figures after both are in Pair under the quad's source
-ripple, at the end of this section.
+1. An operating point of bias, replica and the pair, with the quad, the LO
+   coupling and the loads above it and the LO idle.
+2. The quad (``benches/model/quad.sp``) with the LO at 0 dBm through
+   lo_coupling, its drains held at the loads' level and its sources on the
+   idle pair, whose gates sit on the 200 ohm network and are fed from the
+   operating point's gate feed through the kit's 20 kOhm resistors, as bias
+   feeds them. 10 uA a side at 403 MHz is drawn beside the pair. The run
+   gives the pair's mean current and the quad's mean source level and ripple
+   under the LO, and every factor of the quad.
+3. The pair alone with its gates on the 200 ohm source at -40 dBm and its
+   drains driven with that mean level and the quad run's LO and 2 LO ripple
+   (``benches/model/pair_ripple.sp``). Its 383 MHz current over the
+   conjugate of its 403 MHz current is the 383 MHz tone that the pair's own
+   gates add under the ripple.
+4. The quad again, with that 383 MHz tone drawn beside the 403 MHz one and
+   its drains held where the loads put them at the pair's mean current
+   (repeated until they move by less than 1 mV, twice at every corner).
+5. rf_pair on bias and replica (``benches/model/pair_rf.sp``) with its
+   drains held where its DC current equals the quad run's mean current, in
+   one or two passes. It gives y21, the pins' division at 403 MHz, the
+   pair's output admittance and a .noise at 403 MHz.
+6. rf_pair's drain bench (``benches/rf_pair_drain.sp``) at this current and
+   the mean source level for C_d, and the quad's own block deck
+   (``benches/quad_commutation.sp``) for the block row's eps, both printed
+   only.
+7. A DC sweep of one DTMOS device at the RF run's drain level, whose
+   fifth-order fit over 40 mV gives g1, g2 and g3.
+8. An .ac and a .noise of the load, and of the followers with their bench
+   load, then the IF side of the first list.
+9. The quad, loads and followers with the pair's drain as a lumped load
+   (output conductance to the mean source level, C_d) fed the pair's mean
+   current, its RF current and its 383 MHz tone at six levels
+   (``benches/model/chain.sp``), for the 1 dB point, and at the first level
+   the same quad with its drains held (``benches/model/chain_held.sp``).
 
-.. list-table:: Model against the transistors
+The bench then runs the conversion bench's own deck on the whole mixer and
+prints the difference. Two runs are diagnostics that no model figure uses:
+rf_pair and quad together with the RF on the gates and the LO, whose eta
+times gm is set against ``|y21| |Y_s/(Y_s + j w C_d)| eps`` in the row
+model_pair_quad, and the chain's IF output over the held quad's IF current at
+the first level, set against ``|Z_L || 1/Y_q| A_f`` in the row model_if_side.
+Both rows hold each interface within 0.25 dB at every corner in both ranges,
+so that the whole gain cannot agree on two errors of opposite sign. The row
+model_pair_current holds the pair's current in its RF run within 2% of half
+the whole mixer's mean VSSRF current.
+
+``make model-corners`` runs the bench at the four corners in both ranges
+and writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The new
+figures below are from the same command (``signoff sim signoff/mixer.toml
+model`` at the four corners in both ranges) run on 2026-12-25 on the commit
+that brought these runs in, and the old ones from the CI run of the commit
+before it (the macro's last CI run). Both take the whole mixer's gain from
+the same extracted leaves, which the change did not touch.
+
+.. list-table:: Model against the transistors, old / new
    :header-rows: 1
 
    * - Corner
      - Range
-     - Gain, model (dB)
      - Gain, transistors (dB)
+     - Gain, model (dB)
      - Difference (dB)
-     - IIP3 (dBm)
-     - 1 dB point (dBm)
-     - DSB NF estimate (dB)
-     - LO tone, one sigma (mV rms)
+     - Pair and quad against the joint run (dB)
+     - IF side against the chain (dB)
+     - IF current over 2/pi times 403 + 383 MHz entering
    * - tt
      - high
-     - 13.07
-     - 13.15
-     - 0.08
-     - -13.5
-     - -20.4
-     - 8.33
-     - 0.098
+     - 13.41
+     - 13.29 / 13.49
+     - 0.118 / 0.082
+     - -0.328 / +0.102
+     - +0.332 / -0.113
+     - new 0.932
    * - slow_cold
      - high
-     - 14.08
-     - 14.13
-     - 0.05
-     - -14.1
-     - -25.0
-     - 7.72
-     - 0.092
-   * - slow_hot
-     - high
-     - 10.11
-     - 10.02
-     - 0.09
-     - -12.4
-     - -17.3
-     - 10.54
-     - 0.078
-   * - fast_hot
-     - high
-     - 11.21
-     - 11.20
-     - 0.01
-     - -12.7
-     - -16.8
-     - 9.62
-     - 0.094
-   * - tt
-     - low
-     - 5.58
-     - 5.07
-     - 0.51
-     - -14.4
-     - -20.3
      - 14.50
-     - 0.024
+     - 14.41 / 14.60
+     - 0.085 / 0.099
+     - -0.312 / +0.094
+     - +0.350 / -0.099
+     - new 0.927
+   * - slow_hot
+     - high
+     - 10.86
+     - 10.85 / 10.94
+     - 0.011 / 0.084
+     - -0.204 / +0.077
+     - +0.349 / -0.043
+     - new 0.919
+   * - fast_hot
+     - high
+     - 11.65
+     - 11.59 / 11.72
+     - 0.062 / 0.073
+     - -0.272 / +0.099
+     - +0.339 / -0.123
+     - new 0.936
+   * - tt
+     - low
+     - 5.25
+     - 5.65 / 5.31
+     - 0.400 / 0.062
+     - +0.236 / -0.019
+     - +0.263 / +0.058
+     - new 0.874
    * - slow_cold
      - low
-     - 6.74
-     - 6.16
-     - 0.58
-     - -15.0
-     - -20.6
-     - 13.44
-     - 0.022
+     - 6.49
+     - 6.95 / 6.56
+     - 0.460 / 0.068
+     - +0.302 / -0.024
+     - +0.245 / +0.067
+     - new 0.875
    * - slow_hot
      - low
-     - 2.96
-     - 2.36
-     - 0.60
-     - -13.2
-     - -20.5
-     - 17.76
-     - 0.019
+     - 2.90
+     - 3.34 / 2.94
+     - 0.447 / 0.042
+     - +0.304 / -0.026
+     - +0.240 / +0.064
+     - new 0.875
    * - fast_hot
      - low
-     - 3.54
-     - 3.05
-     - 0.48
-     - -13.5
-     - -19.9
-     - 16.58
-     - 0.023
+     - 3.28
+     - 3.64 / 3.32
+     - 0.359 / 0.045
+     - +0.190 / -0.028
+     - +0.279 / +0.054
+     - new 0.871
 
-.. list-table:: The model's factors
+The old interface figures are the old log's diagnostics with the sign taken
+as the model over the joint run or the chain. The old chain diagnostic also
+held the quad run's drain division and eps. The low range's whole-gain error
+falls from 0.36 to 0.46 dB (0.48 to 0.60 dB before the estimated wires left)
+to 0.042 to 0.068 dB. In the high range it reads 0.073 to 0.099 dB, where the
+old 0.011 to 0.118 dB was the sum of the two interface errors above, of
+opposite sign.
+
+.. list-table:: The pair and quad's factors, old / new
    :header-rows: 1
 
    * - Corner, range
-     - abs(y21) (mS)
-     - C_d (fF)
-     - abs(Y_s) (mS)
-     - Drain division
-     - eps at the RF (block row's)
-     - abs(Y_q) (uS)
-     - abs(Z_L || 1/Y_q) (ohm)
-     - A_f
-     - eta gm, joint run / composed (mS)
+     - abs(y21) (mS), .ac / under the ripple
+     - Drain division, old formula / from the entering current (new formula)
+     - 383 MHz over 403 MHz entering, new
+     - Pair's own 383 MHz tone, new
+     - eps, old / new (block row's)
+     - eta gm, joint run / composed, old / new (mS)
    * - tt, high
-     - 3.872
-     - 268
-     - 1.979
-     - 0.927
-     - 0.960 (0.980)
-     - 30.8
-     - 2440
-     - 0.842
-     - 3.612 / 3.445
+     - 3.966 / 3.974
+     - 0.931 / 0.905 (0.922)
+     - 0.112
+     - 0.092
+     - 0.957 / 1.036 (0.980)
+     - 3.676 / 3.540 / 3.719
    * - slow_cold, high
-     - 3.902
-     - 289
-     - 1.852
-     - 0.908
-     - 0.977 (0.982)
-     - 26.4
-     - 2702
-     - 0.850
-     - 3.623 / 3.462
+     - 4.055 / 4.064
+     - 0.915 / 0.889 (0.904)
+     - 0.132
+     - 0.101
+     - 0.971 / 1.049 (0.982)
+     - 3.741 / 3.609 / 3.782
    * - slow_hot, high
-     - 3.178
-     - 293
-     - 1.673
-     - 0.891
-     - 0.976 (0.976)
-     - 23.6
-     - 2186
-     - 0.833
-     - 2.828 / 2.763
+     - 3.450 / 3.457
+     - 0.906 / 0.880 (0.898)
+     - 0.116
+     - 0.082
+     - 0.963 / 1.026 (0.976)
+     - 3.088 / 3.016 / 3.115
    * - fast_hot, high
-     - 3.594
-     - 246
-     - 1.990
-     - 0.938
-     - 0.951 (0.977)
-     - 36.5
-     - 2156
-     - 0.827
-     - 3.328 / 3.204
+     - 3.747 / 3.754
+     - 0.943 / 0.916 (0.936)
+     - 0.091
+     - 0.080
+     - 0.949 / 1.021 (0.977)
+     - 3.463 / 3.356 / 3.503
    * - tt, low
-     - 1.829
-     - 256
-     - 0.829
-     - 0.764
-     - 1.131 (0.972)
-     - 23.8
-     - 2482
-     - 0.761
-     - 1.541 / 1.580
+     - 1.846 / 1.851
+     - 0.767 / 0.740 (0.751)
+     - 0.298
+     - 0.054
+     - 1.127 / 1.134 (0.972)
+     - 1.553 / 1.595 / 1.549
    * - slow_cold, low
-     - 1.860
-     - 277
-     - 0.804
-     - 0.734
-     - 1.173 (0.970)
-     - 20.5
-     - 2744
-     - 0.776
-     - 1.549 / 1.602
+     - 1.905 / 1.911
+     - 0.742 / 0.713 (0.722)
+     - 0.333
+     - 0.057
+     - 1.164 / 1.166 (0.971)
+     - 1.588 / 1.644 / 1.584
    * - slow_hot, low
-     - 1.625
-     - 278
-     - 0.760
-     - 0.711
-     - 1.167 (0.964)
-     - 19.3
-     - 2207
-     - 0.742
-     - 1.301 / 1.349
+     - 1.689 / 1.695
+     - 0.726 / 0.700 (0.710)
+     - 0.315
+     - 0.045
+     - 1.151 / 1.150 (0.965)
+     - 1.364 / 1.413 / 1.360
    * - fast_hot, low
-     - 1.693
-     - 236
-     - 0.816
-     - 0.781
-     - 1.099 (0.971)
-     - 26.6
-     - 2203
-     - 0.738
-     - 1.422 / 1.452
+     - 1.712 / 1.719
+     - 0.784 / 0.760 (0.772)
+     - 0.266
+     - 0.048
+     - 1.094 / 1.103 (0.971)
+     - 1.440 / 1.472 / 1.435
 
-In the high range the composed gain lies within 0.09 dB of the transistors,
-in the low range 0.48 to 0.60 dB above them. Both are inside the 1 dB of rows
-model_gain_high and model_gain_low. The pair's current in its own run lies
-0.7 to 1.95% under half the whole mixer's (closest to the 2% stop at
-slow_cold in the high range). Drain and gate means agree, and the rest is
-the pair rectifying the 2 LO ripple on its drains (about 60 mV) and gates
-(about 7 mV), which an operating point cannot see.
+.. list-table:: The IF side's factors, old / new
+   :header-rows: 1
 
-With the block row's eps, the quad's efficiency from a DC imbalance of its
-source currents, the low range read 1.07 dB under the transistors at
-slow_cold and 1.06 dB at slow_hot (the first attempt). The quad's source
-admittance swings strongly over the LO cycle, and the RF current enters
-mostly while one switch is fully on, which a mean admittance times a DC
-efficiency misses. The model therefore takes eps at the RF, from the quad's
-own run with the pair's drain on its sources. It reads 1.10 to 1.17 in the
-low range, where the drain division is 0.71 to 0.78, and their product is
-the share of the pair's current that reaches the IF. A quad run with ideal
-sinks on its sources read Y_q at half the joint run's, and the gain 0.4 to
-0.6 dB high, because the pair's drain capacitance and output conductance
-shunt the quad's sources at the IF.
+   * - Corner, range
+     - abs(Y_q) (uS), old / new
+     - abs(Z_L || 1/Y_q) (ohm), old / new
+     - A_f, .ac / under the drains' ripple
+     - Chain from the held quad's IF current (ohm), new
+     - abs(Z_L || 1/Y_q) A_f (ohm), new
+   * - tt, high
+     - 31.2 / 38.5
+     - 2437 / 2395
+     - 0.841 / 0.833
+     - 2022
+     - 1996
+   * - slow_cold, high
+     - 26.9 / 33.8
+     - 2698 / 2650
+     - 0.848 / 0.841
+     - 2255
+     - 2229
+   * - slow_hot, high
+     - 24.5 / 29.1
+     - 2182 / 2161
+     - 0.832 / 0.822
+     - 1786
+     - 1777
+   * - fast_hot, high
+     - 37.6 / 45.7
+     - 2151 / 2115
+     - 0.826 / 0.818
+     - 1754
+     - 1729
+   * - tt, low
+     - 23.9 / 25.1
+     - 2481 / 2474
+     - 0.760 / 0.755
+     - 1856
+     - 1868
+   * - slow_cold, low
+     - 20.6 / 21.4
+     - 2744 / 2738
+     - 0.775 / 0.771
+     - 2094
+     - 2110
+   * - slow_hot, low
+     - 19.5 / 19.9
+     - 2206 / 2204
+     - 0.741 / 0.735
+     - 1607
+     - 1619
+   * - fast_hot, low
+     - 26.6 / 28.2
+     - 2203 / 2195
+     - 0.736 / 0.731
+     - 1594
+     - 1602
+
+Y_q grows by a fifth to a quarter in the high range and by 2 to 6% in the
+low range, now that the idle pair, with its gates on the RF network, loads
+the quad's sources in place of a lumped load.
+The followers under the drains' ripple pass 0.5 to 1.2% less than the .ac.
+
+Commutation from the entering current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old eps was the IF current over 2/pi times a current computed from the
+mean source admittance's division, and it read 1.09 to 1.16 in the low range.
+Bench ammeters between the lumped pair load and the quad's sources, added on
+scratch copies of the CI run's block decks at slow_hot in the low range,
+read 14.34 uA entering at 403 MHz of 20 uA drawn (0.7173, against 0.7177 from
+the mean-admittance formula with the pair's output conductance) and
+4.92 uA at 383 MHz. eps is still 1.151 against the measured 403 MHz current,
+as it must be, since the 383 MHz current folds to the IF too, and the IF
+current over 2/pi times the sum of both is 0.857. The old formula's
+division left out the pair's output conductance while eps's computed current
+held it, so their product stood about 0.1 dB over the current that entered.
+
+The joint run, with the same ammeters between the pair's drains and the
+quad, gave eps 1.141 and 0.309 of 383 over 403 MHz at slow_hot in the low
+range, and 1.018 at tt in the high range, where the quad's run gave 0.957.
+Runs of the tt, high range quad decided why, each on a scratch copy:
+
+- with the lumped load's DC block replaced by a source at the running mean
+  source level (the 1 uF block held the idle LO's level and fed the quad
+  6.7 uA more than the pair), eps 0.961;
+- with the lumped load set to the pair's drain admittance with its gates on
+  the 200 ohm network (168 uS and 340 fF against 50 uS and 268 fF with the
+  gates held), eps 0.998;
+- with the idle pair itself on the sources and its gates on the network,
+  eps 1.002 and 0.151 of 383 over 403 MHz.
+
+The 383 MHz tone has no gate voltage of its own, so it sees the pair's drain
+as the network leaves it. In the low range the idle pair alone made it
+worse: at slow_hot the product read +0.37 dB over the joint run, with eps
+1.185 and 0.356 of 383 over 403 MHz. Under the 39 to 70 mV of 2 LO ripple on
+its drains the pair's transconductance moves at 2 LO, and with the RF on its
+gates it puts out 4.5 to 10% of its 403 MHz current at 383 MHz itself (run 3
+above). Drawn beside the 403 MHz tone in the quad's run, that tone brought
+eps to 1.150 and the product to -0.026 dB of the joint run.
+
+The pytest case ``test_entering_readings_of_a_known_time_varying_division``
+drives the measurement code with a division that varies at 2 LO and a square
+switching function, and reads the division, the 383 MHz current, eps (up to
+1.10) and the bound within 0.2% of their values worked by hand.
+
+The IF side under commutation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old IF side read 0.24 to 0.35 dB over the chain run. Scratch copies of
+the CI run's decks at slow_hot in the low range, with ammeters between the
+quad's drains and the loads, decided it. The runs, in the order made:
+
+- The loads with the followers on them, seen from the drains in the chain:
+  2306.7 ohm a side against 2304.9 ohm from the loads' .ac. Neither the
+  followers' input nor the loads' MIM as the drains see it moves Z_L.
+- The quad's IF current into the loads: 0.9555 of the held quad's for the
+  same RF current, against 0.957 from ``|Z_L || 1/Y_q| / |Z_L|``. The held
+  drain tone reads Y_q within 0.013 dB of the IF swing.
+- The followers in place: 0.7292 against 0.7406 from the .ac, -0.13 dB. This
+  is the factor.
+- The followers' .ac at the chain's drain level (1.0078 V, 9 mV under the
+  bench's, because of the DC block above): 0.7400, no change.
+- A transient of the followers with 10.7 mV of common-mode ripple at 786 MHz
+  on their inputs: 0.7400, and with the 0.87 mV differential tone at 796 MHz
+  alone: 0.7398.
+- With both: 0.7301, and with the 776 MHz tone as well: 0.7306. Driven with
+  the chain's drain waveforms themselves: 0.7293.
+
+The followers mix the 2 LO ripple on their gates with the IF's images at
+2 LO +- IF, which come from the quad's conversion, back into the IF. The
+rest of the old 0.24 dB was the drain division's missing output conductance
+(about 0.1 dB), which the chain diagnostic also multiplied in. A_f now comes
+from the followers fed those tones, and the chain is judged from the held
+quad's IF current, so the row model_if_side reads -0.123 to +0.067 dB.
 
 The IIP3 is the differential amplitude ``2 sqrt(4/3 |g1/g3|)`` at the pins,
 referred to available power from 200 ohm through the pins' impedance with
@@ -1939,9 +2114,11 @@ device and the RF current add to -1 dB. The chain, not the bias shift alone,
 compresses: loads lowered by up to 167 mV moved the blocks' gain by no more
 than 0.05 dB, so the compression comes from the IF swing at the quad drains
 and followers on top of the shift. Against the transistors (RF compression
-above) the model gives the 1 dB point within 0.1 dB at slow_cold in the high
-range, 1.6 dB high at tt, and 1.8 to 2.8 dB high at the hot corners. In the
-low range it reads expansion, because the pair's cubic (+2 dB at 110 mV)
+above, on the extracted core) the model run above gives the 1 dB point at
+-20.45, -25.09, -18.05 and -17.32 dBm at tt, slow_cold, slow_hot and
+fast_hot in the high range: 0.18 dB low at slow_cold, 1.56 dB high at tt and
+1.10 to 2.34 dB high at the hot corners (the old run: -20.78, -26.16, -18.43
+and -17.47 dBm). In the low range it reads expansion, because the pair's cubic (+2 dB at 110 mV)
 outweighs the chain's -0.8 dB, while the transistors compress. A transient
 of the pair alone with its drains held expands by 1.8 dB at -20 dBm at tt, so
 the missing term lies in how pair and quad interact at large signal, not in
@@ -1950,19 +2127,40 @@ the pair's static curve. The datasheet gives the transistors' compression.
 The DSB noise estimate splits its sources as the noise bench does. The
 source's and the pair's noise are taken at 403 MHz against the division with
 the drains held, and the loads' and followers' at 10 MHz, referred through
-abs(y21), the drain division, abs(Z_L || 1/Y_q) and A_f against the division
-with the quad on the drains. The held quad's own noise is left out. In the
-high range it gives 8.33, 7.72, 10.54 and 9.62 dB at tt, slow_cold,
-slow_hot and fast_hot, against the noise bench's 8.16, 7.55, 10.24 and
-9.43 dB, and the model's earlier figures of 8.81, 8.22, 10.62 and 9.99 dB.
-The pair's flicker noise, no longer counted, outweighs the division at
-403 MHz. In the low range the model gives 14.50, 13.44, 17.76 and 16.58 dB
-(earlier 13.86, 12.83, 16.85, 15.92), against 13.46, 12.39, 16.60 and
-15.53 dB from the noise bench, run at the four corners with
-``--at high_range=0`` on the same day. No row bounds the low range. The
-model's estimate lies 0.17 to 0.30 dB over the bench in the high range and
-1.04 to 1.16 dB over it in the low range. The cause of the larger gap in
-the low range was not examined.
+abs(y21), the drain division, eps, abs(Z_L || 1/Y_q) and A_f against the
+division with the quad on the drains. The drain division times eps is the
+share of the pair's current that the switching quad passes to the IF, where
+the noise bench's held quad passes its own division. The held quad's own
+noise is left out. The figures below are from the model run above and, for
+the bench, from the CI run (high range) and ``make noise-low`` (low range)
+on the same day.
+
+.. list-table:: DSB noise figure estimate (dB), model / noise bench
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - High
+     - 8.25 / 8.08
+     - 7.55 / 7.42
+     - 10.15 / 9.81
+     - 9.50 / 9.24
+   * - Low
+     - 13.90 / 13.31
+     - 12.60 / 12.14
+     - 16.65 / 16.08
+     - 16.08 / 15.32
+
+The model reads 0.13 to 0.34 dB over the bench in the high range and 0.46
+to 0.76 dB over it in the low range. Before, with the mean division alone
+and no eps, it read 14.40, 13.21, 17.32 and 16.44 dB in the low range, 1.07
+to 1.24 dB over the bench. eps is 1.10 to 1.17 there, so leaving it out
+weighed the loads' and followers' noise against too little signal, and the
+followers give half to two thirds of the noise in the low range. No row
+bounds the low range.
 
 The LO tone is ``(4/pi) g1 dV |Z_L(393 MHz)| A_f(393 MHz)``, where dV is one
 sigma of the pair's threshold difference from the kit's nfet_01v8 mismatch
@@ -1981,22 +2179,15 @@ sooner.
 Pair under the quad's source ripple
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the estimated wires left the mixer, the pair's current in the model's
-RF run fell 2.11% short of the whole mixer's at slow_cold in the high range
-(design failures, Model's pair current off its row once the wires left).
-The quad's sources carry 43 to 82 mV of ripple at twice the LO, and under
+The quad's sources carry 39 to 70 mV of ripple at twice the LO, and under
 it the pair carries more than at DC at the same mean level, most likely
 because the ripple reaches the DTMOS gates through the drains' capacitance
-and is rectified there. ``benches/model/pair_ripple.sp`` therefore drives
-the pair's drains, on bias and replica with the gates on the 200 ohm
-network, with the quad run's mean source level and its LO and 2 LO
-components for 0.2 us and then 200 LO periods, and the RF run holds its
-drains where the pair's DC current equals the mean current there. The
-ripple and the mean level come from the quad's own block run. Computed from
-the waveforms of 1.5 us runs at tt and fast_hot in the high range and
-slow_cold in the low range, the mean current over the whole mixer's window
-(0.5 to 1.5 us) differs from that over this window by 0.022 to 0.034%. The
-figures below are from the CI run.
+and is rectified there. The quad's run with the idle pair on its sources
+gives that mean current directly, and the RF run holds the pair's drains
+where its DC current equals it. Before, a separate run drove the pair's
+drains with the quad run's ripple for the same purpose (design failures,
+Model's pair current off its row once the wires left). The figures below are
+from the model run above.
 
 .. list-table:: Pair under the quad's source ripple
    :header-rows: 1
@@ -2010,68 +2201,68 @@ figures below are from the CI run.
      - Pair against the mixer (%)
    * - tt
      - high
-     - 80.2
-     - 0.3781
-     - 0.4150
-     - 142.01
-     - -0.60
+     - 67.7
+     - 0.3822
+     - 0.4094
+     - 141.73
+     - -0.80
    * - slow_cold
      - high
-     - 77.2
-     - 0.3670
-     - 0.4119
-     - 133.78
-     - -0.55
+     - 64.2
+     - 0.3712
+     - 0.4035
+     - 133.38
+     - -0.85
    * - slow_hot
      - high
-     - 74.0
-     - 0.3425
-     - 0.3706
-     - 137.62
-     - -0.37
+     - 62.7
+     - 0.3460
+     - 0.3635
+     - 137.28
+     - -0.61
    * - fast_hot
      - high
-     - 81.6
-     - 0.3716
-     - 0.3974
-     - 150.94
-     - -0.54
+     - 70.2
+     - 0.3757
+     - 0.3940
+     - 150.76
+     - -0.66
    * - tt
      - low
-     - 49.0
-     - 0.4570
-     - 0.4730
+     - 43.4
+     - 0.4586
+     - 0.4729
      - 55.31
      - -0.65
    * - slow_cold
      - low
-     - 45.0
-     - 0.4420
-     - 0.4593
-     - 51.98
-     - -0.74
+     - 39.8
+     - 0.4433
+     - 0.4597
+     - 51.99
+     - -0.72
    * - slow_hot
      - low
-     - 42.9
-     - 0.4184
-     - 0.4301
-     - 53.85
-     - -0.51
+     - 38.8
+     - 0.4194
+     - 0.4194
+     - 53.66
+     - -0.85
    * - fast_hot
      - low
-     - 51.8
-     - 0.4502
-     - 0.4630
-     - 57.78
-     - -0.52
+     - 46.3
+     - 0.4518
+     - 0.4518
+     - 57.56
+     - -0.90
 
-The row model_pair_current reads -0.37 to -0.74%. With the drains at the
-mean level and no estimated wires it read -2.11% at slow_cold in the high
-range and -1.34% in the low range, the only two points run that way. The
-model's gain error there moved from 0.185 to 0.085 dB, and at the four
-corners it reads 0.011 to 0.118 dB in the high range and 0.36 to 0.46 dB in
-the low range, where the model still reads high (design review, finding
-37).
+The row model_pair_current reads -0.61 to -0.90%, against -0.37 to -0.74%
+with the lumped load and the separate ripple run. The ripple is 8 to 17%
+smaller than the lumped load gave (80.2 mV against 67.7 mV at tt in the high
+range), because the idle pair's drain, with its gates on the network, damps
+the quad's sources more than the lumped load did. At slow_hot and fast_hot in
+the low range the RF run's first pass at the mean level already lay within
+0.5% of the mean current, so its drains stayed there.
 
 
 Power-up

@@ -474,22 +474,14 @@ def compose(y21, quad, load_if, follower):
     return gain, share, shunted
 
 
-def read_chain(folder):
-    data = read_table(os.path.join(folder, "chain.txt"), ["ifd"])
+def read_chain(folder, name="chain", column="ifd"):
+    # Read the chain's IF output, or the held quad's IF current beside it
+    data = read_table(os.path.join(folder, f"{name}.txt"), [column])
     start, stop = BLOCK_WINDOW
-    output = abs(tone(data["time"], data["ifd"], IF, start, stop))
-    if output == 0:
-        raise MeasurementError(f"{folder}: no IF tone at the followers")
-    return output
-
-
-def read_chain_held(folder):
-    data = read_table(os.path.join(folder, "chain_held.txt"), ["idiff"])
-    start, stop = BLOCK_WINDOW
-    current = abs(tone(data["time"], data["idiff"], IF, start, stop))
-    if current == 0:
-        raise MeasurementError(f"{folder}: no IF current from the held quad")
-    return current
+    found = abs(tone(data["time"], data[column], IF, start, stop))
+    if found == 0:
+        raise MeasurementError(f"{folder}: no IF tone in {name}'s {column}")
+    return found
 
 
 def chain_output(parent, name, current, rise, amplitude, held=False):
@@ -505,7 +497,7 @@ def chain_output(parent, name, current, rise, amplitude, held=False):
     if not held:
         return output
     runner.simulate(os.path.join(DECKS, "chain_held.sp"), "chain_held", ["chain_held.txt"])
-    return output, read_chain_held(runner.folder)
+    return output, read_chain(runner.folder, "chain_held", "idiff")
 
 
 def bias_shift(runner, current, y21, g1, g2, g3):

@@ -705,3 +705,14 @@ def test_path_gain_is_the_gain_less_commutation():
     gain = model.conversion_gain(Y21, division, EFFICIENCY, shunted, FOLLOWER)
     path = model.path_gain(Y21, abs(division) * EFFICIENCY, shunted, FOLLOWER)
     assert path * 2 / math.pi == pytest.approx(gain)
+
+
+@pytest.mark.parametrize("name, column", [("chain", "ifd"), ("chain_held", "idiff")])
+def test_chain_readers_on_known_tones(tmp_path, name, column):
+    time = np.arange(0, 1.2e-6 + STEP / 2, STEP)
+    wave = phasor_wave(time, 3e-3 * np.exp(0.4j), IF) + 0.02 * np.cos(2 * math.pi * 2 * LO * time)
+    np.savetxt(tmp_path / f"{name}.txt", np.column_stack([time, wave]), fmt="%.12e", header=f"time {column}",
+               comments="")
+    assert bench.read_chain(tmp_path, name, column) == pytest.approx(3e-3, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        bench.read_chain(tmp_path, name, "other")

@@ -113,8 +113,8 @@ low).
 | DTMOS body current, -30 dBm, worse range (% of drain) | at most 2 |  |  |  | 0.87 | leaves extracted, dtmos |
 | DTMOS body-source peak, -30 dBm, worse range (V) | at most 0.5 |  |  |  | 0.465 | leaves extracted, dtmos |
 | Bias loop phase margin, worse range (degrees) | at least 45 | 93.0 | 93.6 | 92.3 | 93.1 | leaves extracted, loop |
-| Model gain against transistors, high range (dB) | at most 1 | 0.12 | 0.08 | 0.01 | 0.06 | model and leaves extracted, model |
-| Model gain against transistors, low range (dB) | at most 1 | 0.40 | 0.46 | 0.45 | 0.36 | model and leaves extracted, model |
+| Model gain against transistors, high range (dB) | at most 1 | 0.08 | 0.10 | 0.08 | 0.07 | model and leaves extracted, model |
+| Model gain against transistors, low range (dB) | at most 1 | 0.06 | 0.07 | 0.04 | 0.04 | model and leaves extracted, model |
 | IIP3, high range, stretch (dBm) | at least -18 | -13.5 | -14.0 | -12.3 | -12.7 | model, model |
 | Conversion gain on the macro, high range (dB) | at least 6 | 13.39 | 14.48 | 10.84 | 11.63 | macro extracted, conversion |
 | Conversion gain on the macro, low range (dB) | at least -2 | 5.23 | 6.47 | 2.88 | 3.26 | macro extracted, conversion |
@@ -131,7 +131,10 @@ unread:
 |---|---|---|---|---|---|---|
 | DTMOS body current, -30 dBm, every corner, high / low range (% of drain) | -0.1 to 2 | 0.10 / 0.08 | 0.0001 / -0.005 | 1.77 / 1.60 | 0.87 / 0.79 | leaves extracted, dtmos |
 | Bias loop phase margin, RF pins open, worse range (degrees) | at least 45 | 85.4 | 81.1 | 92.2 | 92.0 | leaves extracted, loop |
-| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -0.60 / -0.65 | -0.55 / -0.74 | -0.37 / -0.51 | -0.54 / -0.52 | model and leaves extracted, model |
+| Pair current of the model's RF block run against the mixer's, high / low range (%) | -2 to 2 | -0.80 / -0.65 | -0.85 / -0.72 | -0.61 / -0.85 | -0.66 / -0.90 | model and leaves extracted, model |
+| Model's pair and quad product against their joint run, high / low range (dB) | -0.25 to 0.25 | +0.10 / -0.02 | +0.09 / -0.02 | +0.08 / -0.03 | +0.10 / -0.03 | model and leaves extracted, model |
+| Model's IF side against the chain run, high / low range (dB) | -0.25 to 0.25 | -0.11 / +0.06 | -0.10 / +0.07 | -0.04 / +0.06 | -0.12 / +0.05 | model and leaves extracted, model |
+| Quad's IF current over 2/pi times its entering 403 and 383 MHz currents, high / low range | at most 1 | 0.932 / 0.874 | 0.927 / 0.875 | 0.919 / 0.875 | 0.936 / 0.871 | model and leaves extracted, model |
 
 The wires between blocks cost 0.016 to 0.020 dB of gain at every corner in
 both ranges: the macro's rows read that much under the leaves' rows of the
@@ -154,8 +157,17 @@ GATEFEED, between bias and replica, with the RF pins on the benches' network
 corner because slow devices need the most gate for the same current, and
 slow_hot draws the most. The model's RF block run holds the pair's drains
 where it carries, at DC, the mean current that the quad's source ripple
-draws from it in a transient of the same blocks, and the last row checks
-that the pair carries there what it carries in the whole mixer.
+draws from it in a run of the quad on the idle pair, and the pair current
+row checks that the pair carries there what it carries in the whole mixer.
+The model's whole gain could agree on two errors of opposite sign, so the
+next two rows judge each interface on its own against a run that no model
+figure uses, and the last row holds the quad's IF current under the most
+that a switching function can pass of the 403 and 383 MHz currents that
+enter it (`doc/recorded_runs.rst`, The Python model).
+
+The low range has no noise limit. Its DSB estimate is 13.31, 12.14, 16.08
+and 15.32 dB at tt, slow_cold, slow_hot and fast_hot (`make noise-low`), and
+at slow_hot the followers give 68% of it (`doc/datasheet.rst`, Noise).
 
 Each drawn leaf has its own configuration and row, simulated on its
 extraction, and so has the macro. In the same CI run each ends in SIGNOFF
