@@ -428,7 +428,7 @@ times gm from a run of rf_pair and quad together, and the IF side,
 followers, at every corner in both ranges. Neither run enters the model's
 figures. A third row holds the IF current under 2/pi times the sum of the
 403 and 383 MHz currents entering the quad, the most that a switching
-function can pass.
+function bounded by +-1 can pass of those two tones.
 
 .. list-table:: The model's factors, before / after the currents entering the quad were read (``make model-corners``, extracted leaves)
    :header-rows: 1

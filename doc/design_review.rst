@@ -377,7 +377,9 @@ targets whose results are in ``recorded_runs.rst``.
      - The output side is referred through
        ``|y21(f_RF)| |Y_s/(Y_s + j w C_d)| |Z_L || 1/Y_q| A_f``.
      - Row nf_dsb_high. ``tests/test_noise.py`` (the divider case and its
-       slips).
+       slips). The model's estimate refers the output side through the
+       drain division times eps, the switching quad's counterpart of the
+       held quad's division (recorded runs, The Python model).
    * - 33
      - CI time with every block drawn is near the aim.
      - About 100 core-minutes by hand once the macro is drawn.

@@ -1226,7 +1226,8 @@ extracted leaves. Both held states give the same shares.
 These lie 0.15 to 0.52 dB under the figures that an earlier run of the bench
 at ``--at high_range=0`` gave (13.46, 12.39, 16.60 and 15.53 dB), made before
 the last leaves were drawn and the estimated wires left. In the low range the
-followers lead at every corner, where the pair leads in the high range.
+followers are the largest contributor at every corner, where the pair is in
+the high range.
 
 Two-tone intercept
 ------------------
@@ -1776,7 +1777,8 @@ The block runs, in order:
    drains driven with that mean level and the quad run's LO and 2 LO ripple
    (``benches/model/pair_ripple.sp``). Its 383 MHz current over the
    conjugate of its 403 MHz current is the 383 MHz tone that the pair's own
-   gates add under the ripple.
+   gates add under the ripple. It is run once, on the first pass's ripple,
+   though the second pass moves the drains by 5 to 27 mV.
 4. The quad again, with that 383 MHz tone drawn beside the 403 MHz one and
    its drains held where the loads put them at the pair's mean current
    (repeated until they move by less than 1 mV, twice at every corner).
@@ -2024,7 +2026,7 @@ opposite sign.
      - 2203 / 2195
      - 0.736 / 0.731
      - 1594
-     - 1602
+     - 1604
 
 Y_q grows by a fifth to a quarter in the high range and by 2 to 6% in the
 low range, now that the idle pair, with its gates on the RF network, loads

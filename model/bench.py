@@ -88,7 +88,8 @@ def entering_readings(time, injected, entering, output, start, stop):
     # Read the current that enters the quad's sources against the RF current drawn beside the pair.
     # The quad's time-varying source admittance puts a 383 MHz tone into the entering current, which
     # folds to the IF as the 403 MHz tone does. A switching function bounded by +-1 passes at most 2/pi
-    # of each, so the IF current over 2/pi times the two tones' sum can't exceed 1.
+    # of each, so the IF current over 2/pi times the two tones' sum stays under 1 unless a current is
+    # misread or the weaker tones at 3 LO +- IF, which the sum leaves out, add to the IF.
     drawn = tone(time, injected, RF, start, stop)
     signal = tone(time, entering, RF, start, stop)
     image = tone(time, entering, IMAGE, start, stop)
@@ -140,7 +141,7 @@ def read_quad(folder):
                                f"{output_admittance * 1e6:.4g} uS are no switching quad's")
     if found["bound"] > 1:
         print(f"model: quad passes {found['bound']:.4f} of 2/pi times its entering 403 and 383 MHz currents to "
-              "the IF, over the 1 that a switching function allows, so a current is misread", flush=True)
+              "the IF, over the 1 that a switching function allows", flush=True)
     print(f"model: quad source admittance {source_admittance.real * 1e3:.4g} {source_admittance.imag * 1e3:+.4g}j mS "
           f"at the RF, output admittance {output_admittance.real * 1e6:.4g} {output_admittance.imag * 1e6:+.4g}j uS "
           f"at the IF, sources at {level:.4f} V with the LO running, pair {current * 1e6:.2f} uA a side; "
@@ -244,7 +245,7 @@ def if_side_point(drain_currents):
     for side, found in drain_currents.items():
         point[f"drain_mean_{side}"] = found["mean"]
         for name in DRAIN_TONE_NAMES:
-            point[f"drain_{name}_{side}"], point[f"phase_{name}_{side}"] = sine(found[name])
+            point[f"drain_{name}_{side}"], point[f"drain_phase_{name}_{side}"] = sine(found[name])
     return point
 
 
@@ -533,7 +534,7 @@ def fit(runner, root):
     runner.point.update(point)
     quad, pair, drain_capacitance, ripple = settle(runner, point)
     current, level = pair["current"], quad["source_level"]
-    runner.point.update({"pair_current": 2 * current, "ripple_level": level,
+    runner.point.update({"pair_current": 2 * current, "mean_source_level": level,
                          "pair_conductance": pair["output_if"].real, "drain_capacitance": drain_capacitance})
     print(f"model: rf_pair's drain bench was run at {current * 1e6:.2f} uA and {level:.4f} V, this operating point, "
           "instead of its fixed 130 uA and 0.4 V", flush=True)
@@ -617,7 +618,7 @@ def fit(runner, root):
                "nf_dsb_db": 10 * math.log10(factor), "lo_tone_mv_rms": lo_tone * 1e3,
                "y21_ms": abs(pair["y21"]) * 1e3, "y21_ripple_ms": abs(ripple["transadmittance"]) * 1e3,
                "pair_image": abs(ripple["image"]), "drain_division": share, "division_formula": abs(formula),
-               "image_share": abs(quad["image"]) / abs(quad["entering"]), "efficiency": quad["efficiency"],
+               "quad_image": abs(quad["image"]) / abs(quad["entering"]), "efficiency": quad["efficiency"],
                "commutation_bound": quad["bound"], "row_efficiency": quad["row_efficiency"],
                "shunted_load_ohm": abs(shunted), "follower": abs(follower), "follower_ac": abs(follower_if),
                "source_admittance_ms": abs(quad["source_admittance"]) * 1e3,

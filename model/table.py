@@ -12,7 +12,7 @@ COLUMNS = ["model_gain_db", "transistor_gain_db", "gain_error_db", "iip3_dbm", "
 
 # Block figures behind the gain, written beside the table
 FACTORS = ["y21_ms", "y21_ripple_ms", "pair_image", "drain_capacitance_ff", "source_admittance_ms",
-           "drain_division", "division_formula", "image_share", "efficiency", "row_efficiency", "quad_output_us",
+           "drain_division", "division_formula", "quad_image", "efficiency", "row_efficiency", "quad_output_us",
            "shunted_load_ohm", "follower", "follower_ac", "pins_division", "eta_gm_ms", "chain_ohm"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 

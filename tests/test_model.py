@@ -625,8 +625,9 @@ def test_if_side_point_gives_the_sines_that_ngspice_draws():
         assert point[f"drain_mean_{side}"] == pytest.approx(level, rel=1e-6)
         for name, (value, phase) in zip(bench.DRAIN_TONE_NAMES, tones):
             assert point[f"drain_{name}_{side}"] == pytest.approx(value, rel=1e-3)
-            turn = (point[f"phase_{name}_{side}"] - phase + 180) % 360 - 180
+            turn = (point[f"drain_phase_{name}_{side}"] - phase + 180) % 360 - 180
             assert abs(turn) < 0.1
+    assert not any(name.startswith(("phase_", "ripple_")) for name in point), "the pair's ripple run reads those"
 
 
 def test_if_side_reader_on_known_tones(tmp_path):
@@ -716,3 +717,19 @@ def test_chain_readers_on_known_tones(tmp_path, name, column):
     assert bench.read_chain(tmp_path, name, column) == pytest.approx(3e-3, rel=1e-3)
     with pytest.raises(MeasurementError):
         bench.read_chain(tmp_path, name, "other")
+
+
+def test_compose_counts_the_gates_feedback_in_the_division(tmp_path):
+    # The quad table feeds 0.5 mV back to the pair's gates, so the share of the pair's current that enters
+    # is 0.9 of the current drawn over |drawn + y21 v_g|, not 0.9 itself.
+    quad_table(tmp_path)
+    quad = bench.read_quad(tmp_path)
+    gain, share, shunted = bench.compose(Y21, quad, LOAD, FOLLOWER)
+    drawn = 2 * 10e-6 * np.exp(-0.5j * math.pi)
+    expected = 0.9 * abs(drawn) / abs(drawn + Y21 * 0.5e-3)
+    print(f"share {share:.5f}, by hand {expected:.5f}, without the feedback 0.9")
+    assert share == pytest.approx(expected, rel=1e-3)
+    assert abs(share - 0.9) > 0.01
+    hand = 2 / math.pi * abs(Y21) * expected * 0.96 * abs(1 / (1 / LOAD + QUAD_OUTPUT)) * abs(FOLLOWER)
+    assert gain == pytest.approx(hand, rel=2e-3)
+    assert abs(shunted) == pytest.approx(abs(1 / (1 / LOAD + QUAD_OUTPUT)), rel=1e-3)

@@ -21,8 +21,8 @@ xifpins ifp ifn vdd 0 if_pin_loads
 * compression table are relative to one another and to the held run beside them.
 rtermp sp termp {1/max(pair_conductance, 1n)}
 rtermn sn termn {1/max(pair_conductance, 1n)}
-vtermp termp 0 {ripple_level}
-vtermn termn 0 {ripple_level}
+vtermp termp 0 {mean_source_level}
+vtermn termn 0 {mean_source_level}
 ctermp sp 0 {drain_capacitance}
 ctermn sn 0 {drain_capacitance}
 

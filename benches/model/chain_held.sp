@@ -20,8 +20,8 @@ vdn outn 0 {out_n}
 * mean source level and its drain capacitance
 rtermp sp termp {1/max(pair_conductance, 1n)}
 rtermn sn termn {1/max(pair_conductance, 1n)}
-vtermp termp 0 {ripple_level}
-vtermn termn 0 {ripple_level}
+vtermp termp 0 {mean_source_level}
+vtermn termn 0 {mean_source_level}
 ctermp sp 0 {drain_capacitance}
 ctermn sn 0 {drain_capacitance}
 

@@ -23,15 +23,15 @@ vsinkhigh sinkhigh 0 {sink_high}
 .param flower={2*flo-fif}
 .param deg=0.0174532925199433
 bdrainp outp 0 i = {drain_mean_p} + u(time - 1f) * (
-+ {drain_if_p} * sin(2*pi*{fif}*time + {phase_if_p*deg})
-+ + {drain_2lo_p} * sin(4*pi*{flo}*time + {phase_2lo_p*deg})
-+ + {drain_upper_p} * sin(2*pi*{fupper}*time + {phase_upper_p*deg})
-+ + {drain_lower_p} * sin(2*pi*{flower}*time + {phase_lower_p*deg}))
++ {drain_if_p} * sin(2*pi*{fif}*time + {drain_phase_if_p*deg})
++ + {drain_2lo_p} * sin(4*pi*{flo}*time + {drain_phase_2lo_p*deg})
++ + {drain_upper_p} * sin(2*pi*{fupper}*time + {drain_phase_upper_p*deg})
++ + {drain_lower_p} * sin(2*pi*{flower}*time + {drain_phase_lower_p*deg}))
 bdrainn outn 0 i = {drain_mean_n} + u(time - 1f) * (
-+ {drain_if_n} * sin(2*pi*{fif}*time + {phase_if_n*deg})
-+ + {drain_2lo_n} * sin(4*pi*{flo}*time + {phase_2lo_n*deg})
-+ + {drain_upper_n} * sin(2*pi*{fupper}*time + {phase_upper_n*deg})
-+ + {drain_lower_n} * sin(2*pi*{flower}*time + {phase_lower_n*deg}))
++ {drain_if_n} * sin(2*pi*{fif}*time + {drain_phase_if_n*deg})
++ + {drain_2lo_n} * sin(4*pi*{flo}*time + {drain_phase_2lo_n*deg})
++ + {drain_upper_n} * sin(2*pi*{fupper}*time + {drain_phase_upper_n*deg})
++ + {drain_lower_n} * sin(2*pi*{flower}*time + {drain_phase_lower_n*deg}))
 
 * IF loads
 cifp ifp 0 1p
