@@ -334,7 +334,7 @@ The low range is where a listening receiver spends its time, and its noise
 figure is higher. The specification bounds only the high range. The table
 gives the noise bench's estimate at every corner in both ranges with the
 model's estimate beside it (high range from the CI run, low range from
-``make noise-low``, model from ``make model-corners``, all on the extracted
+``make noise-low``, model from the CI run, all on the extracted
 leaves).
 
 .. list-table:: DSB noise figure estimate (dB), noise bench / model
@@ -430,7 +430,7 @@ figures. A third row holds the IF current under 2/pi times the sum of the
 403 and 383 MHz currents entering the quad, the most that a switching
 function bounded by +-1 can pass of those two tones.
 
-.. list-table:: The model's factors, before / after the currents entering the quad were read (``make model-corners``, extracted leaves)
+.. list-table:: The model's factors, before / after the currents entering the quad were read (CI runs, extracted leaves)
    :header-rows: 1
 
    * - Corner, range

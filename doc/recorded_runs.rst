@@ -1813,11 +1813,13 @@ the whole mixer's mean VSSRF current.
 
 ``make model-corners`` runs the bench at the four corners in both ranges
 and writes ``build/sweeps/model.csv`` and ``model_factors.csv``. The new
-figures below are from the same command (``signoff sim signoff/mixer.toml
-model`` at the four corners in both ranges) run on 2026-12-25 on the commit
-that brought these runs in, and the old ones from the CI run of the commit
-before it (the macro's last CI run). Both take the whole mixer's gain from
-the same extracted leaves, which the change did not touch.
+figures below are from the clean-clone CI run of 2026-12-26, and a run of
+the same bench at the four corners in both ranges (``signoff sim
+signoff/mixer.toml model``), made on 2026-12-25 with the same decks before
+they were committed, gave every figure to the last digit. The old figures
+are from the CI run before these runs came in (the macro's last CI run).
+Both take the whole mixer's gain from the same extracted leaves, which the
+change did not touch.
 
 .. list-table:: Model against the transistors, old / new
    :header-rows: 1

@@ -205,10 +205,11 @@ three planted faults are caught:
   `circuits/mixer.spice` and `layout/mixer.py`, by model_gain_high,
 - an unstrapped p-well tap in rf_pair, by its LVS.
 
-The clean-clone run of `.ci/run` took 24 min 45 s on this machine's 8
-cores, under the 30 minutes that CI may take and nearer to them than before
-the macro, as finding 33 of the design review foresaw. The mixer's rows took
-871 s, its two faults 354 s and the macro's rows 174 s.
+The clean-clone run of `.ci/run` took 25 min 58 s on this machine's 8
+cores, under the 30 minutes that CI may take, as finding 33 of the design
+review foresaw. The mixer's rows took 903 s, its two faults 396 s and the
+macro's rows 166 s. The model bench, the longest of the mixer's rows, takes
+about 5 min 48 s a corner and range on one core.
 
 `signoff/pending`, which `.ci/run` prints, lists three findings of the
 recorded runs that no row bounds. The pair runs 4.9 to 7.3% over 16
