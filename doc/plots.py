@@ -378,30 +378,31 @@ def noise_figures(folder, corners=CORNERS, high_range=1):
     return [found[corner] for corner in corners]
 
 
-def write_noise_shares(folder, path, high_range=1):
-    rows = noise_shares(folder, high_range=high_range)
+def write_table(path, header, lines):
+    # Write a sweep table, making its folder first
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
         writer = csv.writer(file, lineterminator="\n")
-        writer.writerow(INPUTS["noise_shares"])
-        for row in rows:
-            writer.writerow([row["corner"], row["contributor"], f"{row['share_pct']:.3f}"])
+        writer.writerow(header)
+        writer.writerows(lines)
+    return path
+
+
+def write_noise_shares(folder, path, high_range=1):
+    rows = noise_shares(folder, high_range=high_range)
+    path = write_table(path, INPUTS["noise_shares"],
+                       [[row["corner"], row["contributor"], f"{row['share_pct']:.3f}"] for row in rows])
     corners = len({row["corner"] for row in rows})
     print(f"wrote {shown(path)}: {len(rows)} shares at {corners} corners")
 
 
 def write_noise_figures(folder, path, high_range=1):
     rows = noise_figures(folder, high_range=high_range)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as file:
-        writer = csv.writer(file, lineterminator="\n")
-        writer.writerow(NOISE_FIGURE_COLUMNS)
-        for row in rows:
-            writer.writerow([row["corner"], row["high_range"], f"{row['nf_dsb_db']:.3f}", row["largest_contributor"],
-                             f"{row['largest_share_pct']:.2f}", f"{row['pins_division_drains_held']:.4f}",
-                             f"{row['pins_division_drains_on_quad']:.4f}"])
+    path = write_table(path, NOISE_FIGURE_COLUMNS,
+                       [[row["corner"], row["high_range"], f"{row['nf_dsb_db']:.3f}", row["largest_contributor"],
+                         f"{row['largest_share_pct']:.2f}", f"{row['pins_division_drains_held']:.4f}",
+                         f"{row['pins_division_drains_on_quad']:.4f}"] for row in rows])
     for row in rows:
         print(f"{row['corner']}, {RANGES[high_range]}: nf_dsb_db {row['nf_dsb_db']:.2f} dB (estimate), "
               f"largest {row['largest_contributor']} at {row['largest_share_pct']:.1f} %")
